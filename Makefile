@@ -1,0 +1,56 @@
+# kaogmtank build: leaf netlists, the band-select RTL for d_cosim, tests and benches
+
+export PDK := ihp-sg13g2
+XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := gm_feedback gm_direct tail_source coarse_bank v2i out_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/kaogmtank.toml
+CORNER ?= tt
+
+.PHONY: all netlists rtl test typical signoff blocks clean
+
+all: netlists rtl
+
+# LEAF NETLISTS
+# xschem starts too quickly in parallel and can cut a netlist short, so the
+# undo buffer is kept in memory and cells are netlisted one at a time.
+.NOTPARALLEL: netlists
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath build/xschem) -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; exit 1; }
+
+# RTL FOR D_COSIM
+rtl: build/rtl/band_select.vvp
+
+build/rtl/band_select.vvp: rtl/band_select.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# TESTS OF THE MEASUREMENT SCRIPTS
+test:
+	tclsh tests/run.tcl
+
+# WHOLE CIRCUIT AT ONE CORNER
+typical: all
+	signoff sim $(CONFIG) bandsel --corner $(CORNER)
+	signoff sim $(CONFIG) tune --corner $(CORNER)
+	signoff sim $(CONFIG) power --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+# BLOCK CHARACTERISATION
+# Recorded runs behind the design review: the V-to-I sweep, the split sweep and
+# each block's capacitance on the tank, at the corners named.
+BLOCK_BENCHES := v2i_dc split_sweep bank_cap buffer_ac tail_dc
+BLOCK_CORNERS := tt slow_cold fast_hot
+blocks: all
+	@for bench in $(BLOCK_BENCHES); do for corner in $(BLOCK_CORNERS); do \
+	  signoff sim signoff/blocks.toml $$bench --corner $$corner || exit 1; done; done
+
+clean:
+	rm -rf build

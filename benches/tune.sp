@@ -1,0 +1,59 @@
+* kaogmtank fine tuning: one staircase of vtune at bank code 8
+.include spice/transformer.spice
+.include spice/vco_core.spice
+.include spice/kaogmtank_vco.spice
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 50u
+Rbias_source vdd ibias 10meg
+
+* CONTROL
+* Staircase 0.40 to 0.90 V, 50 ns a step from 20 ns (the first step also
+* holds the start-up from 0 ns), 1 ns edges. Points 10 mV
+* apart sit at 0.45, 0.55, 0.65, 0.75 and 0.85 V so that Kvco is also seen
+* locally, where a 50 mV average would hide a sharp bend.
+Vtune_source vtune_drive 0 pwl(0 0.40 70n 0.40 71n 0.45 120n 0.45 121n 0.46 170n 0.46
++ 171n 0.50 220n 0.50 221n 0.55 270n 0.55 271n 0.56 320n 0.56 321n 0.60 370n 0.60
++ 371n 0.65 420n 0.65 421n 0.66 470n 0.66 471n 0.70 520n 0.70 521n 0.75 570n 0.75
++ 571n 0.76 620n 0.76 621n 0.80 670n 0.80 671n 0.84 720n 0.84 721n 0.85 770n 0.85
++ 771n 0.90 820n 0.90)
+Rtune vtune_drive vtune 1k
+Vref_source vref_drive 0 0.65
+Rref vref_drive vref 1k
+
+* STATIC PINS: en high, trim code 4, bank code 8
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vhigh high 0 {vdd}
+Rtrim2 high trim2 1k
+Rtrim1 0 trim1 1k
+Rtrim0 0 trim0 1k
+Rbank3 high bank3 1k
+Rbank2 0 bank2 1k
+Rbank1 0 bank1 1k
+Rbank0 0 bank0 1k
+
+Xdut vdd 0 ibias en vtune vref trim0 trim1 trim2 bank0 bank1 bank2 bank3 out_p out_n kaogmtank_vco
+
+* NEXT STAGE: the divider's input, 100 fF a side
+XCload_p out_p 0 cap_cmim w=8.165u l=8.165u
+XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
+
+* A 1 mV differential seed at t = 0, with the bias already settled
+.ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
+
+.tran 1p 820n 0 2p
+.save v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vtune)
+
+.control
+run
+rusage trantime tranpoints traniter
+let vout = v(out_p) - v(out_n)
+let vtank = v(xdut.tank_p) - v(xdut.tank_n)
+let vtune = v(vtune)
+set wr_singlescale
+set wr_vecnames
+wrdata tune.dat vout vtank vtune
+.endc
+.end

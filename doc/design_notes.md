@@ -1,0 +1,76 @@
+# Design notes
+
+Each failure met while building the first whole circuit, with its cause and fix. Figures are from the
+schematic (kit models, estimated wire loads) unless a note says otherwise, and each names the run that
+made it. Runs named `signoff sim ... BENCH --corner C` were made with the configuration of the same
+commit range; runs named "exploration" used a scratch deck with ideal tail currents that is not kept.
+
+## Core sizing from an ideal-tail exploration
+
+Before any bias block existed, the two pairs were sized on a scratch deck with ideal tail currents
+(4 mA in all) and the lumped transformer, sweeping the feedback pair's share from 0.2 to 3.8 mA.
+
+- Feedback pair 100/0.3 um with direct pair 40/0.13 um gave only 3.1% of fine range at tt.
+- A longer feedback pair (0.5 um) gave 7 to 9% but did not start with all current in it.
+- Feedback pair 110/0.4 um gave 9.5% at tt, 7.2% at slow_cold and 10% at fast_hot, with at
+  least 0.88 Vpp of differential swing, and was kept.
+- Reversing the transformer's dot (k = -0.7) made the frequency rise with the feedback pair's current
+  instead of falling. The dot convention is written in the transformer netlist.
+
+## Frequency against the split is steepest at both ends
+
+The plan shaped the V-to-I so that the feedback pair's share rose as the square of (vtune - 0.4 V),
+because the pairs' small-signal capacitance rises steeply at low current (the pair_cap block bench:
+feedback pair 553 fF a side at 0.2 mA, 636 fF at 1 mA, 674 fF at 3.8 mA, tt). In oscillation the
+frequency instead fell fastest at both ends of the split (exploration, tt: 156, 82, 87 and 166 MHz per
+mA over the four quarters of the split), since the direct pair starves at one end and the loop-phase
+term of the transformer-feedback analysis grows at the other.
+
+- Attempt 1: the shaped split of the first V-to-I (share near zero below 0.55 V). Whole-circuit tune
+  bench at tt: Kvco ratio 21.8, with 59 MHz/V between 0.40 and 0.50 V.
+- Fix: a symmetric NMOS pair with about 0.8 kOhm of degeneration a side, whose split is close to
+  linear over 0.4 to 0.9 V and flattens slightly at the ends. Tune bench at tt: Kvco ratio 1.97,
+  range 8.4%.
+
+## Kvco polarity
+
+With the vtune side of the V-to-I feeding the feedback pair, frequency fell as vtune rose. A
+charge-pump loop built for the usual positive gain would run to a rail. The vtune side (in_a) now
+feeds the direct pair, so frequency rises with vtune, and the tune bench counts every neighbouring
+pair of points whose slope is not positive (row kvco_sign).
+
+## Start-up slower than 50 ns
+
+The first bias blocks took over 100 ns to reach their final current at slow_cold, so the kick,
+released at 90% of a supply current that was still rising, decayed in a tank without gain.
+
+- Attempt 1: startup bench at slow_cold, the tank never started (2.4 mA at 100 ns against about
+  6 mA final). The cascode bias of the tail mirrors was 50 kOhm driving about 6 pF of cascode gates,
+  and the V-to-I's 1.4 mm sink gate line was slewed by a 10 uA follower.
+- Attempt 2: cascode bias 12 kOhm, follower 40 uA: 59.8 ns.
+- Attempt 3: cascode bias 3 kOhm with a 32/1 um diode: 54.2 ns.
+- Attempt 4: the V-to-I's weak-inversion sink family at L = 1 um (720/1 um), four times less gate
+  area: 47.1 ns, met.
+
+A follower of 40 uA on the L = 2 um sink family broke the V-to-I's reference loop at slow_cold (19 uA
+in place of 180 uA); the follower was then sized 4/2 um, which holds at every corner.
+
+## Direct pair too narrow for its tail
+
+With the direct pair at 30/0.2 um, its common source sat at 0.94 V with vtune at 0.9 V at tt (probe
+deck, mean over 30 ns), leaving the cascoded tail 0.26 V, so the mirror left saturation. Steps of
+vtune then rang for tens of nanoseconds as a slow amplitude and frequency modulation (about 12 ns
+period, 0.9% of amplitude, 0.09% of frequency, tune bench at tt), which spoilt the 10 mV Kvco
+pairs. The direct pair was widened to 60/0.2 um: its source sits at 0.74 V at slow_cold with vtune at
+0.9 V, and the feedback pair's at 0.72 V with vtune at 0.4 V.
+
+## Bench failures
+
+- The start-up deck's `reset` between its two runs reloaded the circuit and dropped the `alter` that
+  releases the kick, so the kick never came. The second run now follows the `alter` directly.
+- In the noise deck a `.save` list left `.noise` with nothing to save, and vectors made in one plot
+  were lost when the next analysis made its own. The deck keeps every vector and carries figures
+  between analyses in variables.
+- Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole deck. With the stand-in bias
+  blocks the band-search bench took 3.3 million time points and 25 minutes for 2.1 us. The deck sets
+  `xtrtol=7`, the value every other bench runs with.
