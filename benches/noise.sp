@@ -9,9 +9,12 @@ Ibias vdd ibias 50u
 Rbias_source vdd ibias 10meg
 
 * PINS: trim 4, bank 8; vtune moved between runs
-Ven en_drive 0 {vdd}
+* vtune and en move between runs through alterparam and reset, so that each
+* run starts from its own operating point.
+.param vtune_level=0.65 en_on=1
+Ven en_drive 0 {vdd * en_on}
 Ren en_drive en 1k
-Vtune_source vtune_drive 0 0.65
+Vtune_source vtune_drive 0 {vtune_level}
 Rtune vtune_drive vtune 1k
 Vref_source vref_drive 0 0.65
 Rref vref_drive vref 1k
@@ -54,14 +57,16 @@ set amplitude_value = "$&amplitude"
 set power_value = "$&power_mw"
 
 * FINE RANGE FROM TWO SHORT RUNS AT THE ENDS OF THE CONTROL RANGE
-alter vtune_source dc = 0.4
+alterparam vtune_level = 0.4
+reset
 run
 let vtank = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran first_low when vtank=0 rise=100
 meas tran last_low when vtank=0 rise=150
 let f_low = 50 / (last_low - first_low)
 set f_low_value = "$&f_low"
-alter vtune_source dc = 0.9
+alterparam vtune_level = 0.9
+reset
 run
 let vtank = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran first_high when vtank=0 rise=100
@@ -69,10 +74,11 @@ meas tran last_high when vtank=0 rise=150
 let f_high = 50 / (last_high - first_high)
 let range_pct = 200 * abs(f_high - $f_low_value) / (f_high + $f_low_value)
 set range_value = "$&range_pct"
-alter vtune_source dc = 0.65
 
 * LOADED TANK Q, PAIRS OFF
-alter ven dc = 0
+alterparam vtune_level = 0.65
+alterparam en_on = 0
+reset
 ac lin 801 3.5e9 6.5e9
 let zdiff = mag(v(xdut.tank_p) - v(xdut.tank_n))
 meas ac z_peak max zdiff
@@ -86,7 +92,8 @@ set q_value = "$&q"
 * NOISE FACTOR AT THE OPERATING POINT
 * F is the whole output noise over that of the tank's own loss resistors, at
 * the oscillation frequency. Both see the same transfer to the tank.
-alter ven dc = $&@vdd[dc]
+alterparam en_on = 1
+reset
 noise v(xdut.tank_p, xdut.tank_n) iprobe lin 1 $f0_value $f0_value 1
 let tank_noise = onoise_r.xdut.xtransformer.rdp^2 + onoise_r.xdut.xtransformer.rdn^2 + onoise_r.xdut.xtransformer.rsp^2 + onoise_r.xdut.xtransformer.rsn^2
 let noise_factor = onoise_spectrum^2 / tank_noise

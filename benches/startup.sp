@@ -36,9 +36,12 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 * find when the supply current reaches 90% of its final value; the second
 * releases it then, since a kick at the enable edge would decay in the
 * unbiased tank long before the pairs have gain.
-Vkick_p kick_p 0 pulse(0 1 1u 2p 2p 10p 2u)
+* alterparam and reset carry the new time into the second run, which starts
+* from a fresh operating point.
+.param kick_at=1u
+Vkick_p kick_p 0 pulse(0 1 {kick_at} 2p 2p 10p 2u)
 Rkick_p kick_p xdut.tank_p 10k
-Vkick_n kick_n 0 pulse(0 -1 1u 2p 2p 10p 2u)
+Vkick_n kick_n 0 pulse(0 -1 {kick_at} 2p 2p 10p 2u)
 Rkick_n kick_n xdut.tank_n 10k
 
 .tran 1p 100n 0 2p
@@ -51,8 +54,8 @@ meas tran supply_final avg supply from=90n to=100n
 let supply_90 = 0.9 * supply_final
 meas tran bias_90 when supply=$&supply_90 cross=1
 echo "kick_s = $&bias_90" > kick.txt
-alter @vkick_p[pulse] = [ 0 1 $&bias_90 2p 2p 10p 2u ]
-alter @vkick_n[pulse] = [ 0 -1 $&bias_90 2p 2p 10p 2u ]
+alterparam kick_at = $&bias_90
+reset
 run
 rusage trantime tranpoints
 let vtank = v(xdut.tank_p) - v(xdut.tank_n)

@@ -5,17 +5,16 @@ V {}
 S {}
 E {}
 T {DIRECT PAIR} -200 -260 0 0 0.5 0.5 {}
-T {40/0.13 um, 10 fingers: minimum length, so its own
-capacitance change is small against the feedback
-pair's, and wide enough that 3.8 mA leaves the
-cascoded tail 0.3 V at 1.08 V} 60 -200 0 0 0.25 0.25 {}
+T {30/0.2 um, 6 fingers: narrow, so its own capacitance
+and the swing it drives change little with its current,
+which keeps Kvco up at the top of the control range} 60 -200 0 0 0.25 0.25 {}
 T {Well tied to the common source} 60 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.2u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=tank_n}
 C {lab_pin.sym} 20 -130 0 1 {name=l3 lab=src}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=src}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M2 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M2 l=0.2u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=tank_n}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=tank_p}
 C {lab_pin.sym} 20 70 0 1 {name=l7 lab=src}

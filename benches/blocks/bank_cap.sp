@@ -68,7 +68,7 @@ xcode8 tp8 tn8 c8b0 c8b1 c8b2 c8b3 vdd 0 coarse_bank
 xcode15 tp15 tn15 c15b0 c15b1 c15b2 c15b3 vdd 0 coarse_bank
 
 * CFIX ALONE, FOR REFERENCE
-xfix tpf tnf cap_cmim w=8e-6 l=8e-6 m=1
+xfix tpf tnf cap_cmim w=6.2e-6 l=6.2e-6 m=1
 
 * MSB STEP, 100 PS EDGES, TANK AT 0 V THROUGH 1 OHM
 vstep step 0 pulse(0 {vdd} 2n 100p 100p 60n 200n)

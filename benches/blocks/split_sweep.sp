@@ -10,9 +10,10 @@ Xbias_diode ibias ibias 0 0 sg13_lv_nmos w=5u l=1u ng=1
 * TAIL INPUTS
 * Bench currents stand for the V-to-I outputs: 200 uA in all, at trim 4 and
 * bank 8, each through 1 MOhm of source resistance.
-Ifeedback i_feedback 0 100u
+.param feedback_share=100u
+Ifeedback i_feedback 0 {feedback_share}
 Rfeedback_source i_feedback 0 1meg
-Idirect i_direct 0 100u
+Idirect i_direct 0 {200u - feedback_share}
 Rdirect_source i_direct 0 1meg
 Ven en 0 {vdd}
 Vhigh high 0 {vdd}
@@ -30,9 +31,8 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 .control
 * Effective capacitance per side from the frequency and the 0.59 nH primary.
 foreach share 10e-6 50e-6 100e-6 150e-6 190e-6
-  let direct_current = 200e-6 - $share
-  alter ifeedback dc = $share
-  alter idirect dc = $&direct_current
+  alterparam feedback_share = $share
+  reset
   run
   let vtank = v(tank_p) - v(tank_n)
   meas tran first when vtank=0 rise=80

@@ -1,0 +1,223 @@
+Design review
+=============
+
+The plan of the macro was read by reviewers who had only the specification and the plan, and who
+worked concrete cases through it by hand. Each finding below keeps its number (R1 to R13). A second
+reading of the plan later found three more cases (S1 to S3). The table gives the failing case, its
+severity, the fix or the reason for none, the test or run that covers it, and where that stands now.
+Figures are from the schematic (kit models, estimated wire loads).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and state
+   * - R1
+     - A degenerated V-to-I referenced at 0.6 V cannot steer below 0.4 V: its sink leaves
+       saturation and the sum of the outputs drops.
+     - serious
+     - Control range 0.4 to 0.9 V around a 0.65 V vref, NMOS pair in weak to moderate inversion
+       over a weak-inversion sink.
+     - Block bench ``v2i_dc`` at slow_cold and fast_hot (table below). Steering holds over the whole
+       range. The sink drain is 0.14 V at vtune 0.4 V at slow_cold. The sum varies by 9 to 11%, above
+       the plan's 5%; it is not a row, and its effect is inside the tune figures.
+   * - R2
+     - A linear split gives a Kvco ratio of 3.3 to 9.
+     - serious
+     - The plan shaped the split as a square. In the whole circuit the frequency against the split
+       turned out steepest at both ends, and the square shape gave a ratio of 21.8. The split is now
+       a symmetric degenerated pair, near linear with soft ends (design notes).
+     - Block bench ``split_sweep`` at three corners, and rows ``kvco_ratio`` (1.76 to 1.99 over the
+       three corners) and ``kvco_ratio_mismatch``.
+   * - R3
+     - The pairs' capacitance does not fit the fixed budget at code 0.
+     - serious
+     - Tail 4.0 mA, pairs budgeted at 0.9 pF a side together.
+     - Block benches ``pair_cap``, ``bank_cap`` and ``buffer_ac`` at tt (table below), and code 8
+       landing at 4.895 GHz at mid-control in the tune bench at tt.
+   * - R4
+     - 6% of fine range needs about 0.21 pF a side of varying capacitance, more than the plan had.
+     - serious
+     - Net varying capacitance budgeted explicitly, feedback pair long (0.4 um).
+     - Rows ``tuning_range`` (6.4 to 11.6% over the three corners) and ``tuning_range_mismatch``;
+       block benches ``pair_cap`` and ``split_sweep``.
+   * - R5
+     - A 1.5% bank step cannot hold 1% after the search.
+     - serious
+     - Step 1.2% at tt, final comparison of c and c+1 over a window twice as long, target rounded
+       to nearest, at least 600 counts in the bench's search window (627 seen).
+     - Rows ``function_tt`` and ``freq_error``. The model row ``search_band_model`` is not built yet.
+   * - R6
+     - An adc_bridge with a dead band gives unknown states, which Icarus counts as extra edges.
+     - serious
+     - Comparator with in_low equal to in_high, equal 3 ps delays, RTL at 1 ps precision.
+     - Row ``count_known_answer`` of the bandsel bench: the first window's count against the
+       zero-crossing frequency times the window (0.43 counts at tt). Its Tcl check has a test that a
+       doubled count fails.
+   * - R7
+     - An internal reference would move the V-to-I centre by a quarter of the half-range with the
+       resistor corner.
+     - serious
+     - vref is a pin, driven in every bench through 1 kOhm.
+     - Tune rows at slow_cold and fast_hot.
+   * - R8
+     - A kick at the enable edge decays before the pairs have gain.
+     - serious
+     - The kick is released when the supply current reaches 90% of its final value; the bench fails
+       when the tank is under 10 mV 5 ns after the kick.
+     - Row ``startup``: 47.1 ns at slow_cold, after three recorded attempts on the bias start-up.
+   * - R9
+     - The plan's CPU budget was four times too low.
+     - serious
+     - Measured on our own benches: the README records ms per time point and the CI time.
+     - tune: 0.93 ms per accepted point; bandsel: 1.06 ms per point with ``xtrtol=7``.
+   * - R10
+     - Code 8 did not sit at 4.9 GHz.
+     - minor
+     - A small fixed MIM across the tank in the coarse bank (58 fF).
+     - Tune bench at tt: 4.895 GHz at 0.65 V.
+   * - R11
+     - Slow bias nodes could leave a tune point unsettled.
+     - minor
+     - Each point settles 36 ns; the two halves of its window must agree within 0.05%.
+     - Row ``tune_settled``: met at slow_cold and fast_hot, 0.060% at tt (listed as pending).
+   * - R12
+     - The feedback pair's two devices need separate wells or one well on tail_feedback.
+     - minor
+     - Both wells on tail_feedback.
+     - LVS of the drawn core, not built yet (listed as pending).
+   * - R13
+     - The buffer and the bank switches were under-budgeted on the tank.
+     - minor
+     - Re-budgeted in R3.
+     - Block benches ``bank_cap`` and ``buffer_ac``.
+   * - S1
+     - The search could open its first window before vtune has returned to mid-scale, and keep a
+       code 1.7% off.
+     - serious
+     - A ``mid_ready`` input: the first window opens only after the synthesizer asserts it.
+     - The bandsel bench starts with vtune at 0.9 V and asserts mid_ready 80 ns after the start. A
+       logic-bench case that starts with vtune at each end waits for the logic bench (pending).
+   * - S2
+     - Frequency fell with rising vtune, which a charge-pump loop built for positive gain drives to a
+       rail, and no row checked the sign.
+     - serious
+     - The vtune side of the V-to-I now feeds the direct pair, so Kvco is positive.
+     - Row ``kvco_sign``: no slope of the wrong sign at any corner.
+   * - S3
+     - Kvco from 50 mV steps can hide a sharp bend, so a ratio of 4.9 passes as 2.45.
+     - serious
+     - Point pairs 10 mV apart at 0.45, 0.55, 0.65, 0.75 and 0.85 V in the tune staircase.
+     - Rows ``kvco_ratio`` and ``kvco_ratio_mismatch``. The 10 mV sweep over the whole range at
+       every corner outside CI is not run yet (listed as pending).
+
+Recorded block runs
+-------------------
+
+Each table comes from ``signoff sim benches/blocks/blocks.toml BENCH --corner tt,slow_cold,fast_hot``
+on the schematic (``make blocks`` runs them all).
+
+V-to-I sweep (R1), bench ``v2i_dc``, outputs loaded by one tail-source input unit each. in_a is the
+vtune side, which feeds the direct pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - in_a / in_b at 0.4 V (uA)
+     - at 0.65 V
+     - at 0.9 V
+     - Sum, worst deviation from 0.65 V
+     - Sink drain at 0.4 V
+   * - tt
+     - 20.0 / 169.2
+     - 101.5 / 101.5
+     - 192.5 / 29.7
+     - 9.4%
+     - 0.217 V
+   * - slow_cold
+     - 12.4 / 148.7
+     - 87.3 / 87.3
+     - 173.2 / 21.3
+     - 11.4%
+     - 0.139 V
+   * - fast_hot
+     - 26.1 / 184.4
+     - 111.7 / 111.7
+     - 204.9 / 35.6
+     - 7.7%
+     - 0.299 V
+
+Frequency and effective capacitance against the split (R2, R4), bench ``split_sweep``: the core with
+its buffer load, tail inputs fed by bench currents summing to 200 uA (4.0 mA of tail at trim 4), bank
+code 8. The effective capacitance is taken from the frequency and the 0.59 nH primary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feedback input of 200 uA
+     - tt: f (GHz), C a side (fF)
+     - slow_cold
+     - fast_hot
+   * - 10 uA
+     - 5.159, 1613
+     - 5.197, 1590
+     - 5.109, 1645
+   * - 50 uA
+     - 5.024, 1701
+     - 5.057, 1679
+     - 4.974, 1735
+   * - 100 uA
+     - 4.913, 1779
+     - 4.957, 1747
+     - 4.866, 1813
+   * - 150 uA
+     - 4.801, 1863
+     - 4.859, 1819
+     - 4.755, 1899
+   * - 190 uA
+     - 4.632, 2001
+     - 4.694, 1948
+     - 4.627, 2005
+
+Each pair's small-signal capacitance a side against its own tail current, bench ``pair_cap`` (sources
+AC-grounded, tank nodes held at 0 V DC), at 0.2 mA and 3.8 mA: feedback pair 553 to 674 fF at tt, 558
+to 663 fF at slow_cold, 552 to 690 fF at fast_hot; direct pair 103 to 114, 102 to 112 and 104 to
+117 fF. The direct pair's change is 9% of the feedback pair's at tt.
+
+Capacitance a side on the tank at code 0 (R3, R13), against the budget of 1.51 pF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget (fF)
+     - tt (fF)
+     - Run
+   * - Both pairs, 2 mA each
+     - 900
+     - 770
+     - ``pair_cap``
+   * - Coarse bank, switches off
+     - 200
+     - 189 (197 at slow_cold)
+     - ``bank_cap``
+   * - Fixed centring MIM
+     - 
+     - 117
+     - ``bank_cap``
+   * - Output buffer input
+     - 100
+     - 94 (97 at fast_hot)
+     - ``buffer_ac``
+   * - Wiring, estimated
+     - 100
+     - 100
+     - ``spice/vco_core.spice``
+
+The bank's LSB adds 43.3 fF a side at tt (38.3 to 48.3 over the corners), its on-state Q is at least
+45, and its MSB plate settles to within e^-5 in 52.6 ns at slow_cold.

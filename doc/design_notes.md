@@ -29,8 +29,8 @@ term of the transformer-feedback analysis grows at the other.
 - Attempt 1: the shaped split of the first V-to-I (share near zero below 0.55 V). Whole-circuit tune
   bench at tt: Kvco ratio 21.8, with 59 MHz/V between 0.40 and 0.50 V.
 - Fix: a symmetric NMOS pair with about 0.8 kOhm of degeneration a side, whose split is close to
-  linear over 0.4 to 0.9 V and flattens slightly at the ends. Tune bench at tt: Kvco ratio 1.97,
-  range 8.4%.
+  linear over 0.4 to 0.9 V and flattens slightly at the ends. Tune bench: Kvco ratio 1.99 at tt,
+  1.97 at slow_cold and 1.76 at fast_hot, and at most 2.14 over 8 mismatch samples at tt.
 
 ## Kvco polarity
 
@@ -55,19 +55,32 @@ released at 90% of a supply current that was still rising, decayed in a tank wit
 A follower of 40 uA on the L = 2 um sink family broke the V-to-I's reference loop at slow_cold (19 uA
 in place of 180 uA); the follower was then sized 4/2 um, which holds at every corner.
 
-## Direct pair too narrow for its tail
+## Direct pair width, headroom against Kvco
 
-With the direct pair at 30/0.2 um, its common source sat at 0.94 V with vtune at 0.9 V at tt (probe
-deck, mean over 30 ns), leaving the cascoded tail 0.26 V, so the mirror left saturation. Steps of
-vtune then rang for tens of nanoseconds as a slow amplitude and frequency modulation (about 12 ns
-period, 0.9% of amplitude, 0.09% of frequency, tune bench at tt), which spoilt the 10 mV Kvco
-pairs. The direct pair was widened to 60/0.2 um: its source sits at 0.74 V at slow_cold with vtune at
-0.9 V, and the feedback pair's at 0.72 V with vtune at 0.4 V.
+With the direct pair at 30/0.2 um its common source sat at 0.94 V with vtune at 0.9 V at tt (probe
+deck, mean over 30 ns), leaving the cascoded tail 0.26 V. After large vtune steps the tank also showed
+a slow amplitude and frequency modulation (about 12 ns period, 0.9% of amplitude and 0.09% of
+frequency, tune bench at tt) that decays over tens of nanoseconds. Wider direct pairs were tried to
+give the tail more headroom (tune bench, three corners, 50 ns steps where noted):
+
+- 60/0.2 um: source at 0.74 V at slow_cold with vtune at 0.9 V, but Kvco ratio 5.6 at tt and 8.2 at
+  slow_cold, range 6.6% at tt.
+- 40/0.13 um: Kvco ratio 8.5 at tt and 10.8 at slow_cold, range 6.8% at tt.
+- 30/0.2 um, kept: Kvco ratio 1.99 at tt, 1.97 at slow_cold and 1.76 at fast_hot, range 8.4%,
+  11.6% and 6.4%, swing at least 734 mVpp.
+
+A wider direct pair drives a larger swing as its current rises, and its own capacitance rises with
+it, which cancels the tuning at the top of the control range. The modulation after steps remains at
+tt: the two halves of the 0.75 V point differ by 0.060% against the 0.05% of the settling check
+(row tune_settled, pending). Its cause is not found yet.
 
 ## Bench failures
 
 - The start-up deck's `reset` between its two runs reloaded the circuit and dropped the `alter` that
-  releases the kick, so the kick never came. The second run now follows the `alter` directly.
+  releases the kick, so the kick never came. Without the `reset`, the second run began from a
+  meaningless operating point (the printed initial solution had a source node at -6.5 V). The kick
+  time is now a parameter moved by `alterparam` before the `reset`, which survives it, and the noise
+  and split-sweep decks move vtune, en and the split the same way.
 - In the noise deck a `.save` list left `.noise` with nothing to save, and vectors made in one plot
   were lost when the next analysis made its own. The deck keeps every vector and carries figures
   between analyses in variables.

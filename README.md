@@ -1,0 +1,128 @@
+# kaogmtank
+
+kaogmtank is a varactorless LC VCO hard macro at 4.9 GHz on IHP SG13G2, for the synthesizer of a
+2.4 GHz Wi-Fi and Bluetooth transceiver whose divide-by-two makes the quadrature LO. Its tank holds no
+varactor. Fine tuning moves tail current between two cross-coupled sg13_lv PMOS pairs that share the
+tank: one returns through the secondary of the tank transformer and one is direct, and the split sets
+the loop phase and the pairs' capacitance, and so the frequency. A 4-bit MIM bank sets the band, and a
+band-select state machine in SystemVerilog finds its code by counting the VCO against a reference.
+
+## Block diagram
+
+```
+            vdd
+             |
+  ibias -> [v2i: bias + en] ---------------------------+
+             |                                          |
+  vtune -> [v2i] --in_a,in_b--> [tail_source] <- trim[2:0]
+  vref  ->   NMOS pair,          two cascoded PMOS mirrors
+             degenerated         |                  |
+                           tail_feedback       tail_direct
+                                 |                  |
+                      Ls (secondary, lumped)        |
+                                 |                  |
+                          [gm_feedback]       [gm_direct]
+                                 \                  /
+                          tank_p / tank_n (Ld to ground, lumped)
+                                 |       |
+               bank[3:0] -> [coarse_bank]  [out_buffer] -> out_p / out_n
+                                 ^
+   clk_ref, count_clk, target -> [band_select] -> hold_mid, cal_busy, cal_done
+```
+
+The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtune (positive Kvco).
+
+## Results
+
+Every figure below is from the schematic: kit models, junction areas from the kit's device
+subcircuits, and estimated wire loads. No layout is drawn yet. Each comes from a
+`signoff sim signoff/kaogmtank.toml BENCH --corner ...` run of that bench, the same decks that
+`signoff run` judges; the worst corner is given, with the others in brackets.
+
+| row | limit | figure | corners | bench |
+|---|---|---|---|---|
+| function_tt: frequency error after the band search | at most 1% | 0.10% (code 8, 4.895 GHz) | tt | bandsel |
+| freq_error | at most 1% | 0.63% at slow_cold (tt 0.10%, fast_hot 0.07%) | all | bandsel |
+| tuning_range at bank code 8 | at least 4% | 6.4% at fast_hot (tt 8.4%, slow_cold 11.6%) | all | tune |
+| kvco_ratio over the central 80% | at most 2.5 | 1.99 at tt (slow_cold 1.97, fast_hot 1.76) | all | tune |
+| swing, least over the control range | at least 400 mVpp | 734 mVpp at slow_cold (tt 947, fast_hot 1095) | all | tune |
+| tuning_range_mismatch, 8 samples | at least 4% | 7.9% | tt | tune |
+| kvco_ratio_mismatch, 8 samples | at most 2.5 | 2.14 | tt | tune |
+| startup, enable to 90% of final amplitude | at most 50 ns | 46.3 ns | slow_cold | startup |
+| power, buffer included | at most 10 mW | 7.86 mW | tt | power |
+| phase_noise, Leeson estimate (stretch) | -105 dBc/Hz | -113.3 dBc/Hz at slow_cold (tt -113.6, fast_hot -113.7) | all | noise |
+| fom_t from the estimate (stretch) | none | -173.7 dBc/Hz at fast_hot (tt -177.1, slow_cold -180.7) | all | noise |
+| kvco_sign, slopes of the wrong sign | 0 | 0 | all | tune |
+| count_known_answer, first window against f x window | at most 1 count | 0.56 at slow_cold (tt 0.43, fast_hot 0.05) | all | bandsel |
+| tune_settled, drift within a tune point | at most 0.05% | 0.060% at tt, not met | all | tune |
+
+The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise bench takes the noise factor from `.noise` at the operating point, the loaded
+tank Q from an `.ac` run with the pairs off, and the signal power from a transient, and applies
+Leeson's formula. The model, logic and flow rows, the drawn core and the planted faults are not built
+yet; `signoff/pending` lists them.
+
+## Sign-off
+
+The project needs `signoff` (installed on the machine image), which judges every row of the
+specification over the corners and mismatch. Only a last line of SIGNOFF PASS is signed off. Today the
+verdict is SIGNOFF OPEN: every item that fails is listed, with its reason, in `signoff/pending`, which
+`.ci/run` prints. That list also holds every part of the specification that is not built yet.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make typical` | builds the netlists and the RTL, then runs the whole circuit at the typical corner (band search with band_select in the loop, the tune staircase and supply power) and prints its figures |
+| `make test` | runs the tests of the measurement scripts; this is what `.ci/run` calls |
+| `make signoff` | `signoff run signoff/kaogmtank.toml`, every bench at every corner |
+| `make blocks` | the block characterisation runs behind the design review, at tt, slow_cold and fast_hot |
+
+`make typical CORNER=slow_cold` runs the same benches at another corner.
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | in | 50 uA into the pin |
+| en | in | high to run; low turns every current off |
+| vtune | in | control, 0.4 to 0.9 V; frequency rises with vtune |
+| vref | in | the synthesizer's mid-scale, 0.65 V; the V-to-I is centred on it |
+| trim[2:0] | in | tail current 3.2 mA (code 0) to 4.6 mA (code 7), 4.0 mA at code 4 |
+| out_p, out_n | out | buffered differential output, for 100 fF a side |
+| clk_ref, rst_n, cal_start, mid_ready, count_clk, target[11:0], window[1:0] | in | band search; see below |
+| bank_manual[3:0], manual | in | bank override for test |
+| cal_busy, cal_done, hold_mid | out | search state; the synthesizer holds vtune at vref while hold_mid is high |
+
+The band search starts on a rising cal_start. It raises hold_mid and waits for mid_ready, which the
+synthesizer asserts once vtune has settled at vref and count_clk runs. Each trial code then settles for
+8 clk_ref cycles and is counted over 16 << window cycles (the long window, twice that, is used for the
+final choice between c and c+1). target is the count expected over the long window. Windows shorter
+than 128 cycles are for test only.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | the six leaf schematics; four are typed out by the scripts in xschem/gen/ |
+| spice/ | the core and top levels and the lumped transformer |
+| rtl/ | band_select.sv |
+| benches/ | one ngspice deck per locked bench, and block characterisation decks in benches/blocks/ |
+| meas/ | Tcl measurement scripts |
+| tests/ | tests of the measurement scripts; inputs written here are in tests/cases/ |
+| signoff/ | the configuration, the project copy of the locked limits, and the pending list |
+| doc/ | design notes and the design review table |
+
+## Simulation cost
+
+ngspice runs single-threaded, at about 1 ms for each accepted time point of the whole circuit:
+
+| bench | simulated | time points | CPU time | ms per point |
+|---|---|---|---|---|
+| tune, tt | 820 ns | 604,000 | 818 s | 1.36 (with 12 other runs on 8 cores) |
+| tune, tt, 40 ns steps | 660 ns | 485,000 | 448 s | 0.93 (with 3 other runs) |
+| bandsel, tt | 1.8 us | 1,274,000 | 1355 s | 1.06 |
+
+The band-search deck sets `xtrtol=7`: any XSPICE device makes ngspice drop trtol to 1 for the whole
+deck, which gave 3.3 million points for 2.1 us.
