@@ -168,21 +168,21 @@ code 8. The effective capacitance is taken from the frequency and the 0.59 nH pr
      - 5.197, 1590
      - 5.109, 1645
    * - 50 uA
-     - 5.024, 1701
-     - 5.057, 1679
-     - 4.974, 1735
+     - 5.017, 1705
+     - 5.051, 1683
+     - 4.967, 1740
    * - 100 uA
-     - 4.913, 1779
-     - 4.957, 1747
+     - 4.912, 1779
+     - 4.955, 1749
      - 4.866, 1813
    * - 150 uA
-     - 4.801, 1863
-     - 4.859, 1819
-     - 4.755, 1899
+     - 4.804, 1860
+     - 4.861, 1817
+     - 4.759, 1896
    * - 190 uA
-     - 4.632, 2001
-     - 4.694, 1948
-     - 4.627, 2005
+     - 4.645, 1990
+     - 4.710, 1935
+     - 4.633, 2000
 
 Each pair's small-signal capacitance a side against its own tail current, bench ``pair_cap`` (sources
 AC-grounded, tank nodes held at 0 V DC), at 0.2 mA and 3.8 mA: feedback pair 553 to 674 fF at tt, 558
