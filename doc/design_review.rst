@@ -74,7 +74,8 @@ Figures are from the schematic (kit models, estimated wire loads).
      - The plan's CPU budget was four times too low.
      - serious
      - Measured on our own benches: the README records ms per time point and the CI time.
-     - tune: 0.93 ms per accepted point; bandsel: 1.06 ms per point with ``xtrtol=7``.
+     - tune: 0.93 to 1.36 ms per accepted point; bandsel: 1.06 ms per point with ``xtrtol=7``; the
+       whole of ``.ci/run`` about 29 minutes on 8 cores.
    * - R10
      - Code 8 did not sit at 4.9 GHz.
      - minor

@@ -126,3 +126,8 @@ ngspice runs single-threaded, at about 1 ms for each accepted time point of the 
 
 The band-search deck sets `xtrtol=7`: any XSPICE device makes ngspice drop trtol to 1 for the whole
 deck, which gave 3.3 million points for 2.1 us.
+
+The whole of `.ci/run` on a clean clone took about 29 minutes on 8 cores (its spec check 1590 s, with
+the 14 tune runs, three band searches, three noise runs, start-up and power packed in parallel),
+against the 30-minute aim and the 120-minute limit. On a 2-core machine it would take about three
+times as long.
