@@ -1,8 +1,9 @@
 * Capacitance per side that each cross-coupled pair puts on the tank, against its current
 Vdd vdd 0 {vdd}
+.param tail_current=2m
 
 * FEEDBACK PAIR: sources tied to the tail, which is an AC ground
-Itail_feedback vdd tail_feedback 2m
+Itail_feedback vdd tail_feedback {tail_current}
 Cdecouple_feedback tail_feedback 0 100p
 Xfeedback fb_p fb_n tail_feedback tail_feedback tail_feedback gm_feedback
 Lhold_fb_p fb_p 0 1u
@@ -10,7 +11,7 @@ Lhold_fb_n fb_n 0 1u
 Iprobe_fb fb_n fb_p dc 0 ac 1
 
 * DIRECT PAIR
-Itail_direct vdd tail_direct 2m
+Itail_direct vdd tail_direct {tail_current}
 Cdecouple_direct tail_direct 0 100p
 Xdirect di_p di_n tail_direct gm_direct
 Lhold_di_p di_p 0 1u
@@ -22,8 +23,8 @@ Iprobe_di di_n di_p dc 0 ac 1
 let f0 = 4.9e9
 let w0 = 2 * pi * f0
 foreach current 0.2m 1m 2m 3m 3.8m
-  alter itail_feedback dc = $current
-  alter itail_direct dc = $current
+  alterparam tail_current = $current
+  reset
   ac lin 1 4.9e9 4.9e9
   let cfb = 2 * (imag(1 / (v(fb_p) - v(fb_n))) / w0 + 1 / (w0^2 * 2e-6)) * 1e15
   let cdi = 2 * (imag(1 / (v(di_p) - v(di_n))) / w0 + 1 / (w0^2 * 2e-6)) * 1e15
