@@ -85,4 +85,3 @@ T {200 Ohm: output near 0.2 V, pole above 4.9 GHz with 100 fF} 1260 580 0 0 0.3 
 C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RLP w=2e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 570 0 1 {name=l55 lab=out_p}
 C {lab_pin.sym} 1800 630 0 1 {name=l56 lab=vss}
-T {Typed out by xschem/gen/bank_buffer.py: edit the script, not this file} -600 -480 0 0 0.3 0.3 {}

@@ -1,4 +1,4 @@
-"""Writes an xschem schematic from a device list; used by v2i.py and tail_source.py."""
+"""Writes an xschem schematic from a device list; used by tail_source.py and coarse_bank.py."""
 import os
 import sys
 
@@ -6,9 +6,10 @@ OFFS = {
     "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
     "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
     "rppd": {"p": (0, -30), "m": (0, 30)},
+    "cmim": {"c0": (0, -30), "c1": (0, 30)},
 }
 SYM = {"pmos": "sg13g2_pr/sg13_lv_pmos.sym", "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
-       "rppd": "sg13g2_pr/rppd.sym"}
+       "rppd": "sg13g2_pr/rppd.sym", "cmim": "sg13g2_pr/cap_cmim.sym"}
 
 
 def fmt_um(v):
@@ -45,6 +46,14 @@ class Sheet:
                           % (SYM["rppd"], x, y, name, ("%g" % w), ("%g" % l), body))
         self.label(x, y - 30, p, True)
         self.label(x, y + 30, m, True)
+        if note:
+            self.text(x + 70, y - 20, note)
+
+    def cap(self, name, x, y, side, top, bottom, note=None):
+        self.lines.append("C {%s} %d %d 0 0 {name=%s w=%se-6 l=%se-6 m=1 model=cap_cmim spiceprefix=X}"
+                          % (SYM["cmim"], x, y, name, ("%g" % side), ("%g" % side)))
+        self.label(x, y - 30, top, True)
+        self.label(x, y + 30, bottom, True)
         if note:
             self.text(x + 70, y - 20, note)
 

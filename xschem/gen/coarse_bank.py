@@ -1,0 +1,44 @@
+import sys
+from sheet import Sheet
+import bank_sizes
+
+sizes = bank_sizes.read()
+s = Sheet()
+s.ports(["tank_p", "tank_n", "bank0", "bank1", "bank2", "bank3", "vdd", "vss"])
+
+s.cap("CFIX", -400, 200, sizes["fixed_cap_side"], "tank_p", "tank_n",
+      "fixed centring cap across the tank: puts code 8 at 4.9 GHz at tt")
+
+# off-plate bias
+# The off plates carry the tank swing through their MIMs, so they are held at
+# about 0.7 vdd rather than vdd to keep the off switches' gate-drain voltage
+# within the thin oxide's rating at the top of the plate swing.
+s.res("RH", -400, 600, 0.5, 18, "vdd", "plate_high", "vss", "divider, about 30 uA: plate_high near 0.7 vdd")
+s.res("RL", -400, 800, 0.5, 46, "plate_high", "vss", "vss")
+
+width = sizes["switch_width_per_unit"]
+fingers = int(sizes["switch_fingers_per_unit"])
+for bit, units in enumerate(sizes["units"]):
+    left = bit * 1400
+    s.text(left, -120, "BIT %d" % bit)
+    for unit in range(units):
+        row = unit * 120
+        note = "unit: about 43 fF step once the off-state share is taken" if bit == 0 and unit == 0 else None
+        s.cap("CP%d_%d" % (bit, unit), left, row, sizes["unit_cap_side"], "tank_p", "plate_a%d" % bit, note)
+        s.cap("CN%d_%d" % (bit, unit), left + 400, row, sizes["unit_cap_side"], "tank_n", "plate_b%d" % bit)
+
+    base = units * 120 + 200
+    s.mos("nmos", "MS%d" % bit, left, base, width * units, 0.13, fingers * units,
+          "plate_a%d" % bit, "bank%d" % bit, "plate_b%d" % bit, "vss",
+          "32 um a unit: Q above 45 on, off share under 200 fF" if bit == 0 else None)
+    s.mos("pmos", "MP%d" % bit, left, base + 200, 4, 0.13, 1, "bias%d" % bit, "bank%d" % bit, "plate_high", "vdd",
+          "off bit: plates to plate_high" if bit == 0 else None)
+    s.mos("nmos", "MN%d" % bit, left, base + 400, 2, 0.13, 1, "bias%d" % bit, "bank%d" % bit, "vss", "vss",
+          "on bit: plates to ground" if bit == 0 else None)
+    s.res("RA%d" % bit, left + 400, base + 200, sizes["plate_res_width"], sizes["plate_res_length"],
+          "bias%d" % bit, "plate_a%d" % bit, "vss",
+          "12 kOhm: MSB plate tau under 12 ns, light tank loading" if bit == 0 else None)
+    s.res("RB%d" % bit, left + 400, base + 400, sizes["plate_res_width"], sizes["plate_res_length"],
+          "bias%d" % bit, "plate_b%d" % bit, "vss")
+
+s.write(sys.argv[1])
