@@ -2,7 +2,7 @@
 
 export PDK := ihp-sg13g2
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := gm_feedback gm_direct tail_source coarse_bank v2i out_buffer
+CELLS := gm_feedback gm_direct tail_source coarse_bank v2i_pair v2i_sink out_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kaogmtank.toml
 CORNER ?= tt

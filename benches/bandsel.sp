@@ -1,6 +1,7 @@
 * kaogmtank band search on transistors, band_select in Icarus through d_cosim
 .include spice/transformer.spice
 .include spice/vco_core.spice
+.include spice/v2i.spice
 .include spice/kaogmtank_vco.spice
 
 * SUPPLY AND BIAS

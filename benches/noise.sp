@@ -1,6 +1,7 @@
 * kaogmtank phase-noise estimate: Leeson from .noise and the loaded tank Q
 .include spice/transformer.spice
 .include spice/vco_core.spice
+.include spice/v2i.spice
 .include spice/kaogmtank_vco.spice
 
 * SUPPLY AND BIAS
@@ -51,7 +52,8 @@ meas tran tank_high max vtank from=25n to=40n
 meas tran tank_low min vtank from=25n to=40n
 let amplitude = (tank_high - tank_low) / 2
 meas tran supply_avg avg supply from=25n to=40n
-let power_mw = @vdd[dc] * (supply_avg + 50e-6) * 1e3
+* Ibias is drawn from vdd, so i(vdd) already carries it
+let power_mw = @vdd[dc] * supply_avg * 1e3
 set f0_value = "$&f0_hz"
 set amplitude_value = "$&amplitude"
 set power_value = "$&power_mw"

@@ -1,6 +1,7 @@
 * kaogmtank supply power while oscillating, buffer loaded
 .include spice/transformer.spice
 .include spice/vco_core.spice
+.include spice/v2i.spice
 .include spice/kaogmtank_vco.spice
 
 * SUPPLY AND BIAS
@@ -39,8 +40,8 @@ let vtank = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran supply_avg avg supply from=30n to=60n
 meas tran tank_high max vtank from=30n to=60n
 meas tran tank_low min vtank from=30n to=60n
-* the bias current is drawn from the same supply in the product
-let power_mw = @vdd[dc] * (supply_avg + 50e-6) * 1e3
+* Ibias is drawn from vdd, so i(vdd) already carries it
+let power_mw = @vdd[dc] * supply_avg * 1e3
 let swing_mvpp = (tank_high - tank_low) * 1e3
 echo "power_mw = $&power_mw"
 echo "swing_mvpp = $&swing_mvpp"

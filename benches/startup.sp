@@ -1,6 +1,7 @@
 * kaogmtank start-up: enable edge, then a 1 mV differential kick
 .include spice/transformer.spice
 .include spice/vco_core.spice
+.include spice/v2i.spice
 .include spice/kaogmtank_vco.spice
 
 * SUPPLY AND BIAS

@@ -1,6 +1,7 @@
 * kaogmtank fine tuning: one staircase of vtune at bank code 8
 .include spice/transformer.spice
 .include spice/vco_core.spice
+.include spice/v2i.spice
 .include spice/kaogmtank_vco.spice
 
 * SUPPLY AND BIAS

@@ -6,6 +6,7 @@ source [file join $root meas tune.tcl]
 source [file join $root meas startup.tcl]
 source [file join $root meas leeson.tcl]
 source [file join $root meas bandsel.tcl]
+source [file join $root meas loop.tcl]
 
 set passed 0
 set failed 0
@@ -60,6 +61,7 @@ source [file join $root tests tune_tests.tcl]
 source [file join $root tests startup_tests.tcl]
 source [file join $root tests leeson_tests.tcl]
 source [file join $root tests bandsel_tests.tcl]
+source [file join $root tests loop_tests.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,4 +1,5 @@
 v2i DC transfer: vtune sweep with tail_source input stand-ins
+.include spice/v2i.spice
 
 Vdd vdd 0 {vdd}
 Ven en_drive 0 {vdd}

@@ -1,0 +1,92 @@
+* kaogmtank peak device voltages on the tank, plate and tail nets, vtune at both ends
+.include spice/transformer.spice
+.include spice/vco_core.spice
+.include spice/v2i.spice
+.include spice/kaogmtank_vco.spice
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 50u
+Rbias_source vdd ibias 10meg
+
+* PINS: en high, trim 4, bank 8, vtune moved between runs
+.param vtune_level=0.4
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vtune_source vtune_drive 0 {vtune_level}
+Rtune vtune_drive vtune 1k
+Vref_source vref_drive 0 0.65
+Rref vref_drive vref 1k
+Vhigh high 0 {vdd}
+Rtrim2 high trim2 1k
+Rtrim1 0 trim1 1k
+Rtrim0 0 trim0 1k
+Rbank3 high bank3 1k
+Rbank2 0 bank2 1k
+Rbank1 0 bank1 1k
+Rbank0 0 bank0 1k
+
+Xdut vdd 0 ibias en vtune vref trim0 trim1 trim2 bank0 bank1 bank2 bank3 out_p out_n kaogmtank_vco
+XCload_p out_p 0 cap_cmim w=8.165u l=8.165u
+XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
+
+.ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
+.tran 1p 40n 0 2p
+
+.control
+foreach level 0.4 0.9
+  alterparam vtune_level = $level
+  reset
+  run
+
+  * FEEDBACK PAIR (d, g, s)
+  let feedback_m1_vgs = abs(v(xdut.tank_n) - v(xdut.src_p))
+  let feedback_m1_vgd = abs(v(xdut.tank_n) - v(xdut.tank_p))
+  let feedback_m1_vds = abs(v(xdut.tank_p) - v(xdut.src_p))
+  let feedback_m2_vgs = abs(v(xdut.tank_p) - v(xdut.src_n))
+  let feedback_m2_vds = abs(v(xdut.tank_n) - v(xdut.src_n))
+
+  * DIRECT PAIR
+  let direct_m1_vgs = abs(v(xdut.tank_n) - v(xdut.xcore.tail_direct))
+  let direct_m1_vds = abs(v(xdut.tank_p) - v(xdut.xcore.tail_direct))
+  let direct_m2_vgs = abs(v(xdut.tank_p) - v(xdut.xcore.tail_direct))
+  let direct_m2_vds = abs(v(xdut.tank_n) - v(xdut.xcore.tail_direct))
+
+  * BANK SWITCHES, gate to each plate and across
+  let switch_bit0_vgd = abs(v(bank0) - v(xdut.xcore.xbank.plate_a0))
+  let switch_bit0_vgs = abs(v(bank0) - v(xdut.xcore.xbank.plate_b0))
+  let switch_bit0_vds = abs(v(xdut.xcore.xbank.plate_a0) - v(xdut.xcore.xbank.plate_b0))
+  let switch_bit1_vgd = abs(v(bank1) - v(xdut.xcore.xbank.plate_a1))
+  let switch_bit1_vgs = abs(v(bank1) - v(xdut.xcore.xbank.plate_b1))
+  let switch_bit1_vds = abs(v(xdut.xcore.xbank.plate_a1) - v(xdut.xcore.xbank.plate_b1))
+  let switch_bit2_vgd = abs(v(bank2) - v(xdut.xcore.xbank.plate_a2))
+  let switch_bit2_vgs = abs(v(bank2) - v(xdut.xcore.xbank.plate_b2))
+  let switch_bit2_vds = abs(v(xdut.xcore.xbank.plate_a2) - v(xdut.xcore.xbank.plate_b2))
+  let switch_bit3_vgd = abs(v(bank3) - v(xdut.xcore.xbank.plate_a3))
+  let switch_bit3_vgs = abs(v(bank3) - v(xdut.xcore.xbank.plate_b3))
+  let switch_bit3_vds = abs(v(xdut.xcore.xbank.plate_a3) - v(xdut.xcore.xbank.plate_b3))
+
+  * TAIL CASCODES, 16-unit groups
+  let cascode_feedback_vgs = abs(v(xdut.xcore.xtail.vc) - v(xdut.xcore.xtail.sa_16))
+  let cascode_feedback_vgd = abs(v(xdut.xcore.xtail.vc) - v(xdut.tail_feedback))
+  let cascode_feedback_vds = abs(v(xdut.tail_feedback) - v(xdut.xcore.xtail.sa_16))
+  let cascode_direct_vgs = abs(v(xdut.xcore.xtail.vc) - v(xdut.xcore.xtail.sb_16))
+  let cascode_direct_vgd = abs(v(xdut.xcore.xtail.vc) - v(xdut.xcore.tail_direct))
+  let cascode_direct_vds = abs(v(xdut.xcore.tail_direct) - v(xdut.xcore.xtail.sb_16))
+
+  * BUFFER INPUTS
+  let buffer_inp_vgs = abs(v(xdut.tank_p) - v(xdut.xbuffer.tail))
+  let buffer_inp_vgd = abs(v(xdut.tank_p) - v(out_n))
+  let buffer_inp_vds = abs(v(out_n) - v(xdut.xbuffer.tail))
+
+  foreach name feedback_m1_vgs feedback_m1_vgd feedback_m1_vds feedback_m2_vgs feedback_m2_vds direct_m1_vgs direct_m1_vds direct_m2_vgs direct_m2_vds switch_bit0_vgd switch_bit0_vgs switch_bit0_vds switch_bit1_vgd switch_bit1_vgs switch_bit1_vds switch_bit2_vgd switch_bit2_vgs switch_bit2_vds switch_bit3_vgd switch_bit3_vgs switch_bit3_vds cascode_feedback_vgs cascode_feedback_vgd cascode_feedback_vds cascode_direct_vgs cascode_direct_vgd cascode_direct_vds buffer_inp_vgs buffer_inp_vgd buffer_inp_vds
+    meas tran peak max $name from=25n to=40n
+    echo "$name"_at_$level = "$&peak"
+  end
+  meas tran tank_low min v(xdut.tank_p) from=25n to=40n
+  meas tran plate_high_dc avg v(xdut.xcore.xbank.plate_high) from=25n to=40n
+  echo tank_low_at_$level = "$&tank_low"
+  echo plate_high_at_$level = "$&plate_high_dc"
+end
+.endc
+.end
