@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kaogmtank.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl test typical signoff blocks clean
+.PHONY: all netlists rtl test rule-check typical signoff blocks clean
 
 all: netlists rtl
 
@@ -33,6 +33,10 @@ build/rtl/band_select.vvp: rtl/band_select.sv
 # TESTS OF THE MEASUREMENT SCRIPTS
 test:
 	tclsh tests/run.tcl
+
+# OWN RULE CHECKS
+rule-check:
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/rule_check.py build/layout/vco_core.gds vco_core
 
 # WHOLE CIRCUIT AT ONE CORNER
 typical: all

@@ -60,6 +60,7 @@ source [file join $root tests tune_tests.tcl]
 source [file join $root tests startup_tests.tcl]
 source [file join $root tests leeson_tests.tcl]
 source [file join $root tests bandsel_tests.tcl]
+source [file join $root tests rule_check_tests.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
