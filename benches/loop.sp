@@ -18,16 +18,16 @@ Rtrim2 high trim2 1k
 Rtrim1 0 trim1 1k
 Rtrim0 0 trim0 1k
 
-* V-TO-I, WIRED AS spice/v2i.spice WIRES IT, DIODE CONNECTION BROKEN
-* The replica's drain (wb_drain, with the reference current and the start-up
-* kick) and the sink gates (wb_gate) meet through a 0 V source and a 0 A
-* shunt source, so the operating point is that of the closed loop.
-Xpair vtune vref in_a in_b ibias en vdd 0 wb_drain fa fb tail v2i_pair
-Xsink wb_gate wb_drain fa fb tail en 0 v2i_sink
+* V-TO-I, WIRED AS spice/v2i.spice WIRES IT, LOOP BROKEN AT wb
+* The follower's output (wb_drive) and the sink gates (wb_gate) meet through
+* a 0 V source and a 0 A shunt source, so the operating point is that of the
+* closed loop.
+Xpair vtune vref in_a in_b ibias en vdd 0 wb_drive rt fa fb tail v2i_pair
+Xsink wb_gate rt fa fb tail en 0 v2i_sink
 Cwire_wb wb_gate 0 30f
 Cwire_tail tail 0 20f
 .param inject_v=1 inject_i=0
-Vinject wb_drain wb_gate dc 0 ac {inject_v}
+Vinject wb_drive wb_gate dc 0 ac {inject_v}
 Iinject 0 wb_gate dc 0 ac {inject_i}
 
 * NEXT STAGE: the tail source, its outputs near the pairs' source voltage
@@ -53,6 +53,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata loop.dat t_re t_im
 op
-print v(wb_gate) v(tail) v(in_a) v(in_b)
+print v(wb_gate) v(xpair.top) v(rt) v(tail)
 .endc
 .end

@@ -16,11 +16,11 @@ C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=CFIX w=6.2e-6 l=6.2e-6 m=1 model=c
 C {lab_pin.sym} -400 170 0 1 {name=l9 lab=tank_p}
 C {lab_pin.sym} -400 230 0 1 {name=l10 lab=tank_n}
 T {fixed centring cap across the tank: puts code 8 at 4.9 GHz at tt} -330 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -400 600 0 0 {name=RH w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 600 0 0 {name=RH w=0.5e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 570 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} -400 630 0 1 {name=l12 lab=plate_high}
-T {divider, about 30 uA: plate_high near 0.7 vdd} -330 580 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -400 800 0 0 {name=RL w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {divider, about 36 uA: plate_high near 0.6 vdd} -330 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -400 800 0 0 {name=RL w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 770 0 1 {name=l13 lab=plate_high}
 C {lab_pin.sym} -400 830 0 1 {name=l14 lab=vss}
 T {BIT 0} 0 -120 0 0 0.25 0.25 {}

@@ -12,18 +12,18 @@ C {iopin.sym} -400 -120 0 0 {name=p5 lab=tail}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=en}
 C {iopin.sym} -400 -80 0 0 {name=p7 lab=vss}
 T {WEAK-INVERSION SINK FAMILY, UNITS OF 5/0.5 UM AT 2.5 UA} 0 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M10 l=0.5u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M10 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=replica}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=wb}
 C {lab_pin.sym} 20 30 0 1 {name=l10 lab=ns}
 C {lab_pin.sym} 20 0 0 1 {name=l11 lab=vss}
-T {32 units at 80 uA, diode-connected one level up: gm/C of wb gives a 2 ns pole, no second pole in the loop} 70 -20 0 0 0.25 0.25 {}
+T {8 units: the replica loop's 20 uA} 70 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M19 l=0.5u w=360u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l12 lab=tail}
 C {lab_pin.sym} -20 200 0 0 {name=l13 lab=wb}
 C {lab_pin.sym} 20 230 0 1 {name=l14 lab=ns}
 C {lab_pin.sym} 20 200 0 1 {name=l15 lab=vss}
-T {72 units: 180 uA, Vdsat under 80 mV at ss -40 C} 70 180 0 0 0.25 0.25 {}
+T {72 units: 180 uA, Vdsat under 80 mV at ss -40 C; L = 0.5 um keeps the wb line near 2 pF} 70 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M16 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l16 lab=fa}
 C {lab_pin.sym} -20 400 0 0 {name=l17 lab=wb}

@@ -37,6 +37,7 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 foreach level 0.4 0.9
   alterparam vtune_level = $level
   reset
+  echo vtune_level = $level
   run
 
   * FEEDBACK PAIR (d, g, s)
@@ -81,12 +82,12 @@ foreach level 0.4 0.9
 
   foreach name feedback_m1_vgs feedback_m1_vgd feedback_m1_vds feedback_m2_vgs feedback_m2_vds direct_m1_vgs direct_m1_vds direct_m2_vgs direct_m2_vds switch_bit0_vgd switch_bit0_vgs switch_bit0_vds switch_bit1_vgd switch_bit1_vgs switch_bit1_vds switch_bit2_vgd switch_bit2_vgs switch_bit2_vds switch_bit3_vgd switch_bit3_vgs switch_bit3_vds cascode_feedback_vgs cascode_feedback_vgd cascode_feedback_vds cascode_direct_vgs cascode_direct_vgd cascode_direct_vds buffer_inp_vgs buffer_inp_vgd buffer_inp_vds
     meas tran peak max $name from=25n to=40n
-    echo "$name"_at_$level = "$&peak"
+    echo $name = $&peak
   end
   meas tran tank_low min v(xdut.tank_p) from=25n to=40n
   meas tran plate_high_dc avg v(xdut.xcore.xbank.plate_high) from=25n to=40n
-  echo tank_low_at_$level = "$&tank_low"
-  echo plate_high_at_$level = "$&plate_high_dc"
+  echo tank_low = $&tank_low
+  echo plate_high = $&plate_high_dc
 end
 .endc
 .end

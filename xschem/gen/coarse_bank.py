@@ -11,10 +11,10 @@ s.cap("CFIX", -400, 200, sizes["fixed_cap_side"], "tank_p", "tank_n",
 
 # off-plate bias
 # The off plates carry the tank swing through their MIMs, so they are held at
-# about 0.7 vdd rather than vdd to keep the off switches' gate-drain voltage
+# about 0.6 vdd rather than vdd to keep the off switches' gate-drain voltage
 # within the thin oxide's rating at the top of the plate swing.
-s.res("RH", -400, 600, 0.5, 18, "vdd", "plate_high", "vss", "divider, about 30 uA: plate_high near 0.7 vdd")
-s.res("RL", -400, 800, 0.5, 46, "plate_high", "vss", "vss")
+s.res("RH", -400, 600, 0.5, 26, "vdd", "plate_high", "vss", "divider, about 36 uA: plate_high near 0.6 vdd")
+s.res("RL", -400, 800, 0.5, 38, "plate_high", "vss", "vss")
 
 width = sizes["switch_width_per_unit"]
 fingers = int(sizes["switch_fingers_per_unit"])
