@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kaogmtank.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl test typical signoff blocks clean
+.PHONY: all netlists rtl test typical signoff blocks layout plot clean
 
 all: netlists rtl
 
@@ -22,6 +22,22 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath build/xschem) -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; exit 1; }
+
+# DRAWN CORE
+# The LVS schematic is the core level with the four drawn leaves under it.
+CORE_LEAVES := gm_feedback gm_direct tail_source coarse_bank
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/vco_core.gds build/spice/vco_core.spice
+
+build/layout/vco_core.gds: layout/vco_core.py xschem/gen/bank_sizes.py xschem/gen/coarse_bank_sizes.tsv
+	@mkdir -p build/layout
+	klayout -zz -r layout/vco_core.py
+
+build/spice/vco_core.spice: spice/vco_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/spice
+	cat $^ > $@
 
 # RTL FOR D_COSIM
 rtl: build/rtl/band_select.vvp

@@ -7,12 +7,4 @@ Xdirect tank_p tank_n tail_direct gm_direct
 Xtail i_feedback i_direct tail_feedback tail_direct trim0 trim1 trim2 en vdd vss tail_source
 Xbank tank_p tank_n bank0 bank1 bank2 bank3 vdd vss coarse_bank
 
-* ESTIMATED WIRE LOADS
-* Until the core is drawn, each net carries the capacitance of its planned route.
-Cwire_tank_p tank_p vss 100f
-Cwire_tank_n tank_n vss 100f
-Cwire_src_p src_p vss 20f
-Cwire_src_n src_n vss 20f
-Cwire_tail_feedback tail_feedback vss 30f
-Cwire_tail_direct tail_direct vss 30f
 .ends vco_core

@@ -1,0 +1,569 @@
+import os
+import sys
+
+import pya
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "xschem", "gen"))
+import bank_sizes  # noqa: E402
+
+OUTPUT = os.path.join(ROOT, "build", "layout", "vco_core.gds")
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("vco_core")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "pSD": (14, 0),
+    "m2": (10, 0), "via1": (19, 0), "m3": (30, 0), "via2": (29, 0), "m4": (50, 0),
+    "via3": (49, 0), "m5": (67, 0), "via4": (66, 0), "tm1": (126, 0), "topvia1": (125, 0),
+    "nwell": (31, 0),
+}
+LEVELS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
+
+
+def layer(name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer(name)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def via_array(cell, name, x0, y0, x1, y1):
+    """Fill a region already covered by both metals with a via array."""
+    if name == "topvia1":
+        size, pitch, margin = 0.42, 0.84, 0.42
+    elif name == "cont":
+        size, pitch, margin = 0.16, 0.36, 0.0
+    else:
+        size, pitch, margin = 0.19, 0.48, 0.05
+    x0, x1 = min(x0, x1) + margin, max(x0, x1) - margin
+    y0, y1 = min(y0, y1) + margin, max(y0, y1) - margin
+    columns = int((x1 - x0 - size) / pitch + 1e-6) + 1
+    rows = int((y1 - y0 - size) / pitch + 1e-6) + 1
+    if columns < 1 or rows < 1 or x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
+        raise ValueError("no room for %s in %.3f %.3f %.3f %.3f" % (name, x0, y0, x1, y1))
+    left = x0 + (x1 - x0 - (columns - 1) * pitch - size) / 2
+    bottom = y0 + (y1 - y0 - (rows - 1) * pitch - size) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = round((left + column * pitch) * 200) / 200
+            y = round((bottom + row * pitch) * 200) / 200
+            rect(cell, name, x, y, x + size, y + size)
+
+
+def stack(x0, y0, x1, y1, low, high, cell=None):
+    """Metal on every level from low to high over one region, joined by vias."""
+    cell = cell or top
+    first, last = LEVELS.index(low), LEVELS.index(high)
+    for level in range(first, last + 1):
+        rect(cell, LEVELS[level], x0, y0, x1, y1)
+    for level in range(first, last):
+        via_array(cell, VIAS[level], x0, y0, x1, y1)
+
+
+def label(level, text, x0, y0, x1, y1):
+    top.shapes(layout.layer(*PIN[level])).insert(pya.DBox(x0, y0, x1, y1))
+    top.shapes(layout.layer(*PIN[level])).insert(pya.DText(text, (x0 + x1) / 2, (y0 + y1) / 2))
+    top.shapes(layout.layer(*TEXT[level])).insert(pya.DText(text, (x0 + x1) / 2, (y0 + y1) / 2))
+
+
+def pcell(name, **parameters):
+    cell = layout.create_cell(name, "SG13_dev", parameters)
+    if cell is None:
+        raise RuntimeError("no PCell %s" % name)
+    return cell
+
+
+def place(cell, x, y, code=pya.DTrans.R0, parent=None):
+    transform = pya.DTrans(code, pya.DVector(x, y))
+    (parent or top).insert(pya.DCellInstArray(cell.cell_index(), transform))
+    return transform
+
+
+def moved(box, transform):
+    return transform * pya.DBox(*box)
+
+
+# TRANSISTOR WITH ITS STRAPS
+# Each device cell holds one PCell and its local wiring: a poly bar joining
+# the gates above the active, sources on a Metal2 strap in the lower half and
+# drains on one in the upper half. A single finger gets a Metal2 pad on each
+# strip instead. Terminal boxes are returned in the cell's own coordinates.
+DEVICES = {}
+
+
+def device(kind, width, length, fingers, gate_reach=0.0, dummy=False):
+    key = (kind, width, length, fingers, gate_reach, dummy)
+    if key in DEVICES:
+        return DEVICES[key]
+    cell = layout.create_cell("%s_%g_%g_%d%s" % (kind, width, length, fingers, "_dummy" if dummy else ""))
+    prim = pcell(kind, w="%gu" % width, l="%gu" % length, ng="%d" % fingers)
+    cell.insert(pya.DCellInstArray(prim.cell_index(), pya.DTrans()))
+    pitch = length + 0.38
+    height = round(width / fingers * 1000) / 1000
+    strips = [0.15 + index * pitch for index in range(fingers + 1)]
+    gates = [0.34 + length / 2 + index * pitch for index in range(fingers)]
+
+    rect(cell, "poly", min(0.34, gates[0] - 0.15), height + 0.10, max(gates[-1] + length / 2, gates[-1] + 0.15), height + 0.65)
+    for x in gates:
+        rect(cell, "cont", x - 0.08, height + 0.30, x + 0.08, height + 0.46)
+        rect(cell, "via1", x - 0.095, height + 0.305, x + 0.095, height + 0.495)
+    rect(cell, "m1", gates[0] - 0.16, height + 0.25, gates[-1] + 0.16, height + 0.55)
+    gate = [gates[0] - 0.2, height + 0.25, gates[-1] + 0.2 + gate_reach, height + 0.75]
+
+    if fingers == 1:
+        bottom = min(0.0, height - 0.6)
+        source = [strips[0] - 0.145, bottom, strips[0] + 0.145, height]
+        drain = [strips[1] - 0.145, bottom, strips[1] + 0.145, height]
+        for box in (source, drain):
+            rect(cell, "m1", *box)
+            rect(cell, "m2", *box)
+            via_array(cell, "via1", *box)
+    else:
+        source = [strips[0] - 0.145, 0.0, strips[-1] + 0.145, height / 2 - 0.15]
+        drain = [strips[0] - 0.145, height / 2 + 0.15, strips[-1] + 0.145, height]
+        for index, x in enumerate(strips):
+            span = source if index % 2 == 0 else drain
+            rect(cell, "m1", x - 0.145, span[1], x + 0.145, span[3])
+            via_array(cell, "via1", x - 0.145, span[1], x + 0.145, span[3])
+        rect(cell, "m2", *source)
+        rect(cell, "m2", *drain)
+    if dummy:
+        gate[0] = source[0] - 0.6
+        rect(cell, "m2", source[0] - 0.6, min(source[1], drain[1]), source[0], gate[3])
+        if fingers == 1:
+            gate[2] = max(gate[2], drain[2])
+            rect(cell, "m2", drain[0], drain[3], drain[2], gate[1])
+    rect(cell, "m2", *gate)
+
+    entry = {"cell": cell, "s": source, "d": drain, "g": gate, "width": fingers * pitch + 0.3, "height": height}
+    DEVICES[key] = entry
+    return entry
+
+
+def put(entry, x, y, code=pya.DTrans.R0):
+    transform = place(entry["cell"], x, y, code)
+    return {name: moved(entry[name], transform) for name in ("s", "d", "g")}
+
+
+def link(box, x, width, bus):
+    """Metal3 from a Metal2 terminal at x up or down to a Metal4 bus given as (y0, y1)."""
+    low, high = x - width / 2, x + width / 2
+    rect(top, "m3", low, min(box.bottom, bus[0]), high, max(box.top, bus[1]))
+    via_array(top, "via2", max(low, box.left), box.bottom, min(high, box.right), box.top)
+    via_array(top, "via3", low, bus[0], high, bus[1])
+
+
+def bus(y0, y1, x0, x1, level="m4"):
+    rect(top, level, x0, y0, x1, y1)
+    return (y0, y1)
+
+
+def resistor(length, x, y, rightward):
+    """An rppd lying along x: the near pin at x, the body running away from it."""
+    cell = pcell("rppd", w="%gu" % sizes["plate_res_width"], l="%gu" % length, b="0")
+    if rightward:
+        transform = place(cell, x + 0.28, y + 0.25, pya.DTrans.R270)
+    else:
+        transform = place(cell, x - 0.28, y - 0.25, pya.DTrans.R90)
+    near = moved([0.02, -0.43, 0.48, -0.13], transform)
+    far = moved([0.02, length + 0.13, 0.48, length + 0.43], transform)
+    return near, far
+
+
+def pin_stack(pin, high, size=1.0):
+    """Metal1 pad around a resistor pin, stacked up to the given level."""
+    x, y = pin.center().x, pin.center().y
+    box = [x - size / 2, y - size / 2, x + size / 2, y + size / 2]
+    stack(*box, "m1", high)
+    return pya.DBox(*box)
+
+
+sizes = bank_sizes.read()
+
+# ====================================================================
+# TAIL SOURCE
+# ====================================================================
+UNIT = (64.0, 0.2, 16)
+COLUMN = 10.4
+MIRROR_Y, CASCODE_Y = 9.0, 31.5
+LINE = {"vdd": 1.0, "gate": 3.0, "node": 5.0, "out": 7.0, "bias": 8.6}
+
+VDD_BUS = bus(0.0, 7.5, -262.0, 310.0)
+R2 = {"in_a": (14.5, 15.5), "in_b": (16.1, 17.1), "sa_16": (17.8, 19.4), "sb_16": (20.0, 21.6),
+      "sa_t2": (22.4, 23.6), "sb_t2": (24.2, 25.4), "sa_t1": (26.1, 27.1), "sb_t1": (27.7, 28.7)}
+R4 = {"vc": (37.2, 38.0), "vc1": (38.4, 39.2), "vc2": (39.6, 40.4), "vc4": (40.8, 41.6),
+      "tail_feedback": (42.1, 45.1), "tail_direct": (45.7, 48.7)}
+R5 = {"en": (49.6, 50.4), "en_b": (50.8, 51.6), "vx": (52.0, 52.8), "trim0": (53.2, 54.0),
+      "trim1": (54.4, 55.2), "trim2": (55.6, 56.4)}
+TAIL_LEFT = -25 * COLUMN
+CONTROL_LEFT, CONTROL_RIGHT = 266.0, 336.0
+for name, span in R2.items():
+    bus(*span, TAIL_LEFT, CONTROL_RIGHT if name in ("in_a", "in_b") else -TAIL_LEFT)
+for name, span in R4.items():
+    bus(*span, TAIL_LEFT, CONTROL_RIGHT if name.startswith("vc") else -TAIL_LEFT)
+for name, span in R5.items():
+    bus(*span, CONTROL_LEFT - 4.0, CONTROL_RIGHT)
+
+# Column order: mirror a (feedback) and b (direct) alternate, the trim units
+# sit inside the row and the odd-count groups meet in the middle.
+half = ["16", "16", "t2", "16", "16", "t1", "16", "16", "t2", "16", "16", "1"]
+order = half + ["t0"] + list(reversed(half[:-1]))
+assert sorted(order) == sorted(["16"] * 16 + ["t2"] * 4 + ["t1"] * 2 + ["t0", "1"])
+columns = ["dummy"] + [(group, side) for group in order for side in "ab"] + ["dummy"]
+CASCODE_GATE = {"1": "vc", "16": "vc", "t0": "vc1", "t1": "vc2", "t2": "vc4"}
+OUTPUT_NET = {"a": "tail_feedback", "b": "tail_direct"}
+
+unit = device("pmos", *UNIT)
+dummy_unit = device("pmos", *UNIT, dummy=True)
+for index, entry in enumerate(columns):
+    x = TAIL_LEFT + index * COLUMN
+    if entry == "dummy":
+        code = pya.DTrans.R0 if index == 0 else pya.DTrans.M90
+        origin = x if index == 0 else x + unit["width"]
+        mirror = put(dummy_unit, origin, MIRROR_Y, code)
+        cascode = put(dummy_unit, origin, CASCODE_Y, code)
+        line = x + (LINE["vdd"] if index == 0 else unit["width"] - LINE["vdd"])
+        rect(top, "m3", line - 0.4, VDD_BUS[0], line + 0.4, cascode["s"].top)
+        for box in (mirror["s"], cascode["s"]):
+            via_array(top, "via2", line - 0.4, box.bottom, line + 0.4, box.top)
+        via_array(top, "via3", line - 0.4, VDD_BUS[0], line + 0.4, VDD_BUS[1])
+        continue
+    group, side = entry
+    mirror = put(unit, x, MIRROR_Y)
+    cascode = put(unit, x, CASCODE_Y)
+    link(mirror["s"], x + LINE["vdd"], 0.8, VDD_BUS)
+    link(mirror["g"], x + LINE["gate"], 0.8, R2["in_" + side])
+    node = x + LINE["node"]
+    rect(top, "m3", node - 0.4, mirror["d"].bottom, node + 0.4, cascode["s"].top)
+    via_array(top, "via2", node - 0.4, mirror["d"].bottom, node + 0.4, mirror["d"].top)
+    via_array(top, "via2", node - 0.4, cascode["s"].bottom, node + 0.4, cascode["s"].top)
+    if group in ("16", "t1", "t2"):
+        via_array(top, "via3", node - 0.4, *R2["s%s_%s" % (side, group)][:1], node + 0.4, R2["s%s_%s" % (side, group)][1])
+    if group == "1":
+        link(cascode["d"], x + LINE["out"], 0.8, R2["in_" + side])
+    else:
+        link(cascode["d"], x + LINE["out"], 0.8, R4[OUTPUT_NET[side]])
+    link(cascode["g"], x + LINE["bias"], 0.8, R4[CASCODE_GATE[group]])
+
+# Control devices: enable pull-ups, the cascode bias diode and the trim switches
+small_p = device("pmos", 2.0, 0.13, 1, gate_reach=1.2)
+small_p1 = device("pmos", 1.0, 0.13, 1, gate_reach=1.2)
+small_n1 = device("nmos", 1.0, 0.13, 1, gate_reach=1.2)
+small_n05 = device("nmos", 0.5, 0.13, 1, gate_reach=1.2)
+bias_diode = device("pmos", 32.0, 1.0, 16)
+
+
+def control(entry, x, source, drain, gate, source_up=True):
+    terminals = put(entry, x, MIRROR_Y)
+    targets = dict(R2)
+    targets.update(R4)
+    targets.update(R5)
+    targets["vdd"] = VDD_BUS
+    targets["vss"] = VSS_BUS
+    for name, net in (("s", source), ("d", drain)):
+        box = terminals[name]
+        link(box, box.center().x, 0.29, targets[net])
+    link(terminals["g"], terminals["g"].right - 0.25, 0.4, targets[gate])
+    return terminals
+
+
+VSS_BUS = bus(0.0, 5.0, 311.0, CONTROL_RIGHT)
+x = CONTROL_LEFT
+for entry, source, drain, gate in ((small_p, "vdd", "in_a", "en"), (small_p, "vdd", "in_b", "en"),
+                                   (small_p, "vdd", "vx", "en_b"), (small_p1, "vdd", "en_b", "en"),
+                                   (small_p1, "vdd", "vc1", "trim0"), (small_p1, "vdd", "vc2", "trim1"),
+                                   (small_p1, "vdd", "vc4", "trim2")):
+    control(entry, x, source, drain, gate)
+    x += 3.0
+diode = put(bias_diode, x, MIRROR_Y)
+link(diode["s"], x + 10.0, 0.8, R5["vx"])
+link(diode["d"], x + 3.0, 0.8, R4["vc"])
+link(diode["g"], x + 6.0, 0.8, R4["vc"])
+rect(top, "nwell", TAIL_LEFT - 1.0, 5.5, x + bias_diode["width"] + 0.31, CASCODE_Y + 5.1)
+
+x = 312.5
+for entry, source, drain, gate in ((small_n1, "vss", "vc", "en_b"), (small_n05, "vss", "en_b", "en"),
+                                   (small_n1, "vc", "vc1", "trim0"), (small_n1, "vc", "vc2", "trim1"),
+                                   (small_n1, "vc", "vc4", "trim2")):
+    control(entry, x, source, drain, gate)
+    x += 3.0
+near, far = resistor(6.0, x + 0.5, MIRROR_Y + 1.0, True)
+bottom_pin = pin_stack(near, "m3", 0.8)
+top_pin = pin_stack(far, "m3", 0.8)
+rect(top, "m3", bottom_pin.left, VSS_BUS[0], bottom_pin.left + 0.8, bottom_pin.top)
+via_array(top, "via3", bottom_pin.left, VSS_BUS[0], bottom_pin.left + 0.8, VSS_BUS[1])
+rect(top, "m3", top_pin.left, top_pin.bottom, top_pin.left + 0.8, R4["vc"][1])
+rect(top, "m4", top_pin.left, R4["vc"][0], CONTROL_RIGHT, R4["vc"][1])
+via_array(top, "via3", top_pin.left, R4["vc"][0], top_pin.left + 0.8, R4["vc"][1])
+
+# NWell ties of the tail rows, on the vdd bus and between the two rows
+ntap_low = pcell("ntap1", w="%gu" % (309.0 - TAIL_LEFT), l="1u")
+place(ntap_low, TAIL_LEFT, 6.0)
+ntap_mid = pcell("ntap1", w="%gu" % (-2 * TAIL_LEFT), l="1u")
+place(ntap_mid, TAIL_LEFT, 29.4)
+for index in range(1, len(columns) - 1):
+    line = TAIL_LEFT + index * COLUMN + LINE["vdd"]
+    stack(line - 0.4, 6.1, line + 0.4, 6.9, "m1", "m3")
+for line in (TAIL_LEFT - 1.6, -TAIL_LEFT + 1.6):
+    stack(line - 0.5, 29.5, line + 0.5, 30.3, "m1", "m3")
+    rect(top, "m1", min(line, TAIL_LEFT), 29.5, max(line, -TAIL_LEFT), 30.3)
+    rect(top, "m3", line - 0.5, VDD_BUS[0], line + 0.5, 30.3)
+    via_array(top, "via3", line - 0.5, VDD_BUS[0], line + 0.5, VDD_BUS[1])
+
+# ====================================================================
+# COARSE BANK
+# ====================================================================
+ROW_PITCH = 18.0
+BANK_BOTTOM = 80.0
+CAP_START = 19.0
+CAP_PITCH = sizes["unit_cap_side"] + 1.9
+PLATE_HIGH_X = 10.5
+VDD_LINE = (8.5, 9.5)
+TAIL_DIRECT_LINE = (-1.6, 1.6)
+TAIL_FEEDBACK_LINES = ((-3.8, -2.2), (2.2, 3.8))
+side_cap = sizes["unit_cap_side"]
+unit_cap = pcell("cmim", w="%gu" % side_cap, l="%gu" % side_cap)
+row_y = {bit: BANK_BOTTOM + ROW_PITCH * (3 - bit) for bit in range(4)}
+tank_rows = {"tank_p": [], "tank_n": []}
+
+for bit in range(4):
+    y0 = row_y[bit]
+    units = sizes["units"][bit]
+    fingers = int(sizes["switch_fingers_per_unit"]) * units
+    switch = device("nmos", sizes["switch_width_per_unit"] * units, 0.13, fingers)
+    half_width = switch["width"] / 2
+    terminals = put(switch, -half_width, y0 + 1.4)
+    line_width = {1: 0.8, 2: 1.0, 4: 2.0}.get(units, 3.0)
+    line_x = half_width - 0.3 - line_width / 2
+    link_bus = (y0 + 2.0, y0 + 5.0)
+
+    # caps, plates and the plate links to the switch
+    for sign, plate_terminal, tank in ((-1, "d", "tank_p"), (1, "s", "tank_n")):
+        for index in range(units):
+            inner = CAP_START + index * CAP_PITCH
+            x_cap = sign * inner if sign > 0 else -(inner + side_cap)
+            place(unit_cap, x_cap, y0 + 0.6)
+        outer = CAP_START + (units - 1) * CAP_PITCH + side_cap + 0.6
+        rect(top, "m5", sign * (CAP_START - 2.5), y0, sign * outer, y0 + side_cap + 1.2)
+        rect(top, "tm1", sign * (CAP_START + 0.53), y0 + 1.13, sign * (outer - 1.13), y0 + side_cap + 0.07)
+        tank_rows[tank].append(y0)
+        x_line = sign * line_x
+        box = terminals[plate_terminal]
+        rect(top, "m3", x_line - line_width / 2, min(box.bottom, link_bus[0]), x_line + line_width / 2,
+             max(box.top, link_bus[1]))
+        via_array(top, "via2", x_line - line_width / 2, box.bottom, x_line + line_width / 2, box.top)
+        via_array(top, "via3", x_line - line_width / 2, link_bus[0], x_line + line_width / 2, link_bus[1])
+        rect(top, "m4", x_line - sign * line_width / 2, link_bus[0], sign * (CAP_START - 1.6), link_bus[1])
+        via_array(top, "via4", sign * (CAP_START - 2.5), link_bus[0], sign * (CAP_START - 1.6), link_bus[1])
+
+    # plate bias: inverter on the axis, one resistor to each plate
+    gate_line = (-0.3, 0.3)
+    pull_down = device("nmos", 2.0, 0.13, 1, gate_reach=2.7)
+    pull_up = device("pmos", 4.0, 0.13, 1, gate_reach=2.6)
+    down = put(pull_down, -3.0, y0 + 9.0)
+    up = put(pull_up, 2.81, y0 + 9.0, pya.DTrans.M90)
+    rect(top, "m3", gate_line[0], terminals["g"].bottom, gate_line[1], up["g"].top)
+    for box in (terminals["g"], down["g"], up["g"]):
+        via_array(top, "via2", gate_line[0], box.bottom, gate_line[1], box.top)
+    label("m3", "bank%d" % bit, gate_line[0], y0 + 7.0, gate_line[1], y0 + 8.0)
+
+    bias_bus = bus(y0 + 12.0, y0 + 13.0, -(CAP_START + 27.8), CAP_START + 27.8)
+    link(down["d"], down["d"].center().x, 0.29, bias_bus)
+    link(up["d"], up["d"].center().x, 0.29, bias_bus)
+    rect(top, "m2", up["s"].left, y0 + 9.0, PLATE_HIGH_X + 0.3, y0 + 9.5)
+    via_array(top, "via2", PLATE_HIGH_X - 0.3, y0 + 9.0, PLATE_HIGH_X + 0.3, y0 + 9.5)
+
+    well_tie = pcell("ntap1", w="1u", l="2u")
+    place(well_tie, 4.0, y0 + 9.0)
+    stack(4.05, y0 + 10.0, 4.95, y0 + 10.9, "m1", "m4")
+    rect(top, "m4", 4.05, y0 + 10.0, VDD_LINE[1], y0 + 10.9)
+    via_array(top, "via4", VDD_LINE[0], y0 + 10.0, VDD_LINE[1], y0 + 10.9)
+    rect(top, "nwell", 1.69, y0 + 8.69, 5.3, y0 + 13.35)
+
+    for sign, plate_side in ((-1, "a"), (1, "b")):
+        near, far = resistor(sizes["plate_res_length"], sign * (CAP_START + 3.7), y0 + 10.0, sign > 0)
+        plate_pin = pin_stack(near, "m5")
+        rect(top, "m5", plate_pin.left, y0 + side_cap + 0.6, plate_pin.right, plate_pin.top)
+        bias_pin = pin_stack(far, "m3")
+        rect(top, "m3", bias_pin.left, bias_pin.bottom, bias_pin.right, bias_bus[1])
+        via_array(top, "via3", bias_pin.left, bias_bus[0], bias_pin.right, bias_bus[1])
+
+# plate_high divider below the bank
+divider_y = BANK_BOTTOM - 6.0
+near, far = resistor(18.0, PLATE_HIGH_X + 0.3, divider_y, True)
+high_pin = pin_stack(near, "m3")
+supply_pin = pin_stack(far, "m4")
+rect(top, "m4", VDD_LINE[0], supply_pin.bottom, supply_pin.right, supply_pin.top)
+via_array(top, "via4", VDD_LINE[0], supply_pin.bottom, VDD_LINE[1], supply_pin.top)
+near, low_end = resistor(46.0, PLATE_HIGH_X + 0.3, divider_y + 2.5, True)
+low_pin = pin_stack(near, "m3")
+rect(top, "m3", PLATE_HIGH_X - 0.3, high_pin.bottom, PLATE_HIGH_X + 0.3, row_y[0] + 9.5)
+
+# fixed centring cap: top plate on tank_p, bottom plate carried over to tank_n
+fixed_side = sizes["fixed_cap_side"]
+fixed_cap = pcell("cmim", w="%gu" % fixed_side, l="%gu" % fixed_side)
+y0 = row_y[0]
+fixed_inner = CAP_START + sizes["units"][0] * CAP_PITCH
+place(fixed_cap, -(fixed_inner + fixed_side), y0 + 0.6)
+rect(top, "tm1", -(fixed_inner + fixed_side - 0.53), y0 + 1.13, -(CAP_START + 0.53), y0 + fixed_side + 0.07)
+rect(top, "m5", -(fixed_inner + fixed_side + 0.6), y0, -(fixed_inner + fixed_side - 1.4), y0 + 9.0)
+stack(-(fixed_inner + fixed_side + 0.6), y0 + 7.6, -(fixed_inner + fixed_side - 1.4), y0 + 9.0, "m4", "m5")
+rect(top, "m4", -(fixed_inner + fixed_side + 0.6), y0 + 7.6, CAP_START + 2.6, y0 + 9.0)
+stack(CAP_START + 0.6, y0 + 7.6, CAP_START + 2.6, y0 + 9.0, "m4", "tm1")
+
+# ====================================================================
+# CROSS-COUPLED PAIRS
+# ====================================================================
+PAIR_Y = 160.0
+FEEDBACK_HALF = (55.0, 0.4, 11)
+DIRECT_HALF = (15.0, 0.2, 3)
+feedback = device("pmos", *FEEDBACK_HALF)
+feedback_dummy = device("pmos", 10.0, 0.4, 2, dummy=True)
+direct = device("pmos", *DIRECT_HALF, gate_reach=0.8)
+direct_dummy = device("pmos", 5.0, 0.2, 1, dummy=True)
+
+ABOVE = {"src_p": (167.0, 170.0), "src_n": (170.6, 173.6), "tank_p": (174.2, 179.7), "tank_n": (180.3, 185.8)}
+TAIL_FEEDBACK_BUS = (149.0, 152.0)
+TAIL_DIRECT_BUS = (153.0, 157.4)
+for name, span in ABOVE.items():
+    bus(*span, -36.0, 36.0)
+
+# direct pair in the middle: dummy A B B A dummy
+gap = 1.6
+slots = [direct_dummy, direct, direct, direct, direct, direct_dummy]
+total = sum(entry["width"] for entry in slots) + gap * (len(slots) - 1)
+x = -total / 2
+for index, entry in enumerate(slots):
+    code = pya.DTrans.R0 if x < 0 else pya.DTrans.M90
+    origin = x if code == pya.DTrans.R0 else x + entry["width"]
+    terminals = put(entry, origin, PAIR_Y, code)
+    if entry is direct_dummy:
+        box = terminals["s"]
+        link(box, box.center().x, 0.29, TAIL_DIRECT_BUS)
+    else:
+        drain_net, gate_net = ("tank_p", "tank_n") if index in (1, 4) else ("tank_n", "tank_p")
+        sign = 1 if code == pya.DTrans.R0 else -1
+        link(terminals["s"], origin + sign * 0.45, 0.8, TAIL_DIRECT_BUS)
+        link(terminals["d"], origin + sign * 1.5, 0.8, ABOVE[drain_net])
+        link(terminals["g"], origin + sign * 2.35, 0.45, ABOVE[gate_net])
+    x += entry["width"] + gap
+direct_edge = total / 2
+rect(top, "nwell", -direct_edge - 0.31, 157.5, direct_edge + 0.31, PAIR_Y + 5.31)
+ntap_direct = pcell("ntap1", w="%gu" % (2 * direct_edge - 1.0), l="1u")
+place(ntap_direct, -direct_edge + 0.5, 157.8)
+stack(-direct_edge + 0.6, 157.9, direct_edge - 0.6, 158.7, "m1", "m4")
+
+# feedback pair on both sides: A B | direct | B A, dummies outside
+feedback_start = direct_edge + 0.31 + 1.8 + 0.31
+for sign in (-1, 1):
+    x = feedback_start
+    for entry, role in ((feedback, "B"), (feedback, "A"), (feedback_dummy, "dummy")):
+        # dummies face the other way so that their tie bar is on the outside
+        mirrored = (sign < 0) != (role == "dummy")
+        code = pya.DTrans.M90 if mirrored else pya.DTrans.R0
+        near_edge = sign * x
+        far_edge = sign * (x + entry["width"])
+        origin = max(near_edge, far_edge) if mirrored else min(near_edge, far_edge)
+        terminals = put(entry, origin, PAIR_Y, code)
+        if role == "dummy":
+            box = terminals["s"]
+            link(box, box.center().x, 0.29, TAIL_FEEDBACK_BUS)
+        else:
+            drain_net, gate_net, source_net = {
+                "A": ("tank_p", "tank_n", "src_p"), "B": ("tank_n", "tank_p", "src_n")}[role]
+            link(terminals["s"], origin + sign * 1.3, 2.0, ABOVE[source_net])
+            link(terminals["g"], origin + sign * 3.75, 1.5, ABOVE[gate_net])
+            link(terminals["d"], origin + sign * 6.7, 3.0, ABOVE[drain_net])
+        x += entry["width"] + 1.0
+    feedback_edge = x - 1.0
+    rect(top, "nwell", sign * (feedback_start - 0.31), 157.5, sign * (feedback_edge + 0.31), PAIR_Y + 5.31)
+    ntap_feedback = pcell("ntap1", w="%gu" % (feedback_edge - feedback_start - 1.0), l="1u")
+    place(ntap_feedback, (feedback_start + 0.5) if sign > 0 else -(feedback_edge - 0.5), 157.8)
+    inner, outer = feedback_start + 0.6, feedback_edge - 0.6
+    stack(sign * inner, 157.9, sign * outer, 158.7, "m1", "m4")
+    rect(top, "m4", sign * inner, TAIL_FEEDBACK_BUS[0], sign * outer, 158.7)
+rect(top, "m4", -(feedback_edge - 0.6), TAIL_FEEDBACK_BUS[0], feedback_edge - 0.6, TAIL_FEEDBACK_BUS[1])
+rect(top, "m4", -direct_edge - 0.3, TAIL_DIRECT_BUS[0], direct_edge + 0.3, 158.7)
+
+# tail routes up the axis on Metal5
+rect(top, "m5", *TAIL_DIRECT_LINE[:1], R4["tail_direct"][0], TAIL_DIRECT_LINE[1], TAIL_DIRECT_BUS[1])
+via_array(top, "via4", TAIL_DIRECT_LINE[0], R4["tail_direct"][0], TAIL_DIRECT_LINE[1], R4["tail_direct"][1])
+via_array(top, "via4", TAIL_DIRECT_LINE[0], TAIL_DIRECT_BUS[0], TAIL_DIRECT_LINE[1], TAIL_DIRECT_BUS[1])
+for low, high in TAIL_FEEDBACK_LINES:
+    rect(top, "m5", low, R4["tail_feedback"][0], high, TAIL_FEEDBACK_BUS[1])
+    via_array(top, "via4", low, R4["tail_feedback"][0], high, R4["tail_feedback"][1])
+    via_array(top, "via4", low, TAIL_FEEDBACK_BUS[0], high, TAIL_FEEDBACK_BUS[1])
+rect(top, "m5", VDD_LINE[0], VDD_BUS[0], VDD_LINE[1], row_y[0] + 10.9)
+via_array(top, "via4", VDD_LINE[0], VDD_BUS[0], VDD_LINE[1], VDD_BUS[1])
+
+# ====================================================================
+# TANK TRUNKS AND PORTS
+# ====================================================================
+EDGE = 196.0
+TRUNK = (CAP_START + 0.53, CAP_START + side_cap - 0.53)
+for sign, tank in ((-1, "tank_p"), (1, "tank_n")):
+    low, high = sorted((sign * TRUNK[0], sign * TRUNK[1]))
+    rect(top, "tm1", low, row_y[3] + 1.13, high, EDGE)
+    stack(low, ABOVE[tank][0], high, ABOVE[tank][1], "m4", "tm1")
+    label("tm1", tank, low, EDGE - 2.0, high, EDGE)
+for sign, source in ((-1, "src_p"), (1, "src_n")):
+    low, high = sorted((sign * 29.0, sign * 34.0))
+    stack(low, ABOVE[source][0], high, ABOVE[source][1], "m4", "tm1")
+    rect(top, "tm1", low, ABOVE[source][0], high, EDGE)
+    label("tm1", source, low, EDGE - 2.0, high, EDGE)
+stack(-14.0, TAIL_FEEDBACK_BUS[0], -10.5, TAIL_FEEDBACK_BUS[1], "m4", "tm1")
+rect(top, "tm1", -14.0, TAIL_FEEDBACK_BUS[0], -10.5, EDGE)
+label("tm1", "tail_feedback", -14.0, EDGE - 2.0, -10.5, EDGE)
+
+label("m4", "i_feedback", TAIL_LEFT, R2["in_a"][0], TAIL_LEFT + 2.0, R2["in_a"][1])
+label("m4", "i_direct", TAIL_LEFT, R2["in_b"][0], TAIL_LEFT + 2.0, R2["in_b"][1])
+for name in ("trim0", "trim1", "trim2", "en"):
+    label("m4", name, CONTROL_RIGHT - 2.0, R5[name][0], CONTROL_RIGHT, R5[name][1])
+label("m4", "vdd", TAIL_LEFT, VDD_BUS[0], TAIL_LEFT + 4.0, VDD_BUS[1])
+label("m4", "vss", CONTROL_RIGHT - 4.0, VSS_BUS[0], CONTROL_RIGHT, VSS_BUS[1])
+
+# ====================================================================
+# SUBSTRATE TIES
+# ====================================================================
+# Every N+ active outside a well must lie within 20 um of one of these (LU.b).
+control_tie = pcell("ptap1", w="%gu" % (CONTROL_RIGHT - 312.0), l="1u")
+place(control_tie, 311.5, 6.0)
+stack(311.6, 6.1, CONTROL_RIGHT - 0.6, 6.9, "m1", "m2")
+for x in (314.88, 317.88, 323.88):
+    stack(x - 0.3, 4.0, x + 0.3, 6.9, "m2", "m4")
+
+bank_tie = pcell("ptap1", w="170u", l="1u")
+for bit in range(4):
+    place(bank_tie, -85.0, row_y[bit] - 0.8)
+place(bank_tie, -85.0, BANK_BOTTOM - 9.0)
+
+local_tie = pcell("ptap1", w="1u", l="2u")
+for bit in range(4):
+    place(local_tie, -5.0, row_y[bit] + 9.0)
+    rect(top, "m1", -4.1, row_y[bit] + 9.0, -2.8, row_y[bit] + 11.0)
+
+# The bank's ties and pull-downs reach the vss port through this line, since
+# LVS will not count the substrate as a connection.
+VSS_LINE = (-9.5, -8.5)
+VSS_RETURN = bus(-6.0, -1.0, VSS_LINE[0], CONTROL_RIGHT)
+rect(top, "m4", 311.0, VSS_RETURN[0], CONTROL_RIGHT, VSS_BUS[1])
+rect(top, "m5", VSS_LINE[0], VSS_RETURN[0], VSS_LINE[1], row_y[0] + 10.9)
+via_array(top, "via4", VSS_LINE[0], VSS_RETURN[0], VSS_LINE[1], VSS_RETURN[1])
+for bit in range(4):
+    y0 = row_y[bit]
+    stack(-4.9, y0 + 9.4, -4.1, y0 + 10.9, "m1", "m5")
+    rect(top, "m5", VSS_LINE[0], y0 + 9.4, -4.1, y0 + 10.9)
+    stack(VSS_LINE[0], y0 - 0.7, VSS_LINE[1], y0 + 0.1, "m1", "m5")
+low_pad = pin_stack(low_end, "m4")
+rect(top, "m4", VSS_LINE[0], low_pad.bottom, low_pad.right, low_pad.top)
+via_array(top, "via4", VSS_LINE[0], low_pad.bottom, VSS_LINE[1], low_pad.top)
+
+layout.write(OUTPUT)
