@@ -128,11 +128,16 @@ def device(kind, width, length, fingers, gate_reach=0.0, dummy=False):
             via_array(cell, "via1", *box)
     else:
         source = [strips[0] - 0.145, 0.0, strips[-1] + 0.145, height / 2 - 0.15]
-        drain = [strips[0] - 0.145, height / 2 + 0.15, strips[-1] + 0.145, height]
+        drain = [strips[0] - 0.145, height / 2 + 0.15, strips[-1] + 0.145, height - 0.35]
+        # Strip pads are kept to 0.21 um, with the via endcaps along the strip, to
+        # hold down the drain-to-gate coupling of the cross-coupled pairs.
         for index, x in enumerate(strips):
             span = source if index % 2 == 0 else drain
-            rect(cell, "m1", x - 0.145, span[1], x + 0.145, span[3])
-            via_array(cell, "via1", x - 0.145, span[1], x + 0.145, span[3])
+            rect(cell, "m1", x - 0.105, span[1], x + 0.105, span[3])
+            y = span[1] + 0.05
+            while y + 0.19 <= span[3] - 0.05 + 1e-6:
+                rect(cell, "via1", x - 0.095, y, x + 0.095, y + 0.19)
+                y += 0.48
         rect(cell, "m2", *source)
         rect(cell, "m2", *drain)
     if dummy:
@@ -427,17 +432,44 @@ FEEDBACK_HALF = (55.0, 0.4, 11)
 DIRECT_HALF = (15.0, 0.2, 3)
 feedback = device("pmos", *FEEDBACK_HALF)
 feedback_dummy = device("pmos", 10.0, 0.4, 2, dummy=True)
-direct = device("pmos", *DIRECT_HALF, gate_reach=0.8)
+direct = device("pmos", *DIRECT_HALF, gate_reach=1.6)
 direct_dummy = device("pmos", 5.0, 0.2, 1, dummy=True)
 
-ABOVE = {"src_p": (167.0, 170.0), "src_n": (170.6, 173.6), "tank_p": (174.2, 179.7), "tank_n": (180.3, 185.8)}
+# The tank buses are on TopMetal1, well above the pairs, and each drain and
+# gate line climbs straight to its own bus, so that a line of one tank net
+# crosses the other's bus only on Metal3.
+ABOVE = {"src_p": (167.0, 169.0), "src_n": (169.6, 171.6), "tank_p": (177.0, 180.0), "tank_n": (184.0, 187.0)}
 TAIL_FEEDBACK_BUS = (149.0, 152.0)
 TAIL_DIRECT_BUS = (153.0, 157.4)
-for name, span in ABOVE.items():
-    bus(*span, -36.0, 36.0)
+PORT_X = {"tank_p": -38.0, "src_p": -44.0, "tail_feedback": -50.0}
+bus(*ABOVE["src_p"], PORT_X["src_p"] - 3.0, 34.0)
+bus(*ABOVE["src_n"], -34.0, -PORT_X["src_p"] + 3.0)
+rect(top, "tm1", PORT_X["tank_p"] - 3.0, ABOVE["tank_p"][0], 36.0, ABOVE["tank_p"][1])
+rect(top, "tm1", -36.0, ABOVE["tank_n"][0], -PORT_X["tank_p"] + 3.0, ABOVE["tank_n"][1])
+
+
+def climb(box, x, width, net):
+    """Metal3 from a terminal to a tank bus, then straight up to TopMetal1."""
+    low, high = x - width / 2, x + width / 2
+    span = ABOVE[net]
+    rect(top, "m3", low, box.bottom, high, span[1])
+    via_array(top, "via2", max(low, box.left), box.bottom, min(high, box.right), box.top)
+    stack(low, span[0], high, span[1], "m3", "tm1")
+
+
+def collect(box, x, width, net):
+    """Metal3 from a terminal to the Metal4 collector under a tank bus."""
+    low, high = x - width / 2, x + width / 2
+    span = COLLECTOR[net]
+    rect(top, "m3", low, box.bottom, high, span[1])
+    via_array(top, "via2", max(low, box.left), box.bottom, min(high, box.right), box.top)
+    via_array(top, "via3", low, span[0], high, span[1])
+
+
+COLLECTOR = {"tank_p": (177.4, 179.6), "tank_n": (184.4, 186.6)}
 
 # direct pair in the middle: dummy A B B A dummy
-gap = 1.6
+gap = 2.4
 slots = [direct_dummy, direct, direct, direct, direct, direct_dummy]
 total = sum(entry["width"] for entry in slots) + gap * (len(slots) - 1)
 x = -total / 2
@@ -452,10 +484,16 @@ for index, entry in enumerate(slots):
         drain_net, gate_net = ("tank_p", "tank_n") if index in (1, 4) else ("tank_n", "tank_p")
         sign = 1 if code == pya.DTrans.R0 else -1
         link(terminals["s"], origin + sign * 0.45, 0.8, TAIL_DIRECT_BUS)
-        link(terminals["d"], origin + sign * 1.5, 0.8, ABOVE[drain_net])
-        link(terminals["g"], origin + sign * 2.35, 0.45, ABOVE[gate_net])
+        collect(terminals["d"], origin + sign * 1.5, 0.8, drain_net)
+        # the two middle gate bars overlap, so they share one line on the axis
+        if index == 2:
+            collect(terminals["g"], 0.0, 0.4, gate_net)
+        elif index != 3:
+            collect(terminals["g"], origin + sign * 3.1, 0.4, gate_net)
     x += entry["width"] + gap
 direct_edge = total / 2
+for net, span in COLLECTOR.items():
+    stack(-direct_edge, span[0], direct_edge, span[1], "m4", "tm1")
 rect(top, "nwell", -direct_edge - 0.31, 157.5, direct_edge + 0.31, PAIR_Y + 5.31)
 ntap_direct = pcell("ntap1", w="%gu" % (2 * direct_edge - 1.0), l="1u")
 place(ntap_direct, -direct_edge + 0.5, 157.8)
@@ -479,9 +517,9 @@ for sign in (-1, 1):
         else:
             drain_net, gate_net, source_net = {
                 "A": ("tank_p", "tank_n", "src_p"), "B": ("tank_n", "tank_p", "src_n")}[role]
-            link(terminals["s"], origin + sign * 1.3, 2.0, ABOVE[source_net])
-            link(terminals["g"], origin + sign * 3.75, 1.5, ABOVE[gate_net])
-            link(terminals["d"], origin + sign * 6.7, 3.0, ABOVE[drain_net])
+            link(terminals["s"], origin + sign * 1.1, 1.8, ABOVE[source_net])
+            climb(terminals["g"], origin + sign * 3.45, 1.3, gate_net)
+            climb(terminals["d"], origin + sign * 6.6, 3.0, drain_net)
         x += entry["width"] + 1.0
     feedback_edge = x - 1.0
     rect(top, "nwell", sign * (feedback_start - 0.31), 157.5, sign * (feedback_edge + 0.31), PAIR_Y + 5.31)
@@ -507,21 +545,28 @@ via_array(top, "via4", VDD_LINE[0], VDD_BUS[0], VDD_LINE[1], VDD_BUS[1])
 # ====================================================================
 # TANK TRUNKS AND PORTS
 # ====================================================================
-EDGE = 196.0
+# The trunks leave the bank, step out past the pairs below them and rise to
+# the edge outside the far end of the other net's bus.
+EDGE = 192.0
 TRUNK = (CAP_START + 0.53, CAP_START + side_cap - 0.53)
+JOG = (146.0, 150.0)
 for sign, tank in ((-1, "tank_p"), (1, "tank_n")):
     low, high = sorted((sign * TRUNK[0], sign * TRUNK[1]))
-    rect(top, "tm1", low, row_y[3] + 1.13, high, EDGE)
-    stack(low, ABOVE[tank][0], high, ABOVE[tank][1], "m4", "tm1")
-    label("tm1", tank, low, EDGE - 2.0, high, EDGE)
+    port = sorted((sign * -PORT_X["tank_p"], sign * (-PORT_X["tank_p"] + 3.0)))
+    rect(top, "tm1", low, row_y[3] + 1.13, high, JOG[1])
+    rect(top, "tm1", min(low, port[0]), JOG[0], max(high, port[1]), JOG[1])
+    rect(top, "tm1", port[0], JOG[0], port[1], EDGE)
+    label("tm1", tank, port[0], EDGE - 2.0, port[1], EDGE)
 for sign, source in ((-1, "src_p"), (1, "src_n")):
-    low, high = sorted((sign * 29.0, sign * 34.0))
+    low, high = sorted((sign * -PORT_X["src_p"], sign * (-PORT_X["src_p"] + 3.0)))
     stack(low, ABOVE[source][0], high, ABOVE[source][1], "m4", "tm1")
     rect(top, "tm1", low, ABOVE[source][0], high, EDGE)
     label("tm1", source, low, EDGE - 2.0, high, EDGE)
-stack(-14.0, TAIL_FEEDBACK_BUS[0], -10.5, TAIL_FEEDBACK_BUS[1], "m4", "tm1")
-rect(top, "tm1", -14.0, TAIL_FEEDBACK_BUS[0], -10.5, EDGE)
-label("tm1", "tail_feedback", -14.0, EDGE - 2.0, -10.5, EDGE)
+feedback_port = (PORT_X["tail_feedback"] - 3.0, PORT_X["tail_feedback"])
+rect(top, "m4", feedback_port[0], TAIL_FEEDBACK_BUS[0], -(feedback_edge - 0.6), TAIL_FEEDBACK_BUS[1])
+stack(*feedback_port[:1], TAIL_FEEDBACK_BUS[0], feedback_port[1], TAIL_FEEDBACK_BUS[1], "m4", "tm1")
+rect(top, "tm1", feedback_port[0], TAIL_FEEDBACK_BUS[0], feedback_port[1], EDGE)
+label("tm1", "tail_feedback", feedback_port[0], EDGE - 2.0, feedback_port[1], EDGE)
 
 label("m4", "i_feedback", TAIL_LEFT, R2["in_a"][0], TAIL_LEFT + 2.0, R2["in_a"][1])
 label("m4", "i_direct", TAIL_LEFT, R2["in_b"][0], TAIL_LEFT + 2.0, R2["in_b"][1])
