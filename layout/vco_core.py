@@ -421,8 +421,10 @@ place(fixed_cap, -(fixed_inner + fixed_side), y0 + 0.6)
 rect(top, "tm1", -(fixed_inner + fixed_side - 0.53), y0 + 1.13, -(CAP_START + 0.53), y0 + fixed_side + 0.07)
 rect(top, "m5", -(fixed_inner + fixed_side + 0.6), y0, -(fixed_inner + fixed_side - 1.4), y0 + 9.0)
 stack(-(fixed_inner + fixed_side + 0.6), y0 + 7.6, -(fixed_inner + fixed_side - 1.4), y0 + 9.0, "m4", "m5")
-rect(top, "m4", -(fixed_inner + fixed_side + 0.6), y0 + 7.6, CAP_START + 2.6, y0 + 9.0)
-stack(CAP_START + 0.6, y0 + 7.6, CAP_START + 2.6, y0 + 9.0, "m4", "tm1")
+rect(top, "m4", -(fixed_inner + fixed_side + 0.6), y0 + 7.6, CAP_START + 2.95, y0 + 9.0)
+stack(CAP_START + 1.05, y0 + 7.55, CAP_START + 2.95, y0 + 9.2, "m5", "tm1")
+via_array(top, "via4", CAP_START + 1.05, y0 + 7.6, CAP_START + 2.95, y0 + 9.0)
+rect(top, "tm1", CAP_START + 1.05, y0 + side_cap + 0.07, CAP_START + 2.95, y0 + 9.2)
 
 # ====================================================================
 # CROSS-COUPLED PAIRS
@@ -438,7 +440,7 @@ direct_dummy = device("pmos", 5.0, 0.2, 1, dummy=True)
 # The tank buses are on TopMetal1, well above the pairs, and each drain and
 # gate line climbs straight to its own bus, so that a line of one tank net
 # crosses the other's bus only on Metal3.
-ABOVE = {"src_p": (167.0, 169.0), "src_n": (169.6, 171.6), "tank_p": (177.0, 180.0), "tank_n": (184.0, 187.0)}
+ABOVE = {"src_p": (167.0, 169.0), "src_n": (169.6, 171.6), "tank_p": (177.2, 179.4), "tank_n": (184.2, 186.4)}
 TAIL_FEEDBACK_BUS = (149.0, 152.0)
 TAIL_DIRECT_BUS = (153.0, 157.4)
 PORT_X = {"tank_p": -38.0, "src_p": -44.0, "tail_feedback": -50.0}
@@ -466,7 +468,7 @@ def collect(box, x, width, net):
     via_array(top, "via3", low, span[0], high, span[1])
 
 
-COLLECTOR = {"tank_p": (177.4, 179.6), "tank_n": (184.4, 186.6)}
+COLLECTOR = {"tank_p": (177.2, 179.4), "tank_n": (184.2, 186.4)}
 
 # direct pair in the middle: dummy A B B A dummy
 gap = 2.4
@@ -519,7 +521,7 @@ for sign in (-1, 1):
                 "A": ("tank_p", "tank_n", "src_p"), "B": ("tank_n", "tank_p", "src_n")}[role]
             link(terminals["s"], origin + sign * 1.1, 1.8, ABOVE[source_net])
             climb(terminals["g"], origin + sign * 3.45, 1.3, gate_net)
-            climb(terminals["d"], origin + sign * 6.6, 3.0, drain_net)
+            climb(terminals["d"], origin + sign * 6.1, 2.0, drain_net)
         x += entry["width"] + 1.0
     feedback_edge = x - 1.0
     rect(top, "nwell", sign * (feedback_start - 0.31), 157.5, sign * (feedback_edge + 0.31), PAIR_Y + 5.31)
@@ -548,7 +550,7 @@ via_array(top, "via4", VDD_LINE[0], VDD_BUS[0], VDD_LINE[1], VDD_BUS[1])
 # The trunks leave the bank, step out past the pairs below them and rise to
 # the edge outside the far end of the other net's bus.
 EDGE = 192.0
-TRUNK = (CAP_START + 0.53, CAP_START + side_cap - 0.53)
+TRUNK = (CAP_START + side_cap / 2 - 1.2, CAP_START + side_cap / 2 + 1.2)
 JOG = (146.0, 150.0)
 for sign, tank in ((-1, "tank_p"), (1, "tank_n")):
     low, high = sorted((sign * TRUNK[0], sign * TRUNK[1]))
