@@ -26,6 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 # DRAWN CORE
 # The LVS schematic is the core level with the four drawn leaves under it.
 CORE_LEAVES := gm_feedback gm_direct tail_source coarse_bank
+PYTHON_EXE ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -38,6 +39,11 @@ build/layout/vco_core.gds: layout/vco_core.py xschem/gen/bank_sizes.py xschem/ge
 build/spice/vco_core.spice: spice/vco_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p build/spice
 	cat $^ > $@
+
+plot: doc/vco_core_layout.png
+
+doc/vco_core_layout.png: build/layout/vco_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # RTL FOR D_COSIM
 rtl: build/rtl/band_select.vvp
