@@ -171,9 +171,9 @@ def bus(y0, y1, x0, x1, level="m4"):
     return (y0, y1)
 
 
-def resistor(length, x, y, rightward):
+def resistor(length, x, y, rightward, width=0.5):
     """An rppd lying along x: the near pin at x, the body running away from it."""
-    cell = pcell("rppd", w="%gu" % sizes["plate_res_width"], l="%gu" % length, b="0")
+    cell = pcell("rppd", w="%gu" % width, l="%gu" % length, b="0")
     if rightward:
         transform = place(cell, x + 0.28, y + 0.25, pya.DTrans.R270)
     else:
@@ -380,7 +380,8 @@ for bit in range(4):
         via_array(top, "via2", gate_line[0], box.bottom, gate_line[1], box.top)
     label("m3", "bank%d" % bit, gate_line[0], y0 + 7.0, gate_line[1], y0 + 8.0)
 
-    bias_bus = bus(y0 + 12.0, y0 + 13.0, -(CAP_START + 27.8), CAP_START + 27.8)
+    bias_reach = CAP_START + 3.7 + sizes["plate_res_length"] + 1.1
+    bias_bus = bus(y0 + 12.0, y0 + 13.0, -bias_reach, bias_reach)
     link(down["d"], down["d"].center().x, 0.29, bias_bus)
     link(up["d"], up["d"].center().x, 0.29, bias_bus)
     rect(top, "m2", up["s"].left, y0 + 9.0, PLATE_HIGH_X + 0.3, y0 + 9.5)
@@ -394,7 +395,8 @@ for bit in range(4):
     rect(top, "nwell", 1.69, y0 + 8.69, 5.3, y0 + 13.35)
 
     for sign, plate_side in ((-1, "a"), (1, "b")):
-        near, far = resistor(sizes["plate_res_length"], sign * (CAP_START + 3.7), y0 + 10.0, sign > 0)
+        near, far = resistor(sizes["plate_res_length"], sign * (CAP_START + 3.7), y0 + 10.0, sign > 0,
+                             sizes["plate_res_width"])
         plate_pin = pin_stack(near, "m5")
         rect(top, "m5", plate_pin.left, y0 + side_cap + 0.6, plate_pin.right, plate_pin.top)
         bias_pin = pin_stack(far, "m3")
