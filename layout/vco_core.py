@@ -127,8 +127,9 @@ def device(kind, width, length, fingers, gate_reach=0.0, dummy=False):
             rect(cell, "m2", *box)
             via_array(cell, "via1", *box)
     else:
-        source = [strips[0] - 0.145, 0.0, strips[-1] + 0.145, height / 2 - 0.15]
-        drain = [strips[0] - 0.145, height / 2 + 0.15, strips[-1] + 0.145, height - 0.35]
+        split = 0.4 if height >= 3.0 else 0.15
+        source = [strips[0] - 0.145, 0.0, strips[-1] + 0.145, height / 2 - split]
+        drain = [strips[0] - 0.145, height / 2 + split, strips[-1] + 0.145, height - 0.35]
         # Strip pads are kept to 0.21 um, with the via endcaps along the strip, to
         # hold down the drain-to-gate coupling of the cross-coupled pairs.
         for index, x in enumerate(strips):
@@ -205,7 +206,7 @@ VDD_BUS = bus(0.0, 7.5, -262.0, 310.0)
 R2 = {"in_a": (14.5, 15.5), "in_b": (16.1, 17.1), "sa_16": (17.8, 19.4), "sb_16": (20.0, 21.6),
       "sa_t2": (22.4, 23.6), "sb_t2": (24.2, 25.4), "sa_t1": (26.1, 27.1), "sb_t1": (27.7, 28.7)}
 R4 = {"vc": (37.2, 38.0), "vc1": (38.4, 39.2), "vc2": (39.6, 40.4), "vc4": (40.8, 41.6),
-      "tail_feedback": (42.1, 45.1), "tail_direct": (45.7, 48.7)}
+      "tail_feedback": (43.2, 46.2), "tail_direct": (48.0, 51.0)}
 R5 = {"en": (49.6, 50.4), "en_b": (50.8, 51.6), "vx": (52.0, 52.8), "trim0": (53.2, 54.0),
       "trim1": (54.4, 55.2), "trim2": (55.6, 56.4)}
 TAIL_LEFT = -25 * COLUMN
@@ -333,7 +334,7 @@ CAP_PITCH = sizes["unit_cap_side"] + 1.9
 PLATE_HIGH_X = 10.5
 VDD_LINE = (8.5, 9.5)
 TAIL_DIRECT_LINE = (-1.6, 1.6)
-TAIL_FEEDBACK_LINES = ((-3.8, -2.2), (2.2, 3.8))
+TAIL_FEEDBACK_LINES = ((3.2, 6.4),)
 side_cap = sizes["unit_cap_side"]
 unit_cap = pcell("cmim", w="%gu" % side_cap, l="%gu" % side_cap)
 row_y = {bit: BANK_BOTTOM + ROW_PITCH * (3 - bit) for bit in range(4)}
