@@ -35,7 +35,9 @@ The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtun
 ## Results
 
 Every figure below is from the schematic: kit models, junction areas from the kit's device
-subcircuits, and estimated wire loads. No layout is drawn yet. Each comes from a
+subcircuits, and the estimated wire loads that the core level carried before the core was drawn
+(100 fF on each tank node). The core level has since lost those loads, and the drawn core is not yet
+what `signoff/kaogmtank.toml` simulates, so these figures wait for a rerun. Each comes from a
 `signoff sim signoff/kaogmtank.toml BENCH --corner ...` run of that bench, the same decks that
 `signoff run` judges; the worst corner is given, with the others in brackets.
 
@@ -59,8 +61,62 @@ subcircuits, and estimated wire loads. No layout is drawn yet. Each comes from a
 The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise bench takes the noise factor from `.noise` at the operating point, the loaded
 tank Q from an `.ac` run with the pairs off, and the signal power from a transient, and applies
-Leeson's formula. The model, logic and flow rows, the drawn core and the planted faults are not built
-yet; `signoff/pending` lists them.
+Leeson's formula. The model, logic and flow rows, the core's own row and three of the planted faults
+are not built yet; `signoff/pending` lists them.
+
+## Drawn core
+
+The core (both pairs, the tail source and the coarse bank) is one KLayout cell, `vco_core`, drawn by
+`layout/vco_core.py` from the kit's PCells. The bank's unit counts and sizes come from the same table
+as its schematic (`xschem/gen/coarse_bank_sizes.tsv`), so a change there reaches both views.
+
+![vco_core layout](doc/vco_core_layout.png)
+
+The floor plan, from the top edge down:
+- TopMetal1 ports at the top edge: src_p, tank_p, tank_n, src_n, and tail_feedback beside src_p.
+- The two pairs in one row on the symmetry axis. The direct pair sits in the middle (dummy, A B B A,
+  dummy) in its own well on tail_direct, and each half of the feedback pair sits on either side of
+  it (B A and a dummy outside), in wells on tail_feedback. The tank buses run above the row on
+  TopMetal1, and every drain and gate line climbs to its own bus.
+- The coarse bank, one row per bit with the MSB lowest. Each bit has its tank_p units left of the
+  axis and its tank_n units right of it, with the switch, the plate-bias inverter and the plate
+  resistors on the axis. The fixed centring cap sits in the LSB row.
+- The tail source at the bottom, near vdd: 48 mirror units and two dummies in one row, feedback and
+  direct units alternating, with the trim units inside the row and the cascodes in a second row.
+  The enable and trim switches and the cascode bias sit at the right end.
+
+| check or figure | result | run |
+|---|---|---|
+| DRC, kit deck, one thread | 0 errors | `signoff run signoff/kaogmtank_core.toml --only drc,lvs,pex` |
+| LVS against build/spice/vco_core.spice | match | same run |
+| extraction (capacitance only) | done, 3114 fF of wiring in all | same run, and `signoff extract signoff/kaogmtank_core.toml vco_core` |
+| area (bounding box) | 118,424 um2 (598 x 198 um) | same run |
+| tank_p wiring, all capacitors on the node | 102 fF: 30 to vss, 22 to tank_n, 15 to src_p, the rest to tail, source and plate nets | extracted netlist |
+| tank_n wiring, all capacitors on the node | 114 fF: 37 to vss, 22 to tank_p, 15 to src_n, the rest as tank_p | extracted netlist |
+| src_p, src_n wiring | 37 fF each | extracted netlist |
+| tail_feedback, tail_direct wiring | 373 fF and 352 fF | extracted netlist |
+
+The tank sides differ because the centring cap's bottom plate (tank_n) is carried across the bank
+on Metal4. Note that the 22 fF between the tank nodes counts twice for a differential swing, so those two
+terms alone load each side with about 30 + 2 x 22 = 74 fF, against the 100 fF of the old estimate,
+and the couplings to the source nets, which swing too, come on top. The
+tail nets are far above the old 30 fF estimate: a third of each is the drain-to-source coupling of
+the cascode units' own fingers, and most of the rest is the 520 um of bus along the row.
+
+We size routes for current by the process specification's metal table: 2 mA/um on Metal2 to
+Metal5, 15 mA/um on TopMetal1 and 0.4 mA a via (1.4 mA a TopVia1). The tail risers are 3.2 um of
+Metal5 each and their buses 3 um of Metal4, for 5.1 mA, and the tank trunks are 2.4 um of
+TopMetal1, for 11 mA rms.
+
+The layout departs from the plan in three places:
+- The tail source sits below the bank, not above the pairs. The ports must share one edge with
+  the pairs, and the pairs sit between the ports and the bank, so the only free side was the far
+  one. The tail risers run up the axis on Metal5.
+- Substrate ties are strips at the foot of each bank row, under the divider and under the control
+  switches, not rings. Every part of every N+ active outside a well lies within 20 um of one, and
+  the kit deck's LU.b finds no error.
+- The tank nets are mirror images except for the bus heights (tank_p runs below tank_n over the
+  pairs) and the centring cap.
 
 ## Sign-off
 
@@ -77,6 +133,8 @@ verdict is SIGNOFF OPEN: every item that fails is listed, with its reason, in `s
 | `make test` | runs the tests of the measurement scripts; this is what `.ci/run` calls |
 | `make signoff` | `signoff run signoff/kaogmtank.toml`, every bench at every corner |
 | `make blocks` | the block characterisation runs behind the design review, at tt, slow_cold and fast_hot |
+| `make layout` | draws the core (build/layout/vco_core.gds) and writes its LVS schematic (build/spice/vco_core.spice) |
+| `make plot` | redraws doc/vco_core_layout.png from the GDS with layout/plot.py |
 
 `make typical CORNER=slow_cold` runs the same benches at another corner.
 
@@ -112,7 +170,8 @@ than 128 cycles are for test only.
 | meas/ | Tcl measurement scripts |
 | tests/ | tests of the measurement scripts; inputs written here are in tests/cases/ |
 | signoff/ | the configuration, the project copy of the locked limits, and the pending list |
-| doc/ | design notes and the design review table |
+| layout/ | the KLayout script that draws the core, and the plot script |
+| doc/ | design notes, the design review table and the layout plot |
 
 ## Simulation cost
 
