@@ -9,7 +9,7 @@ CORNER ?= tt
 
 .PHONY: all netlists rtl test typical signoff blocks layout plot clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # LEAF NETLISTS
 # xschem starts too quickly in parallel and can cut a netlist short, so the
