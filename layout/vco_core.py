@@ -536,7 +536,7 @@ for sign in (-1, 1):
 rect(top, "m4", -(feedback_edge - 0.6), TAIL_FEEDBACK_BUS[0], feedback_edge - 0.6, TAIL_FEEDBACK_BUS[1])
 rect(top, "m4", -direct_edge - 0.3, TAIL_DIRECT_BUS[0], direct_edge + 0.3, 158.7)
 
-# tail routes up the axis on Metal5
+# tail risers on Metal5, on and beside the axis
 rect(top, "m5", *TAIL_DIRECT_LINE[:1], R4["tail_direct"][0], TAIL_DIRECT_LINE[1], TAIL_DIRECT_BUS[1])
 via_array(top, "via4", TAIL_DIRECT_LINE[0], R4["tail_direct"][0], TAIL_DIRECT_LINE[1], R4["tail_direct"][1])
 via_array(top, "via4", TAIL_DIRECT_LINE[0], TAIL_DIRECT_BUS[0], TAIL_DIRECT_LINE[1], TAIL_DIRECT_BUS[1])
