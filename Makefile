@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kaogmtank.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl test rule-check typical signoff blocks clean
+.PHONY: all netlists rtl test rule-check typical signoff blocks layout plot clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # LEAF NETLISTS
 # xschem starts too quickly in parallel and can cut a netlist short, so the
@@ -22,6 +22,28 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath build/xschem) -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; exit 1; }
+
+# DRAWN CORE
+# The LVS schematic is the core level with the four drawn leaves under it.
+CORE_LEAVES := gm_feedback gm_direct tail_source coarse_bank
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/vco_core.gds build/spice/vco_core.spice
+
+build/layout/vco_core.gds: layout/vco_core.py xschem/gen/bank_sizes.py xschem/gen/coarse_bank_sizes.tsv
+	@mkdir -p build/layout
+	klayout -zz -r layout/vco_core.py
+
+build/spice/vco_core.spice: spice/vco_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/spice
+	cat $^ > $@
+
+plot: doc/vco_core_layout.png
+
+doc/vco_core_layout.png: build/layout/vco_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # RTL FOR D_COSIM
 rtl: build/rtl/band_select.vvp
@@ -36,7 +58,7 @@ test:
 
 # OWN RULE CHECKS
 rule-check:
-	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/rule_check.py build/layout/vco_core.gds vco_core
+	$(PYTHON_EXE) layout/rule_check.py build/layout/vco_core.gds vco_core
 
 # WHOLE CIRCUIT AT ONE CORNER
 typical: all
@@ -54,7 +76,7 @@ BLOCK_BENCHES := v2i_dc split_sweep bank_cap buffer_ac tail_dc
 BLOCK_CORNERS := tt slow_cold fast_hot
 blocks: all
 	@for bench in $(BLOCK_BENCHES); do for corner in $(BLOCK_CORNERS); do \
-	  signoff sim signoff/blocks.toml $$bench --corner $$corner || exit 1; done; done
+	  signoff sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; done; done
 
 clean:
 	rm -rf build
