@@ -30,7 +30,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/layout/vco_core.gds build/spice/vco_core.spice
+layout: build/layout/vco_core.gds build/spice/vco_core.spice build/extracted/vco_core_merged.spice
 
 build/layout/vco_core.gds: layout/vco_core.py xschem/gen/bank_sizes.py xschem/gen/coarse_bank_sizes.tsv
 	@mkdir -p build/layout
@@ -39,6 +39,11 @@ build/layout/vco_core.gds: layout/vco_core.py xschem/gen/bank_sizes.py xschem/ge
 build/spice/vco_core.spice: spice/vco_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p build/spice
 	cat $^ > $@
+
+# Magic's netlist holds every finger as a device; the simulated one merges them.
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds build/spice/vco_core.spice layout/merge_fingers.py
+	signoff extract signoff/kaogmtank_core.toml vco_core
+	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/vco_core.spice $@
 
 plot: doc/vco_core_layout.png
 

@@ -1,0 +1,93 @@
+"""Merges the parallel fingers of an extracted netlist into one device each.
+
+Magic writes every finger of a MOS as its own instance, so the extracted core
+holds about 1,800 of them against some 60 in the schematic, and ngspice spends
+six times as long a time point on it. Fingers on the same four nets (drain and
+source in either order) with the same model and length are one device: their
+widths, finger counts, junction areas and perimeters add. Every other line,
+capacitors included, is kept as it is.
+"""
+import sys
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+
+
+def number(text):
+    low = text.lower()
+    for suffix in ("meg", "f", "p", "n", "u", "m", "k", "g"):
+        if low.endswith(suffix):
+            return float(low[: -len(suffix)]) * SUFFIX[suffix]
+    return float(low)
+
+
+def merge(lines):
+    merged, order, output = {}, [], []
+    for line in lines:
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xX" and fields[5] in MOS_MODELS:
+            name, drain, gate, source, body, model = fields[:6]
+            params = dict(field.split("=", 1) for field in fields[6:])
+            if any(key not in params for key in SUMMED + ("l",)):
+                raise ValueError("%s: device without %s" % (name, ", ".join(SUMMED + ("l",))))
+            fixed = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED + ("ng",)))
+            key = (model, gate, body, frozenset((drain, source)), fixed)
+            values = {k: number(params[k]) for k in SUMMED}
+            values["ng"] = int(params.get("ng", "1"))
+            if key not in merged:
+                merged[key] = {"name": name, "nets": (drain, gate, source, body), "model": model,
+                               "fixed": fixed, "values": values}
+                order.append(key)
+                output.append(key)
+            else:
+                group = merged[key]
+                if drain != group["nets"][0]:
+                    values["ad"], values["as"] = values["as"], values["ad"]
+                    values["pd"], values["ps"] = values["ps"], values["pd"]
+                for k in SUMMED + ("ng",):
+                    group["values"][k] += values[k]
+        else:
+            output.append(line.rstrip("\n"))
+    text = []
+    for item in output:
+        if isinstance(item, tuple):
+            group = merged[item]
+            values = group["values"]
+            parts = [group["name"], *group["nets"], group["model"]]
+            parts += ["%s=%.6g" % (k, values[k]) for k in SUMMED]
+            parts.append("ng=%d" % values["ng"])
+            parts += ["%s=%s" % (k, v) for k, v in group["fixed"]]
+            text.append(" ".join(parts))
+        else:
+            text.append(item)
+    return text, len(order)
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.stderr.write("usage: merge_fingers.py EXTRACTED MERGED\n")
+        return 2
+    try:
+        with open(argv[1]) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        sys.stderr.write("merge_fingers: %s\n" % error)
+        return 1
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        sys.stderr.write("merge_fingers: %s holds no subcircuit\n" % argv[1])
+        return 1
+    try:
+        text, devices = merge(lines)
+    except ValueError as error:
+        sys.stderr.write("merge_fingers: %s\n" % error)
+        return 1
+    with open(argv[2], "w") as handle:
+        handle.write("* Written by layout/merge_fingers.py from %s\n" % argv[1])
+        handle.write("\n".join(text) + "\n")
+    print("mos_devices = %d" % devices)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
