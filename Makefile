@@ -41,8 +41,8 @@ build/spice/vco_core.spice: spice/vco_core.spice $(CORE_LEAVES:%=build/xschem/%.
 	cat $^ > $@
 
 # Magic's netlist holds every finger as a device; the simulated one merges them.
-build/extracted/vco_core_merged.spice: build/layout/vco_core.gds build/spice/vco_core.spice layout/merge_fingers.py
-	signoff extract signoff/kaogmtank_core.toml vco_core
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds build/spice/vco_core.spice layout/merge_fingers.py layout/extract.toml
+	signoff extract layout/extract.toml vco_core
 	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/vco_core.spice $@
 
 plot: doc/vco_core_layout.png

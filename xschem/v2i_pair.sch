@@ -118,13 +118,13 @@ T {1.4 pF on about 2.5 pF of mirror gates} 1470 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=CKB w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1400 670 0 1 {name=l76 lab=en_b}
 C {lab_pin.sym} 1400 730 0 1 {name=l77 lab=in_b}
-T {FLOORS, 10 UA EACH} 2100 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M15 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {FLOORS: 20 UA ON THE DIRECT SIDE, 10 UA ON THE FEEDBACK SIDE} 2100 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M15 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l78 lab=in_a}
 C {lab_pin.sym} 2080 0 0 0 {name=l79 lab=vref}
 C {lab_pin.sym} 2120 30 0 1 {name=l80 lab=fa}
 C {lab_pin.sym} 2120 0 0 1 {name=l81 lab=vss}
-T {cascode, same density as M21} 2170 -20 0 0 0.25 0.25 {}
+T {cascode, same density as M21; the larger floor keeps the direct pair from starving, which softens the low end of Kvco} 2170 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M17 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l82 lab=in_b}
 C {lab_pin.sym} 2080 200 0 0 {name=l83 lab=vref}
@@ -136,17 +136,17 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l86 lab=in_a}
 C {lab_pin.sym} 2780 0 0 0 {name=l87 lab=vtune}
 C {lab_pin.sym} 2820 30 0 1 {name=l88 lab=sa}
 C {lab_pin.sym} 2820 0 0 1 {name=l89 lab=vss}
-T {matched to M21; with R1 and R2 the split is near linear over +-0.25 V and flattens at the ends} 2870 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 250 0 0 {name=R1 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {matched to M21} 2870 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2800 250 0 0 {name=R1 w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 220 0 1 {name=l90 lab=sa}
 C {lab_pin.sym} 2800 280 0 1 {name=l91 lab=tail}
-T {about 0.8 kOhm a side: full steering at about 0.25 V} 2870 230 0 0 0.25 0.25 {}
+T {R1 twice R2: balance moves above vref, where the split then steers fastest, because the frequency moves slowest against the split there} 2870 230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=M21 l=0.5u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 1 {name=l92 lab=in_b}
 C {lab_pin.sym} 3480 0 0 0 {name=l93 lab=vref}
 C {lab_pin.sym} 3520 30 0 1 {name=l94 lab=sb}
 C {lab_pin.sym} 3520 0 0 1 {name=l95 lab=vss}
 T {wide, so the tail stays above 0.1 V at vtune 0.4 V} 3570 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 3500 250 0 0 {name=R2 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3500 250 0 0 {name=R2 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 220 0 1 {name=l96 lab=sb}
 C {lab_pin.sym} 3500 280 0 1 {name=l97 lab=tail}

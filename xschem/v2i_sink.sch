@@ -24,17 +24,18 @@ C {lab_pin.sym} -20 200 0 0 {name=l13 lab=wb}
 C {lab_pin.sym} 20 230 0 1 {name=l14 lab=ns}
 C {lab_pin.sym} 20 200 0 1 {name=l15 lab=vss}
 T {72 units: 180 uA, Vdsat under 80 mV at ss -40 C; L = 0.5 um keeps the wb line near 2 pF} 70 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M16 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M16 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l16 lab=fa}
 C {lab_pin.sym} -20 400 0 0 {name=l17 lab=wb}
 C {lab_pin.sym} 20 430 0 1 {name=l18 lab=ns}
 C {lab_pin.sym} 20 400 0 1 {name=l19 lab=vss}
-T {4 units: 10 uA floor} 70 380 0 0 0.25 0.25 {}
+T {8 units: 20 uA floor on the direct side} 70 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M18 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l20 lab=fb}
 C {lab_pin.sym} -20 600 0 0 {name=l21 lab=wb}
 C {lab_pin.sym} 20 630 0 1 {name=l22 lab=ns}
 C {lab_pin.sym} 20 600 0 1 {name=l23 lab=vss}
+T {4 units: 10 uA floor} 70 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M14 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l24 lab=ns}
 C {lab_pin.sym} -20 800 0 0 {name=l25 lab=en}

@@ -87,3 +87,54 @@ tt: the two halves of the 0.75 V point differ by 0.060% against the 0.05% of the
 - Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole deck. With the stand-in bias
   blocks the band-search bench took 3.3 million time points and 25 minutes for 2.1 us. The deck sets
   `xtrtol=7`, the value every other bench runs with.
+
+## The V-to-I's replica loop rang after every vtune step
+
+The replica loop (M8 into node top, follower M11, the sink gate line wb, replica M10 under the
+cascode M9 back to top) had a high-impedance node at top with about 0.1 pF and a gain-bandwidth
+near 1 GHz, against a wb pole near 7 MHz from 0.28 mS of follower on about 6 pF of L = 1 um sink
+gates. It rang with a 12 ns period after each vtune step, which is what left tune_settled at 0.060%.
+Capacitance at top alone cannot mend it: in weak inversion top then slews at n Ut times the
+crossover, about 10 mV/ns, and start-up grows past 100 ns. Attempts, each on a scratch deck of the
+V-to-I with the tail source as its load (enable at 5 ns, a 50 mV vtune step at 150 ns):
+
+- Attempt 1, a cascoded diode-connected replica (wb = top, M9 kept): wb sits at only 0.13 to 0.36 V,
+  so M9 has no headroom and wb climbs until M10 is in triode; 25 mA of tail current at tt.
+- Attempt 2, a plain diode replica with a capacitive kick on wb at enable: no ringing and a fast rise,
+  but the kick overshoots (a 14 to 19 mA surge decaying with the 10 ns time constant of the diode
+  node), and with the replica's drain at its gate voltage rather than at the tail voltage the total
+  tail current spread to 3.35 mA at slow_cold and 5.69 mA at fast_hot (4.44 mA at tt), against 3.47
+  to 4.50 mA before. At fast_hot that raised the direct pair's peak Vds to 1.49 V.
+- Attempt 3, kept: the cascoded replica of the first design, made stable by moving the wb pole
+  above the crossover. The sink family is at L = 0.5 um (wb carries about 2 pF), the follower is
+  50/0.5 um at 200 uA (its pole near 400 MHz), and top carries 0.22 pF to ground and 0.15 pF
+  from the enable buffer, which sets the crossover near 100 MHz and lifts top at enable. At enable
+  en_b also pulls the tail mirror's gate lines down through 1.4 pF each, short of their final drop
+  at every corner. Loop bench (schematic): phase margin 60.8 degrees at tt, 64.1 at slow_cold and
+  66.4 at fast_hot. Tail current 3.96 mA at tt, 3.43 at slow_cold, 4.49 at fast_hot (scratch
+  deck). Tune bench at tt: the largest drift between the two halves of a point fell from 0.060% to
+  0.0032%. Start-up bench at slow_cold: 28.7 ns, from 46.3 ns.
+
+With the points settled, the tune bench at tt gave a Kvco ratio of 2.18 rather than 1.99: the
+slope falls steadily from 1233 MHz/V at 0.45 V to 565 MHz/V at 0.85 V (schematic, plates at
+0.72 vdd).
+
+## The off bank switches saw 1.63 V
+
+The off plates, biased at vdd, carry the tank swing through their MIMs. The thin-oxide devices are
+specified for the 1.2 V supply (process specification, MOS parameters at 1.2 V; BVDSS at least
+2.0 V), and we hold every peak at or below the 1.32 V top of the supply range. The off plates are
+now biased from a kit-resistor divider (RH, RL, about 36 uA) at about 0.6 vdd through the bias
+inverters. Block bench device_voltages at fast_hot, schematic, code 8: off switches 1.09 V gate to
+plate at most (1.33 V with the divider at 0.72 vdd), the on switch 1.33 V (its gate is at vdd and
+the plate ripples below ground), the direct pair 1.31 V peak Vgs and Vds at vtune 0.9 V, the
+feedback pair 1.02 V, and the tank down to -0.39 V.
+
+## The extracted core was six times slower to simulate
+
+Magic writes every finger as its own device, so the extracted core held 1,818 MOS instances
+against about 60 in the schematic, and the power bench at tt took about 300 s in place of 48 s. The
+simulated netlist is now Magic's with the parallel fingers merged (layout/merge_fingers.py):
+fingers on the same nets with the same model and length become one device whose width, finger
+count and junction areas and perimeters add, and every extracted capacitor is kept. The power
+bench at tt on the extracted core gave 7.9656 mW unmerged and 7.9667 mW merged, in 75 s.
