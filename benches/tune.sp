@@ -43,12 +43,18 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 * A 1 mV differential seed at t = 0, with the bias already settled
 .ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
 
+* KLU changes only the roundoff. trtol 8 (default 7) cuts the steps that the
+* truncation test rejects near the top of the staircase, where the step stays
+* below the 2 ps limit. trtol 10 moves the upper points against the lower ones
+* by up to 0.025% and the Kvco ratio by 0.05. A limit of 3 ps or more moves the
+* lower points and costs more CPU, not less, because more steps are rejected.
+.options klu trtol=8
 .tran 1p 820n 0 2p
 .save v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vtune)
 
 .control
 run
-rusage trantime tranpoints traniter
+rusage trantime tranpoints traniter accept rejected
 let vout = v(out_p) - v(out_n)
 let vtank = v(xdut.tank_p) - v(xdut.tank_n)
 let vtune = v(vtune)
