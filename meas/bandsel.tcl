@@ -35,8 +35,10 @@ proc bandsel::value_at {times values at} {
 # FIGURES
 # The first window of a search runs at code 8 with a frequency that has been
 # steady since mid_ready, so its count must equal that frequency times the
-# window, within one count for the synchronizer.
-proc bandsel::figures {columns reference_s window_cycles target_hz {after_done_s 5e-9}} {
+# window, within one count for the synchronizer. The final frequency is timed
+# from 70 ns after cal_done: the bank takes its last code one reference cycle
+# after cal_done and its MSB plate then settles for five time constants.
+proc bandsel::figures {columns reference_s window_cycles target_hz {after_done_s 70e-9}} {
     set times [waveform::column $columns time]
     set out [waveform::column $columns vout]
     set count [waveform::column $columns count]
