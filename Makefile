@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kaogmtank.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl test rule-check typical signoff blocks layout plot clean
+.PHONY: all netlists rtl test rule-check typical signoff blocks layout plot crossings device-voltages fine-sweep mismatch clean
 
 all: netlists rtl layout
 
@@ -82,6 +82,28 @@ BLOCK_CORNERS := tt slow_cold fast_hot
 blocks: all
 	@for bench in $(BLOCK_BENCHES); do for corner in $(BLOCK_CORNERS); do \
 	  signoff sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; done; done
+
+# RUNS OUTSIDE CI, RECORDED IN doc/design_notes.md
+# Crossings of the specification's ranges, each block's shortest bench and the
+# short whole-circuit benches (schematic); device voltages at the three corners
+# (schematic); the 10 mV Kvco sweep at the three corners and 30 mismatch samples
+# of the tune bench at tt (extracted core).
+CROSSING_BENCHES := v2i_dc tail_dc bank_cap buffer_ac pair_cap loop startup core
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
+crossings: all
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; done; done
+
+device-voltages: all
+	@for corner in $(BLOCK_CORNERS); do \
+	  signoff sim benches/blocks/blocks.toml device_voltages --corner $$corner || exit 1; done
+
+fine-sweep: all
+	@for corner in $(BLOCK_CORNERS); do \
+	  signoff sim benches/blocks/extracted.toml fine_sweep --corner $$corner || exit 1; done
+
+mismatch: all
+	signoff sim $(CONFIG) tune --corner tt --samples 30
 
 clean:
 	rm -rf build

@@ -331,7 +331,6 @@ ROW_PITCH = 18.0
 BANK_BOTTOM = 80.0
 CAP_START = 19.0
 CAP_PITCH = sizes["unit_cap_side"] + 1.9
-PLATE_HIGH_X = 10.5
 VDD_LINE = (8.5, 9.5)
 TAIL_DIRECT_LINE = (-1.6, 1.6)
 TAIL_FEEDBACK_LINES = ((3.2, 6.4),)
@@ -385,8 +384,8 @@ for bit in range(4):
     bias_bus = bus(y0 + 12.0, y0 + 13.0, -bias_reach, bias_reach)
     link(down["d"], down["d"].center().x, 0.29, bias_bus)
     link(up["d"], up["d"].center().x, 0.29, bias_bus)
-    rect(top, "m2", up["s"].left, y0 + 9.0, PLATE_HIGH_X + 0.3, y0 + 9.5)
-    via_array(top, "via2", PLATE_HIGH_X - 0.3, y0 + 9.0, PLATE_HIGH_X + 0.3, y0 + 9.5)
+    rect(top, "m2", up["s"].left, y0 + 9.0, 4.95, y0 + 9.5)
+    rect(top, "m2", 4.05, y0 + 9.0, 4.95, y0 + 10.9)
 
     well_tie = pcell("ntap1", w="1u", l="2u")
     place(well_tie, 4.0, y0 + 9.0)
@@ -403,17 +402,6 @@ for bit in range(4):
         bias_pin = pin_stack(far, "m3")
         rect(top, "m3", bias_pin.left, bias_pin.bottom, bias_pin.right, bias_bus[1])
         via_array(top, "via3", bias_pin.left, bias_bus[0], bias_pin.right, bias_bus[1])
-
-# plate_high divider below the bank
-divider_y = BANK_BOTTOM - 6.0
-near, far = resistor(26.0, PLATE_HIGH_X + 0.3, divider_y, True)
-high_pin = pin_stack(near, "m3")
-supply_pin = pin_stack(far, "m4")
-rect(top, "m4", VDD_LINE[0], supply_pin.bottom, supply_pin.right, supply_pin.top)
-via_array(top, "via4", VDD_LINE[0], supply_pin.bottom, VDD_LINE[1], supply_pin.top)
-near, low_end = resistor(38.0, PLATE_HIGH_X + 0.3, divider_y + 2.5, True)
-low_pin = pin_stack(near, "m3")
-rect(top, "m3", PLATE_HIGH_X - 0.3, high_pin.bottom, PLATE_HIGH_X + 0.3, row_y[0] + 9.5)
 
 # fixed centring cap: top plate on tank_p, bottom plate carried over to tank_n
 fixed_side = sizes["fixed_cap_side"]
@@ -612,8 +600,5 @@ for bit in range(4):
     stack(-4.9, y0 + 9.4, -4.1, y0 + 10.9, "m1", "m5")
     rect(top, "m5", VSS_LINE[0], y0 + 9.4, -4.1, y0 + 10.9)
     stack(VSS_LINE[0], y0 - 0.7, VSS_LINE[1], y0 + 0.1, "m1", "m5")
-low_pad = pin_stack(low_end, "m4")
-rect(top, "m4", VSS_LINE[0], low_pad.bottom, low_pad.right, low_pad.top)
-via_array(top, "via4", VSS_LINE[0], low_pad.bottom, VSS_LINE[1], low_pad.top)
 
 layout.write(OUTPUT)

@@ -9,13 +9,6 @@ s.ports(["tank_p", "tank_n", "bank0", "bank1", "bank2", "bank3", "vdd", "vss"])
 s.cap("CFIX", -400, 200, sizes["fixed_cap_side"], "tank_p", "tank_n",
       "fixed centring cap across the tank: puts code 8 at 4.9 GHz at tt")
 
-# off-plate bias
-# The off plates carry the tank swing through their MIMs, so they are held at
-# about 0.6 vdd rather than vdd to keep the off switches' gate-drain voltage
-# within the thin oxide's rating at the top of the plate swing.
-s.res("RH", -400, 600, 0.5, 26, "vdd", "plate_high", "vss", "divider, about 36 uA: plate_high near 0.6 vdd")
-s.res("RL", -400, 800, 0.5, 38, "plate_high", "vss", "vss")
-
 width = sizes["switch_width_per_unit"]
 fingers = int(sizes["switch_fingers_per_unit"])
 for bit, units in enumerate(sizes["units"]):
@@ -31,8 +24,8 @@ for bit, units in enumerate(sizes["units"]):
     s.mos("nmos", "MS%d" % bit, left, base, width * units, 0.13, fingers * units,
           "plate_a%d" % bit, "bank%d" % bit, "plate_b%d" % bit, "vss",
           "32 um a unit: Q above 45 on, off share under 200 fF" if bit == 0 else None)
-    s.mos("pmos", "MP%d" % bit, left, base + 200, 4, 0.13, 1, "bias%d" % bit, "bank%d" % bit, "plate_high", "vdd",
-          "off bit: plates to plate_high" if bit == 0 else None)
+    s.mos("pmos", "MP%d" % bit, left, base + 200, 4, 0.13, 1, "bias%d" % bit, "bank%d" % bit, "vdd", "vdd",
+          "off bit: plates to vdd" if bit == 0 else None)
     s.mos("nmos", "MN%d" % bit, left, base + 400, 2, 0.13, 1, "bias%d" % bit, "bank%d" % bit, "vss", "vss",
           "on bit: plates to ground" if bit == 0 else None)
     s.res("RA%d" % bit, left + 400, base + 200, sizes["plate_res_width"], sizes["plate_res_length"],

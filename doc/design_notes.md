@@ -119,16 +119,27 @@ With the points settled, the tune bench at tt gave a Kvco ratio of 2.18 rather t
 slope falls steadily from 1233 MHz/V at 0.45 V to 565 MHz/V at 0.85 V (schematic, plates at
 0.72 vdd).
 
-## The off bank switches saw 1.63 V
+## The off bank switches see 1.63 V (open)
 
-The off plates, biased at vdd, carry the tank swing through their MIMs. The thin-oxide devices are
-specified for the 1.2 V supply (process specification, MOS parameters at 1.2 V; BVDSS at least
-2.0 V), and we hold every peak at or below the 1.32 V top of the supply range. The off plates are
-now biased from a kit-resistor divider (RH, RL, about 36 uA) at about 0.6 vdd through the bias
-inverters. Block bench device_voltages at fast_hot, schematic, code 8: off switches 1.09 V gate to
-plate at most (1.33 V with the divider at 0.72 vdd), the on switch 1.33 V (its gate is at vdd and
-the plate ripples below ground), the direct pair 1.31 V peak Vgs and Vds at vtune 0.9 V, the
-feedback pair 1.02 V, and the tank down to -0.39 V.
+The off plates, biased at vdd, carry the tank swing through their MIMs, so each off switch sees
+about 1.63 V from gate to plate at fast_hot. The thin-oxide devices are specified for the 1.2 V
+supply (process specification, MOS parameters at 1.2 V; BVDSS at least 2.0 V), and we hold every
+peak at or below the 1.32 V top of the supply range, so this is over.
+
+- Attempt 1: the bias inverters' pull-ups ran from a kit-resistor divider at about 0.7 vdd, then
+  0.6 vdd. Block bench device_voltages at fast_hot, schematic, code 8, with the 0.6 vdd divider:
+  off switches at most 1.09 V gate to plate, the direct pair 1.31 V peak Vgs and Vds at vtune
+  0.9 V, the feedback pair 1.02 V, the tank down to -0.39 V. But block bench bank_cap then showed
+  the MSB plate rising back, when its bit turns off, with a time constant of about 32 ns at
+  fast_hot and more than 60 ns at slow_cold (the fall stays near 10 ns), against the 64 ns that
+  the band search settles each trial code: the pull-up PMOS has its source at 0.64 V at
+  slow_cold and is barely on, and both plates charge through the divider's 8 kOhm.
+- Attempt 2: the divider a quarter as long (2 kOhm out) with the pull-ups twice as wide and their
+  well on the divider: 5 time constants of the rise take 49.8 ns at fast_hot and 62.3 ns at tt,
+  but the time constant is still about 41 ns at slow_cold.
+- The plates are back at vdd, where the rise and fall both settle within the search's 64 ns. The
+  fix that remains is a divider on each plate (one resistor to the bias node, one to ground) behind
+  a full-swing inverter, which needs eight more resistors in the bank's layout.
 
 ## The extracted core was six times slower to simulate
 
@@ -138,3 +149,39 @@ simulated netlist is now Magic's with the parallel fingers merged (layout/merge_
 fingers on the same nets with the same model and length become one device whose width, finger
 count and junction areas and perimeters add, and every extracted capacitor is kept. The power
 bench at tt on the extracted core gave 7.9656 mW unmerged and 7.9667 mW merged, in 75 s.
+
+## Kvco steepest at the low end once the points settled
+
+With the loop mended and the core extracted, Kvco fell steadily from the low end of the control
+range to the top, steepest where the direct pair carries least current. The figures below are the
+local slopes of five 10 mV point pairs (0.45/0.46 to 0.84/0.85 V) from a scratch deck that starts
+the whole circuit afresh at each vtune and times cycles 100 to 170. The ratio is of these five
+slopes only, so it is close to, not equal to, the tune bench's figure, which also takes the 40 to
+50 mV steps between them.
+
+- Present design at the start (symmetric 0.8 kOhm degeneration, 10 uA floors), extracted core:
+  ratio 2.78 at tt, 2.47 at slow_cold and 2.20 at fast_hot.
+- Neither the V-to-I nor the plate bias causes the bend. On the schematic core at slow_cold, the
+  first V-to-I with today's bank gave 2.67, and the present design with the plates at vdd 3.12.
+  The sink family back at L = 1 um gave 2.84 (3.08 at L = 0.5 um). Dropping the start-up kicks
+  changed nothing.
+- Attempt 1, R1 of the vtune side twice R2 (4 and 2 um long): the pair balances above vref, where
+  the split then moves fastest. Schematic core: end-slope ratio 1.49 at tt, but the five slopes
+  at slow_cold give 2.58, peaking at 0.55 V.
+- Attempt 2, the same with a 30 uA floor on the direct side: extracted core, 1.68 at tt and
+  1.84 at slow_cold, but only 3.96% of frequency from 0.45 to 0.85 V at tt, too little for the
+  fast_hot range.
+- Attempt 3, kept: R1 twice R2 with a 20 uA floor on the direct side. Extracted core: 1.95 at tt,
+  2.13 at slow_cold and 1.58 at fast_hot, with 4.76%, 6.83% and 3.61% of frequency between 0.45
+  and 0.85 V. The fast_hot range over the whole control range is about 4.5%.
+
+The aim of 2.0 with 20% of margin is met at tt and fast_hot and missed at slow_cold. A larger
+floor flattens Kvco further only by giving up the fine range at fast_hot, which has the least.
+
+## Code 8 moved up on the extracted core
+
+The schematic carried 100 fF of estimated wiring a side; the extracted tank carries 102 and 114 fF,
+but the extracted devices drop the kit's pre-layout overlap capacitance, and code 8 sat at 5.02 GHz
+at mid-control at tt (scratch deck, extracted core). The fixed centring MIM across the tank grew
+from 6.2 to 8.1 um a side (59 to 101 fF across the tank, about 84 fF a side), which the size table
+carries to the schematic and the layout alike.
