@@ -79,13 +79,11 @@ astatus [cal_done c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 .ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
 
 * cal_done rises at 1682 ns at tt, slow_cold and fast_hot, since the search
-* takes a fixed number of clk_ref cycles. Keep the end at 1.8 us all the same.
-* The final frequency is read from 5 ns after cal_done, before the bank takes
-* the final code one cycle later, so a shorter run gives the last trial code
-* more weight. At slow_cold, which ends one code below its last trial, an end
-* at 1.74 us lowers freq_error from 0.50% to 0.44%.
+* takes a fixed number of clk_ref cycles. The final frequency is timed from
+* 70 ns after cal_done, once the bank has taken the final code and settled,
+* so the run ends 88 cycles after that.
 .options klu
-.tran 1p 1.8u 0 2p
+.tran 1p 1.77u 0 2p
 .save v(out_p) v(out_n) v(bank3) v(bank2) v(bank1) v(bank0) v(done_v) v(n13) v(n12) v(n11) v(n10)
 + v(n9) v(n8) v(n7) v(n6) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
 

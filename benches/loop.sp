@@ -1,5 +1,8 @@
 * kaogmtank V-to-I replica loop: return ratio by double injection
 .include spice/v2i.spice
+* The tail source is drawn inside vco_core, so its schematic netlist stands in
+* here as the V-to-I's load.
+.include build/xschem/tail_source.spice
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}

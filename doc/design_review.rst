@@ -116,6 +116,82 @@ Figures are from the schematic (kit models, estimated wire loads).
      - Rows ``kvco_ratio`` and ``kvco_ratio_mismatch``. The 10 mV sweep over the whole range at
        every corner outside CI is not run yet (listed as pending).
 
+Closing the corners and drawing the core
+----------------------------------------
+
+A later reading of the plan, with the first circuit as built, worked the cases below (D1 to D7; D7
+is the band-select counter's timing and belongs with the flow). Figures name their run and whether
+they come from the schematic or the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and state
+   * - D1
+     - The V-to-I's replica loop had about 4 degrees of phase margin: a 50 mV vtune step rang on
+       the sink gate line with a 12 ns period, which left tune_settled at 0.060%.
+     - serious
+     - The sink family at L = 0.5 um (about 2 pF on wb), a 200 uA follower that puts the wb pole
+       near 400 MHz, and 0.37 pF at top that sets the crossover near 100 MHz, part of it driven by
+       the enable buffer to lift top at enable. Two other fixes were tried and dropped (design
+       notes).
+     - Row ``v2i_loop_stability`` (bench ``loop``, double injection): 60.8, 64.1 and 66.4 degrees
+       at tt, slow_cold and fast_hot (schematic V-to-I). Row ``tune_settled``: 0.0032% at tt
+       (schematic core). Row ``startup``: 28.7 ns at slow_cold (schematic core), from 46.3 ns.
+   * - D2
+     - A bank-schematic slip would not reach the extracted core, so the model row could not see it.
+     - serious
+     - The bank's unit counts and sizes live in xschem/gen/coarse_bank_sizes.tsv, read by the
+       schematic script and the layout script alike.
+     - With the MSB given one unit in the table, DRC and LVS stay clean (scratch copy). The fault
+       entry on search_band_model waits for the model (pending).
+   * - D3
+     - The extracted devices drop the pre-layout overlap capacitance and move code 8.
+     - minor
+     - Code 8 centred from an extracted run: the centring MIM grew from 6.2 to 8.1 um a side.
+     - Scratch deck on the extracted core at tt: 5.02 GHz at mid-control before, 4.904 GHz after.
+       The tune bench's f_mid on the extracted core is in the README.
+   * - D4
+     - Tail routes carry up to 5.1 mA and the tank trunk 11 mA rms, and a capacitance-only
+       extraction does not show IR drop.
+     - minor
+     - Routes sized by the process specification's current densities (README, Drawn core).
+     - The resistance-extracted run at slow_cold is not made yet (pending).
+   * - D5
+     - CI took 248 CPU-minutes on a clean clone, past what a 2-core machine ends in 120 minutes.
+     - serious
+     - Measured cuts: KLU and trtol 8 in the tune bench, KLU and xtrtol 8 in the band search,
+       42 ns tune steps once D1 settled the points, and the extracted core simulated with its
+       parallel fingers merged (six times faster than Magic's netlist of 1,818 fingers).
+     - CPU and wall time of the whole of ``.ci/run`` in the README.
+   * - D6
+     - The off bank switches see about 1.63 V from gate to plate at fast_hot.
+     - serious
+     - Not mended yet. A 0.6 vdd pull-up brought it to 1.09 V but left the MSB plate too slow to
+       settle at slow_cold, so the plates are back at vdd (design notes).
+     - Block bench ``device_voltages`` (``make device-voltages``); listed in pending.
+   * - minor
+     - The power bench added the 50 uA bias current to i(vdd), which already carries it.
+     - minor
+     - Counted once, in the power and noise benches.
+     - Row ``power``.
+   * - crossings
+     - The specification's ranges cross: slow and cold at 1.32 V, fast and hot at 1.08 V, and the
+       passives' corner against the transistors'.
+     - minor
+     - Each block's shortest bench and the short whole-circuit benches run there once.
+     - ``make crossings`` (schematic); table in the design notes.
+   * - fine sweep
+     - Kvco from the CI staircase could miss a bend between its points.
+     - minor
+     - A 10 mV sweep of vtune over the whole range at every corner, outside CI.
+     - ``make fine-sweep`` (extracted core); figures in the design notes.
+
 Recorded block runs
 -------------------
 

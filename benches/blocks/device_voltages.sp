@@ -85,9 +85,7 @@ foreach level 0.4 0.9
     echo $name = $&peak
   end
   meas tran tank_low min v(xdut.tank_p) from=25n to=40n
-  meas tran plate_high_dc avg v(xdut.xcore.xbank.plate_high) from=25n to=40n
   echo tank_low = $&tank_low
-  echo plate_high = $&plate_high_dc
 end
 .endc
 .end

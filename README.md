@@ -12,8 +12,8 @@ band-select state machine in SystemVerilog finds its code by counting the VCO ag
 ```
             vdd
              |
-  ibias -> [v2i: bias + en] ---------------------------+
-             |                                          |
+  ibias -> [v2i_pair: bias, en, replica loop] ---------+
+             |        [v2i_sink]                        |
   vtune -> [v2i] --in_a,in_b--> [tail_source] <- trim[2:0]
   vref  ->   NMOS pair,          two cascoded PMOS mirrors
              degenerated         |                  |
@@ -34,35 +34,38 @@ The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtun
 
 ## Results
 
-Every figure below is from the schematic: kit models, junction areas from the kit's device
-subcircuits, and the estimated wire loads that the core level carried before the core was drawn
-(100 fF on each tank node). The core level has since lost those loads, and the drawn core is not yet
-what `signoff/kaogmtank.toml` simulates, so these figures wait for a rerun. Each comes from a
-`signoff sim signoff/kaogmtank.toml BENCH --corner ...` run of that bench, the same decks that
-`signoff run` judges; the worst corner is given, with the others in brackets.
+Every row of the whole macro below is from `.ci/run` on a clean clone of commit COMMIT (the same
+decks that `signoff run signoff/kaogmtank.toml` judges), with the drawn core extracted
+(capacitance only, its parallel fingers merged) and the V-to-I and the buffer as schematics with
+estimated wire loads. The worst corner is given, with the others in brackets. Power is judged at
+typical, as the specification asks.
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| function_tt: frequency error after the band search | at most 1% | 0.10% (code 8, 4.895 GHz) | tt | bandsel |
-| freq_error | at most 1% | 0.63% at slow_cold (tt 0.10%, fast_hot 0.07%) | all | bandsel |
-| tuning_range at bank code 8 | at least 4% | 6.4% at fast_hot (tt 8.4%, slow_cold 11.6%) | all | tune |
-| kvco_ratio over the central 80% | at most 2.5 | 1.99 at tt (slow_cold 1.97, fast_hot 1.76) | all | tune |
-| swing, least over the control range | at least 400 mVpp | 734 mVpp at slow_cold (tt 947, fast_hot 1095) | all | tune |
-| tuning_range_mismatch, 8 samples | at least 4% | 7.9% | tt | tune |
-| kvco_ratio_mismatch, 8 samples | at most 2.5 | 2.14 | tt | tune |
-| startup, enable to 90% of final amplitude | at most 50 ns | 46.3 ns | slow_cold | startup |
-| power, buffer included | at most 10 mW | 7.86 mW | tt | power |
-| phase_noise, Leeson estimate (stretch) | -105 dBc/Hz | -113.3 dBc/Hz at slow_cold (tt -113.6, fast_hot -113.7) | all | noise |
-| fom_t from the estimate (stretch) | none | -173.7 dBc/Hz at fast_hot (tt -177.1, slow_cold -180.7) | all | noise |
+| function_tt: frequency error after the band search | at most 1% | 0.073% | tt | bandsel |
+| freq_error | at most 1% | 0.364% at fast_hot (tt 0.073%, slow_cold 0.257%) | all | bandsel |
+| tuning_range at bank code 8 | at least 4% | 4.60% at fast_hot (tt 6.03%, slow_cold 8.05%) | all | tune |
+| kvco_ratio over the central 80% | at most 2.5 | 1.88 at slow_cold (tt 1.76, fast_hot 1.48) | all | tune |
+| swing, least over the control range | at least 400 mVpp | 925 mVpp at slow_cold (tt 1103, fast_hot 1260) | all | tune |
+| tuning_range_mismatch, 8 samples | at least 4% | SAMPLE_RANGE | tt | tune |
+| kvco_ratio_mismatch, 8 samples | at most 2.5 | SAMPLE_RATIO | tt | tune |
+| v2i_loop_stability, phase margin | at least 45 deg | LOOP_PM | all | loop |
+| startup, enable to 90% of final amplitude | at most 50 ns | 23.1 ns | slow_cold | startup |
+| power, buffer included | at most 10 mW | 8.21 mW | tt | power |
+| phase_noise, Leeson estimate (stretch) | -105 dBc/Hz | -114.3 dBc/Hz at slow_cold (tt -114.5, fast_hot -114.7) | all | noise |
+| fom_t from the estimate (stretch) | none | -171.7 dBc/Hz at fast_hot (tt -174.9, slow_cold -178.3) | all | noise |
 | kvco_sign, slopes of the wrong sign | 0 | 0 | all | tune |
-| count_known_answer, first window against f x window | at most 1 count | 0.56 at slow_cold (tt 0.43, fast_hot 0.05) | all | bandsel |
-| tune_settled, drift within a tune point | at most 0.05% | 0.060% at tt, not met | all | tune |
+| tune_settled, drift within a tune point | at most 0.05% | 0.0024% at slow_cold (tt 0.0017%, fast_hot 0.0008%) | all | tune |
+| count_known_answer, first window against f x window | at most 1 count | 0.34 at tt (slow_cold 0.19, fast_hot 0.08) | all | bandsel |
+| core_fine_range, drawn core extracted | at least 4% | CORE_RANGE | all | core |
 
-The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in
-transient, so the noise bench takes the noise factor from `.noise` at the operating point, the loaded
-tank Q from an `.ac` run with the pairs off, and the signal power from a transient, and applies
-Leeson's formula. The model, logic and flow rows, the core's own row and three of the planted faults
-are not built yet; `signoff/pending` lists them.
+Code 8 sits at 4.904 GHz at mid-control at tt (4.913 at slow_cold, 4.882 at fast_hot), from the same
+tune runs. The phase noise is an estimate: ngspice has no periodic noise analysis and its devices
+are silent in transient, so the noise bench takes the noise factor from `.noise` at the operating
+point, the loaded tank Q from an `.ac` run with the pairs off, and the signal power from a
+transient, and applies Leeson's formula. The model, logic and flow rows are not built yet;
+`signoff/pending` lists them with the other open items, among them the off bank switches'
+gate-to-plate voltage (1.66 V at fast_hot, schematic).
 
 ## Drawn core
 

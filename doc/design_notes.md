@@ -185,3 +185,46 @@ but the extracted devices drop the kit's pre-layout overlap capacitance, and cod
 at mid-control at tt (scratch deck, extracted core). The fixed centring MIM across the tank grew
 from 6.2 to 8.1 um a side (59 to 101 fF across the tank, about 84 fF a side), which the size table
 carries to the schematic and the layout alike.
+
+## Crossings of the specification's ranges
+
+`make crossings` ran each block's shortest bench and the short whole-circuit benches once at four
+crossings, on the schematic (the core level without wire loads, plates at vdd): slow_cold_high (ss,
+1.32 V, -40 C, wcs passives), fast_hot_low (ff, 1.08 V, 85 C, bcs), slow_passives_fast (ss, 1.08 V,
+-40 C, bcs) and fast_passives_slow (ff, 1.32 V, 85 C, wcs). No block stopped working and no row
+was missed, so no crossing became a row.
+
+| bench, figure | slow_cold_high | fast_hot_low | slow_passives_fast | fast_passives_slow |
+|---|---|---|---|---|
+| v2i_dc, sum deviation over the range | 9.9% | 6.6% | 10.6% | 6.7% |
+| v2i_dc, sink drain at vtune 0.4 V | 0.168 V | 0.328 V | 0.185 V | 0.316 V |
+| tail_dc, tail current at trim 0, 4, 7 (mA) | 3.23, 4.04, 4.64 | 3.23, 4.03, 4.64 | 3.20, 4.00, 4.60 | 3.28, 4.10, 4.72 |
+| bank_cap, LSB step a side | 48.7 fF | 37.9 fF | 37.8 fF | 48.9 fF |
+| bank_cap, MSB plate settling to e^-5 | 51.9 ns | 40.2 ns | 38.8 ns | 54.6 ns |
+| bank_cap, Q at code 0 | 63.5 | 52.5 | 52.2 | 63.8 |
+| buffer_ac, input capacitance a side | 94.2 fF | 94.9 fF | 91.1 fF | 97.9 fF |
+| buffer_ac, output swing into 100 fF | 561 mVpp | 444 mVpp | 466 mVpp | 495 mVpp |
+| pair_cap, feedback pair at 0.2 and 3.8 mA | 558, 663 fF | 552, 690 fF | 558, 663 fF | 552, 690 fF |
+| loop, phase margin (v2i_loop_stability, at least 45) | 59.6 deg | 67.7 deg | 59.1 deg | 69.0 deg |
+| startup, enable to 90% amplitude (at most 50 ns) | 18.4 ns | 21.3 ns | 27.1 ns | 7.5 ns |
+| core, fine range at code 8 (at least 4%) | 5.61% | 5.76% | 6.65% | 5.38% |
+
+The MSB plate's settling stays inside the 64 ns that the band search gives each trial code. The
+pair_cap bench applies no supply or passive corner to the pairs, so its pairs of columns repeat.
+
+## Device voltages
+
+`make device-voltages` (block bench device_voltages, schematic, code 8, trim 4) prints the peak
+|Vgs|, |Vgd| and |Vds| over the last 15 ns of a 40 ns run at vtune 0.4 and 0.9 V, plates at vdd:
+
+| device | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| off bank switches, gate to plate | 1.52 V | 1.38 V | 1.66 V |
+| on bank switch, gate to source | 1.21 V | 1.09 V | 1.33 V |
+| direct pair, Vgs and Vds (at vtune 0.9 V) | 1.33 V | 1.27 V | 1.34 V |
+| feedback pair, Vgs | 1.06 V | 1.02 V | 1.08 V |
+| direct-side tail cascode, Vds, least | 0.063 V | 0.047 V | 0.100 V |
+
+Against the 1.32 V we hold for the thin oxide, the off switches are over at every corner (pending,
+off_switch_voltage) and the direct pair touches it at vtune 0.9 V. The direct-side tail cascode is
+near triode at vtune 0.9 V (47 mV of Vds at slow_cold), which the tune rows include.
