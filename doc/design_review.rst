@@ -140,9 +140,10 @@ they come from the schematic or the extracted core.
        near 400 MHz, and 0.37 pF at top that sets the crossover near 100 MHz, part of it driven by
        the enable buffer to lift top at enable. Two other fixes were tried and dropped (design
        notes).
-     - Row ``v2i_loop_stability`` (bench ``loop``, double injection): 60.8, 64.1 and 66.4 degrees
-       at tt, slow_cold and fast_hot (schematic V-to-I). Row ``tune_settled``: 0.0032% at tt
-       (schematic core). Row ``startup``: 28.7 ns at slow_cold (schematic core), from 46.3 ns.
+     - Row ``v2i_loop_stability`` (bench ``loop``, double injection, V-to-I and tail source as
+       schematics): 60.3, 63.7 and 66.0 degrees at tt, slow_cold and fast_hot. Row
+       ``tune_settled``: 0.0069% at worst, from 0.060%. Row ``startup``: 23.1 ns at slow_cold, from
+       46.3 ns. Both on the extracted core, final clean-clone CI run of commit 4bb831c.
    * - D2
      - A bank-schematic slip would not reach the extracted core, so the model row could not see it.
      - serious
@@ -154,8 +155,8 @@ they come from the schematic or the extracted core.
      - The extracted devices drop the pre-layout overlap capacitance and move code 8.
      - minor
      - Code 8 centred from an extracted run: the centring MIM grew from 6.2 to 8.1 um a side.
-     - Scratch deck on the extracted core at tt: 5.02 GHz at mid-control before, 4.904 GHz after.
-       The tune bench's f_mid on the extracted core is in the README.
+     - Scratch deck on the extracted core at tt: 5.02 GHz at mid-control before. Tune bench on the
+       extracted core after (final CI run): 4.904 GHz at tt, 4.913 at slow_cold, 4.882 at fast_hot.
    * - D4
      - Tail routes carry up to 5.1 mA and the tank trunk 11 mA rms, and a capacitance-only
        extraction does not show IR drop.
@@ -168,7 +169,7 @@ they come from the schematic or the extracted core.
      - Measured cuts: KLU and trtol 8 in the tune bench, KLU and xtrtol 8 in the band search,
        42 ns tune steps once D1 settled the points, and the extracted core simulated with its
        parallel fingers merged (six times faster than Magic's netlist of 1,818 fingers).
-     - CPU and wall time of the whole of ``.ci/run`` in the README.
+     - Final clean-clone run of ``.ci/run``: 195.4 CPU-minutes and 34 minutes on 8 cores (README).
    * - D6
      - The off bank switches see about 1.63 V from gate to plate at fast_hot.
      - serious

@@ -33,7 +33,7 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 * Every point starts from its own operating point with a 1 mV seed, so no
 * point inherits the settling of another; cycles 100 to 150 are timed.
 .ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
-.tran 1p 32n 0 2p
+.tran 1p 40n 0 2p
 .save v(xdut.tank_p) v(xdut.tank_n)
 
 .control
@@ -47,8 +47,8 @@ while step <= 50
   let vtank = v(xdut.tank_p) - v(xdut.tank_n)
   meas tran first when vtank=0 rise=100
   meas tran last when vtank=0 rise=150
-  meas tran high max vtank from=first to=last
-  meas tran low min vtank from=first to=last
+  meas tran high max vtank from=$&first to=$&last
+  meas tran low min vtank from=$&first to=$&last
   let frequency = 50 / (last - first)
   let swing = high - low
   echo "$&level $&frequency $&swing" >> fine_sweep.dat

@@ -34,7 +34,7 @@ The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtun
 
 ## Results
 
-Every row of the whole macro below is from `.ci/run` on a clean clone of commit COMMIT (the same
+Every row of the whole macro below is from `.ci/run` on a clean clone of commit 4bb831c (the same
 decks that `signoff run signoff/kaogmtank.toml` judges), with the drawn core extracted
 (capacitance only, its parallel fingers merged) and the V-to-I and the buffer as schematics with
 estimated wire loads. The worst corner is given, with the others in brackets. Power is judged at
@@ -45,19 +45,19 @@ typical, as the specification asks.
 | function_tt: frequency error after the band search | at most 1% | 0.073% | tt | bandsel |
 | freq_error | at most 1% | 0.364% at fast_hot (tt 0.073%, slow_cold 0.257%) | all | bandsel |
 | tuning_range at bank code 8 | at least 4% | 4.60% at fast_hot (tt 6.03%, slow_cold 8.05%) | all | tune |
-| kvco_ratio over the central 80% | at most 2.5 | 1.88 at slow_cold (tt 1.76, fast_hot 1.48) | all | tune |
-| swing, least over the control range | at least 400 mVpp | 925 mVpp at slow_cold (tt 1103, fast_hot 1260) | all | tune |
-| tuning_range_mismatch, 8 samples | at least 4% | SAMPLE_RANGE | tt | tune |
-| kvco_ratio_mismatch, 8 samples | at most 2.5 | SAMPLE_RATIO | tt | tune |
-| v2i_loop_stability, phase margin | at least 45 deg | LOOP_PM | all | loop |
+| kvco_ratio over the central 80% | at most 2.5 | 1.87 at slow_cold (tt 1.77, fast_hot 1.48) | all | tune |
+| swing, least over the control range | at least 400 mVpp | 924 mVpp at slow_cold (tt 1103, fast_hot 1260) | all | tune |
+| tuning_range_mismatch, 8 samples | at least 4% | 5.50% (samples 5.50 to 6.64%) | tt | tune |
+| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.87 (samples 1.66 to 1.87) | tt | tune |
+| v2i_loop_stability, phase margin | at least 45 deg | 60.3 deg at tt (slow_cold 63.7, fast_hot 66.0), crossover 93 to 130 MHz; V-to-I and tail source as schematics | all | loop |
 | startup, enable to 90% of final amplitude | at most 50 ns | 23.1 ns | slow_cold | startup |
 | power, buffer included | at most 10 mW | 8.21 mW | tt | power |
 | phase_noise, Leeson estimate (stretch) | -105 dBc/Hz | -114.3 dBc/Hz at slow_cold (tt -114.5, fast_hot -114.7) | all | noise |
 | fom_t from the estimate (stretch) | none | -171.7 dBc/Hz at fast_hot (tt -174.9, slow_cold -178.3) | all | noise |
 | kvco_sign, slopes of the wrong sign | 0 | 0 | all | tune |
-| tune_settled, drift within a tune point | at most 0.05% | 0.0024% at slow_cold (tt 0.0017%, fast_hot 0.0008%) | all | tune |
+| tune_settled, drift within a tune point | at most 0.05% | 0.0069% in sample 1 (slow_cold 0.0068%, tt 0.0052%, fast_hot 0.0029%) | all | tune |
 | count_known_answer, first window against f x window | at most 1 count | 0.34 at tt (slow_cold 0.19, fast_hot 0.08) | all | bandsel |
-| core_fine_range, drawn core extracted | at least 4% | CORE_RANGE | all | core |
+| core_fine_range, drawn core extracted | at least 4% | 4.62% at fast_hot (tt 6.07%, slow_cold 8.13%); 0.32 to 1.49% with the transformer dot reversed | all | core |
 
 Code 8 sits at 4.904 GHz at mid-control at tt (4.913 at slow_cold, 4.882 at fast_hot), from the same
 tune runs. The phase noise is an estimate: ngspice has no periodic noise analysis and its devices
@@ -92,12 +92,17 @@ The floor plan, from the top edge down:
 |---|---|---|
 | DRC, kit deck, one thread | 0 errors | `signoff run signoff/kaogmtank_core.toml --only drc,lvs,pex` |
 | LVS against build/spice/vco_core.spice | match | same run |
-| extraction (capacitance only) | done, 3114 fF of wiring in all | same run, and `signoff extract signoff/kaogmtank_core.toml vco_core` |
+| extraction (capacitance only) | done, 3090 fF of wiring in all | same run, and `signoff extract layout/extract.toml vco_core` |
 | area (bounding box) | 118,424 um2 (598 x 198 um) | same run |
 | tank_p wiring, all capacitors on the node | 102 fF: 30 to vss, 22 to tank_n, 15 to src_p, the rest to tail, source and plate nets | extracted netlist |
 | tank_n wiring, all capacitors on the node | 114 fF: 37 to vss, 22 to tank_p, 15 to src_n, the rest as tank_p | extracted netlist |
 | src_p, src_n wiring | 37 fF each | extracted netlist |
-| tail_feedback, tail_direct wiring | 373 fF and 352 fF | extracted netlist |
+| tail_feedback, tail_direct wiring | 372 fF and 351 fF | extracted netlist |
+
+The netlist that every bench simulates is Magic's extraction with its parallel fingers merged
+(`layout/merge_fingers.py`, built by `make layout`): Magic writes 1,818 finger devices where the
+schematic has 52, which made each time point six times as costly. The merge keeps every extracted
+capacitor, and the power bench at tt moved by 0.01% (design notes).
 
 The tank sides differ because the centring cap's bottom plate (tank_n) is carried across the bank
 on Metal4. Note that the 22 fF between the tank nodes counts twice for a differential swing, so those two
@@ -115,8 +120,7 @@ The layout departs from the plan in three places:
 - The tail source sits below the bank, not above the pairs. The ports must share one edge with
   the pairs, and the pairs sit between the ports and the bank, so the only free side was the far
   one. The tail risers run up the axis on Metal5.
-- Substrate ties are strips at the foot of each bank row, under the divider and under the control
-  switches, not rings. Every part of every N+ active outside a well lies within 20 um of one, and
+- Substrate ties are strips at the foot of each bank row and under the control switches, not rings. Every part of every N+ active outside a well lies within 20 um of one, and
   the kit deck's LU.b finds no error.
 - The tank nets are mirror images except for the bus heights (tank_p runs below tank_n over the
   pairs) and the centring cap.
@@ -124,22 +128,38 @@ The layout departs from the plan in three places:
 ## Sign-off
 
 The project needs `signoff` (installed on the machine image), which judges every row of the
-specification over the corners and mismatch. Only a last line of SIGNOFF PASS is signed off. Today the
-verdict is SIGNOFF OPEN: every item that fails is listed, with its reason, in `signoff/pending`, which
-`.ci/run` prints. That list also holds every part of the specification that is not built yet.
+specification over the corners and mismatch. Only a last line of SIGNOFF PASS is signed off.
+`.ci/run` runs it on both configurations in `signoff/`:
+- `signoff/kaogmtank.toml` (kind models): every row of the whole macro, with the drawn core
+  extracted. Its verdict is SIGNOFF OPEN: every item that fails is listed, with its reason, in
+  `signoff/pending`, which `.ci/run` prints. That list also holds every part of the specification
+  that is not built yet.
+- `signoff/kaogmtank_core.toml` (kind analog): the drawn core alone, with zero DRC errors in the
+  kit's deck, an LVS match, its extraction, the row core_fine_range and three planted faults (the
+  transformer dot reversed, caught by core_fine_range; substrate ties left out of part of the core,
+  caught by drc and by our own LU.b check).
+
+Our own script `layout/rule_check.py` measures the kit's rule LU.b and the wide-line spacing rules
+on the built GDS (`make rule-check`, which `.ci/run` also runs) and prints a count for each; its
+known-answer tests are in `make test`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the netlists and the RTL, then runs the whole circuit at the typical corner (band search with band_select in the loop, the tune staircase and supply power) and prints its figures |
-| `make test` | runs the tests of the measurement scripts; this is what `.ci/run` calls |
+| `make` | builds the leaf netlists, the RTL, the core's GDS, its LVS schematic and the merged extracted netlist |
+| `make test` | runs the tests of the measurement and layout scripts; this is what `.ci/run` calls |
 | `make signoff` | `signoff run signoff/kaogmtank.toml`, every bench at every corner |
+| `make typical` | the band search, the tune staircase and supply power at the typical corner (`CORNER=slow_cold` for another) |
+| `make rule-check` | our own LU.b and wide-line spacing check on build/layout/vco_core.gds |
+| `make plot` | redraws doc/vco_core_layout.png from the GDS |
 | `make blocks` | the block characterisation runs behind the design review, at tt, slow_cold and fast_hot |
-| `make layout` | draws the core (build/layout/vco_core.gds) and writes its LVS schematic (build/spice/vco_core.spice) |
-| `make plot` | redraws doc/vco_core_layout.png from the GDS with layout/plot.py |
+| `make crossings` | each block's shortest bench and the short whole-circuit benches at the crossings of the ranges |
+| `make device-voltages` | peak device voltages on the tank, plate and tail nets at the three corners |
+| `make fine-sweep` | the 10 mV sweep of vtune at the three corners, extracted core |
+| `make mismatch` | the tune bench over 30 fixed-seed mismatch samples at tt |
 
-`make typical CORNER=slow_cold` runs the same benches at another corner.
+The last four run outside CI; their results are in doc/design_notes.md.
 
 ## Pins
 
@@ -166,30 +186,31 @@ than 128 cycles are for test only.
 
 | folder | contents |
 |---|---|
-| xschem/ | the six leaf schematics; four are typed out by the scripts in xschem/gen/ |
-| spice/ | the core and top levels and the lumped transformer |
+| xschem/ | the seven leaf schematics; coarse_bank and tail_source are typed out by the scripts in xschem/gen/, which also hold the bank's size table |
+| spice/ | the core, V-to-I and top levels and the lumped transformer |
 | rtl/ | band_select.sv |
 | benches/ | one ngspice deck per locked bench, and block characterisation decks in benches/blocks/ |
 | meas/ | Tcl measurement scripts |
-| tests/ | tests of the measurement scripts; inputs written here are in tests/cases/ |
-| signoff/ | the configuration, the project copy of the locked limits, and the pending list |
-| layout/ | the KLayout script that draws the core, and the plot script |
+| tests/ | tests of the measurement and layout scripts; inputs written here are in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | both configurations, the project copies of the locked limits, and the pending list |
+| layout/ | the KLayout script that draws the core, the finger merge, our own rule check and the plot script |
 | doc/ | design notes, the design review table and the layout plot |
 
 ## Simulation cost
 
-ngspice runs single-threaded, at about 1 ms for each accepted time point of the whole circuit:
+ngspice runs single-threaded. The figures are from the final clean-clone run of `.ci/run`
+(commit 4bb831c) on 8 cores, eight simulations at a time; "solves" counts accepted and rejected
+time points, as ngspice's "Transient timepoints" does.
 
-| bench | simulated | time points | CPU time | ms per point |
-|---|---|---|---|---|
-| tune, tt | 820 ns | 604,000 | 818 s | 1.36 (with 12 other runs on 8 cores) |
-| tune, tt, 40 ns steps | 660 ns | 485,000 | 448 s | 0.93 (with 3 other runs) |
-| bandsel, tt | 1.8 us | 1,274,000 | 1355 s | 1.06 |
+| bench | simulated | CPU time a run | runs in CI |
+|---|---|---|---|
+| tune, extracted core, 36 ns steps | 596 ns | 505 to 601 s | 3 corners and 8 mismatch samples |
+| bandsel, extracted core | 1.77 us | 1438 to 1819 s | 3 |
+| noise, startup, power, loop | 40 to 200 ns | up to 70 s (startup) | 8 |
+| core configuration: DRC, LVS, extraction, core row, three faults | | about 200 s of wall time | 1 |
 
-The band-search deck sets `xtrtol=7`: any XSPICE device makes ngspice drop trtol to 1 for the whole
-deck, which gave 3.3 million points for 2.1 us.
-
-The whole of `.ci/run` on a clean clone took about 29 minutes on 8 cores (its spec check 1590 s, with
-the 14 tune runs, three band searches, three noise runs, start-up and power packed in parallel),
-against the 30-minute aim and the 120-minute limit. On a 2-core machine it would take about three
-times as long.
+The whole of `.ci/run` took 11,726 s of user time (195.4 CPU-minutes, against a bound of 200) and
+34 minutes on 8 cores. Halving the CPU time gives about 100 minutes for a 2-core machine, inside the
+120-minute limit; that is an estimate, and no 2-core run was made. The cuts behind these figures, each with its measured effect, are in doc/design_notes.md
+(CI cost). The band-search deck sets `xtrtol=8`: any XSPICE device makes ngspice drop trtol to 1 for
+the whole deck, which gave 3.3 million points for 2.1 us.

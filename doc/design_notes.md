@@ -228,3 +228,29 @@ pair_cap bench applies no supply or passive corner to the pairs, so its pairs of
 Against the 1.32 V we hold for the thin oxide, the off switches are over at every corner (pending,
 off_switch_voltage) and the direct pair touches it at vtune 0.9 V. The direct-side tail cascode is
 near triode at vtune 0.9 V (47 mV of Vds at slow_cold), which the tune rows include.
+
+## CI cost
+
+A clean-clone run of `.ci/run` took 248 CPU-minutes before this round, past what a 2-core machine
+ends in 120 minutes. Each cut below was measured against the figures it moves:
+
+- KLU and trtol 8 in the tune bench: 12% fewer CPU seconds at tt, every point within 0.0105% of the
+  others' common shift (-0.007%), Kvco ratio -0.006. trtol 9 and 10 moved the ratio by 0.030 and
+  0.046, and a maximum step of 3 to 5 ps moved the low points by up to 0.62% and cost more, since it
+  raised the rejected steps (tune bench at tt, first V-to-I).
+- KLU and xtrtol 8 in the band search: 5% fewer, the same code, freq_error +0.004 points at tt.
+- Tune steps of 36 ns in place of 50 ns, once the V-to-I's loop settled the points: re-timing the
+  same extracted-core waveforms 30, 26 and 22 ns after each step moved the Kvco ratio by at most
+  0.0045 and the range by at most 0.002 points (tt, fast_hot and one mismatch sample), so each point
+  is timed over 12 ns after 24 ns.
+- The band search ends at 1.77 us, 88 cycles after its final window opens; that window now opens
+  70 ns after cal_done, once the bank has taken its final code and settled. It opened 5 ns after
+  cal_done before, which read the last trial code and made slow_cold's error look 0.04 points
+  smaller than it was (0.50% against 0.54% settled, first V-to-I).
+- The extracted core is simulated with its fingers merged (above), without which every bench on
+  the extracted core would cost about six times as much.
+
+A clean-clone rehearsal of commit 957ab36 (42 ns tune steps, 1.8 us band search), with four other
+simulations sharing the 8 cores, took 12,932 s of user time (215.5 CPU-minutes) and 47 minutes.
+The final clean-clone run of commit 4bb831c (36 ns tune steps, 1.77 us band search), with nothing
+else running, took 11,726 s of user time (195.4 CPU-minutes) and 34 minutes on 8 cores.
