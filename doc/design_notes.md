@@ -254,3 +254,19 @@ A clean-clone rehearsal of commit 957ab36 (42 ns tune steps, 1.8 us band search)
 simulations sharing the 8 cores, took 12,932 s of user time (215.5 CPU-minutes) and 47 minutes.
 The final clean-clone run of commit 4bb831c (36 ns tune steps, 1.77 us band search), with nothing
 else running, took 11,726 s of user time (195.4 CPU-minutes) and 34 minutes on 8 cores.
+
+## Margins on the extracted core
+
+We aimed for 20% of margin at the worst corner (start-up 40 ns, Kvco ratio 2.0, frequency error
+0.8%). The final clean-clone CI run of commit 4bb831c, on the extracted core, gives start-up
+23.1 ns at slow_cold, a Kvco ratio of at most 1.87 (slow_cold, and mismatch sample 3) and a
+frequency error of at most 0.364% (fast_hot). The fine range, which has no margin aim, is 4.60%
+at fast_hot against 4%, and 5.50% at worst over the 8 mismatch samples.
+
+## Not run yet
+
+- The tune bench over 30 fixed-seed mismatch samples (`make mismatch`): at about 550 s a run on the
+  extracted core this is about 4.6 CPU-hours, which did not fit beside the final CI run.
+- The core with resistance extracted too (D4), tune and startup at slow_cold: Magic's RC netlist
+  gives every finger its own nodes, so the finger merge cannot shrink it, and a tune run would take
+  about six times the 550 s above.
