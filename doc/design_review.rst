@@ -186,12 +186,14 @@ they come from the schematic or the extracted core.
        passives' corner against the transistors'.
      - minor
      - Each block's shortest bench and the short whole-circuit benches run there once.
-     - ``make crossings`` (schematic); table in the design notes.
+     - ``make crossings`` (schematic): no block stopped and no row was missed; table in the
+       design notes.
    * - fine sweep
      - Kvco from the CI staircase could miss a bend between its points.
      - minor
      - A 10 mV sweep of vtune over the whole range at every corner, outside CI.
-     - ``make fine-sweep`` (extracted core); figures in the design notes.
+     - ``make fine-sweep`` (extracted core): worst local ratio 1.78 at tt, 1.89 at slow_cold and
+       1.52 at fast_hot, against 1.77, 1.87 and 1.48 from the CI staircase (design notes).
 
 Recorded block runs
 -------------------

@@ -270,3 +270,21 @@ at fast_hot against 4%, and 5.50% at worst over the 8 mismatch samples.
 - The core with resistance extracted too (D4), tune and startup at slow_cold: Magic's RC netlist
   gives every finger its own nodes, so the finger merge cannot shrink it, and a tune run would take
   about six times the 550 s above.
+
+## Fine Kvco sweep
+
+`make fine-sweep` ran the whole circuit at every 10 mV of vtune from 0.40 to 0.90 V, each point from
+its own operating point and timed over cycles 100 to 150 (block bench fine_sweep, extracted core,
+plates at vdd, code 8, trim 4; commit 139fe46 with the deck's run length and swing window mended).
+The ratio is of the 10 mV slopes whose both ends lie in the central 80% (0.45 to 0.85 V):
+
+| corner | range | worst local Kvco ratio | steepest 10 mV step | flattest | CI staircase ratio |
+|---|---|---|---|---|---|
+| tt | 6.07% | 1.78 | 815 MHz/V, 0.54 to 0.55 V | 457 MHz/V, 0.84 to 0.85 V | 1.77 |
+| slow_cold | 8.13% | 1.89 | 1205 MHz/V, 0.54 to 0.55 V | 639 MHz/V, 0.84 to 0.85 V | 1.87 |
+| fast_hot | 4.62% | 1.52 | 567 MHz/V, 0.54 to 0.55 V | 373 MHz/V, 0.84 to 0.85 V | 1.48 |
+
+No 10 mV step has the wrong sign, and the least swing is 923 mVpp (slow_cold). The staircase's
+pairs at 0.55/0.56 and 0.84/0.85 V sit on the fine sweep's extremes, so it reads the ratio within
+0.04. The first attempt at this sweep used 32 ns runs, too short for cycle 150 at slow_cold below
+0.46 V, and a swing window that ngspice read as empty; signoff voided those runs.
