@@ -135,9 +135,9 @@ specification over the corners and mismatch. Only a last line of SIGNOFF PASS is
   `signoff/pending`, which `.ci/run` prints. That list also holds every part of the specification
   that is not built yet.
 - `signoff/kaogmtank_core.toml` (kind analog): the drawn core alone, with zero DRC errors in the
-  kit's deck, an LVS match, its extraction, the row core_fine_range and three planted faults (the
-  transformer dot reversed, caught by core_fine_range; substrate ties left out of part of the core,
-  caught by drc and by our own LU.b check).
+  kit's deck, an LVS match, its extraction, the row core_fine_range and two planted faults in three
+  entries (the transformer dot reversed, caught by core_fine_range; substrate ties left out of part
+  of the core, caught by drc and by our own LU.b check). Its verdict is SIGNOFF PASS.
 
 Our own script `layout/rule_check.py` measures the kit's rule LU.b and the wide-line spacing rules
 on the built GDS (`make rule-check`, which `.ci/run` also runs) and prints a count for each; its
