@@ -12,8 +12,8 @@ Rbias_source vdd ibias 10meg
 * CONTROL
 * Staircase 0.40 to 0.90 V, 36 ns a step from 20 ns (the first step also
 * holds the start-up from 0 ns), 1 ns edges. Each point is timed over its
-* last 12 ns, after 24 ns: re-timing the same waveforms after 30 ns moved the
-* Kvco ratio by less than 0.004 at every corner checked. Points 10 mV
+* last 12 ns, after 24 ns: re-timing 30 ns waveforms after 26 and 22 ns moved the
+* Kvco ratio by at most 0.0045 (tt, fast_hot, one mismatch sample). Points 10 mV
 * apart sit at 0.45, 0.55, 0.65, 0.75 and 0.85 V so that Kvco is also seen
 * locally, where a 50 mV average would hide a sharp bend.
 Vtune_source vtune_drive 0 pwl(0 0.40 56n 0.40 57n 0.45 92n 0.45 93n 0.46 128n 0.46 129n 0.50 164n
