@@ -23,7 +23,7 @@ def number(text):
 
 
 def merge(lines):
-    merged, order, output = {}, [], []
+    merged, output = {}, []
     for line in lines:
         fields = line.split()
         if len(fields) > 5 and fields[0][0] in "xX" and fields[5] in MOS_MODELS:
@@ -38,7 +38,6 @@ def merge(lines):
             if key not in merged:
                 merged[key] = {"name": name, "nets": (drain, gate, source, body), "model": model,
                                "fixed": fixed, "values": values}
-                order.append(key)
                 output.append(key)
             else:
                 group = merged[key]
@@ -61,7 +60,7 @@ def merge(lines):
             text.append(" ".join(parts))
         else:
             text.append(item)
-    return text, len(order)
+    return text, len(merged)
 
 
 def main(argv):
