@@ -45,12 +45,15 @@ foreach level 0.4 0.9
   let feedback_m1_vgd = abs(v(xdut.tank_n) - v(xdut.tank_p))
   let feedback_m1_vds = abs(v(xdut.tank_p) - v(xdut.src_p))
   let feedback_m2_vgs = abs(v(xdut.tank_p) - v(xdut.src_n))
+  let feedback_m2_vgd = abs(v(xdut.tank_p) - v(xdut.tank_n))
   let feedback_m2_vds = abs(v(xdut.tank_n) - v(xdut.src_n))
 
   * DIRECT PAIR
   let direct_m1_vgs = abs(v(xdut.tank_n) - v(xdut.xcore.tail_direct))
+  let direct_m1_vgd = abs(v(xdut.tank_n) - v(xdut.tank_p))
   let direct_m1_vds = abs(v(xdut.tank_p) - v(xdut.xcore.tail_direct))
   let direct_m2_vgs = abs(v(xdut.tank_p) - v(xdut.xcore.tail_direct))
+  let direct_m2_vgd = abs(v(xdut.tank_p) - v(xdut.tank_n))
   let direct_m2_vds = abs(v(xdut.tank_n) - v(xdut.xcore.tail_direct))
 
   * BANK SWITCHES, gate to each plate and across
@@ -75,12 +78,35 @@ foreach level 0.4 0.9
   let cascode_direct_vgd = abs(v(xdut.xcore.xtail.vc) - v(xdut.xcore.tail_direct))
   let cascode_direct_vds = abs(v(xdut.xcore.tail_direct) - v(xdut.xcore.xtail.sb_16))
 
+  * TRIM CASCODES, on or off with their bits (trim 4: t2 on, t0 and t1 off)
+  let trim_feedback_t0_vgs = abs(v(xdut.xcore.xtail.vc1) - v(xdut.xcore.xtail.sa_t0))
+  let trim_feedback_t0_vgd = abs(v(xdut.xcore.xtail.vc1) - v(xdut.tail_feedback))
+  let trim_feedback_t0_vds = abs(v(xdut.tail_feedback) - v(xdut.xcore.xtail.sa_t0))
+  let trim_feedback_t1_vgs = abs(v(xdut.xcore.xtail.vc2) - v(xdut.xcore.xtail.sa_t1))
+  let trim_feedback_t1_vgd = abs(v(xdut.xcore.xtail.vc2) - v(xdut.tail_feedback))
+  let trim_feedback_t1_vds = abs(v(xdut.tail_feedback) - v(xdut.xcore.xtail.sa_t1))
+  let trim_feedback_t2_vgs = abs(v(xdut.xcore.xtail.vc4) - v(xdut.xcore.xtail.sa_t2))
+  let trim_feedback_t2_vgd = abs(v(xdut.xcore.xtail.vc4) - v(xdut.tail_feedback))
+  let trim_feedback_t2_vds = abs(v(xdut.tail_feedback) - v(xdut.xcore.xtail.sa_t2))
+  let trim_direct_t0_vgs = abs(v(xdut.xcore.xtail.vc1) - v(xdut.xcore.xtail.sb_t0))
+  let trim_direct_t0_vgd = abs(v(xdut.xcore.xtail.vc1) - v(xdut.xcore.tail_direct))
+  let trim_direct_t0_vds = abs(v(xdut.xcore.tail_direct) - v(xdut.xcore.xtail.sb_t0))
+  let trim_direct_t1_vgs = abs(v(xdut.xcore.xtail.vc2) - v(xdut.xcore.xtail.sb_t1))
+  let trim_direct_t1_vgd = abs(v(xdut.xcore.xtail.vc2) - v(xdut.xcore.tail_direct))
+  let trim_direct_t1_vds = abs(v(xdut.xcore.tail_direct) - v(xdut.xcore.xtail.sb_t1))
+  let trim_direct_t2_vgs = abs(v(xdut.xcore.xtail.vc4) - v(xdut.xcore.xtail.sb_t2))
+  let trim_direct_t2_vgd = abs(v(xdut.xcore.xtail.vc4) - v(xdut.xcore.tail_direct))
+  let trim_direct_t2_vds = abs(v(xdut.xcore.tail_direct) - v(xdut.xcore.xtail.sb_t2))
+
   * BUFFER INPUTS
   let buffer_inp_vgs = abs(v(xdut.tank_p) - v(xdut.xbuffer.tail))
   let buffer_inp_vgd = abs(v(xdut.tank_p) - v(out_n))
   let buffer_inp_vds = abs(v(out_n) - v(xdut.xbuffer.tail))
+  let buffer_inn_vgs = abs(v(xdut.tank_n) - v(xdut.xbuffer.tail))
+  let buffer_inn_vgd = abs(v(xdut.tank_n) - v(out_p))
+  let buffer_inn_vds = abs(v(out_p) - v(xdut.xbuffer.tail))
 
-  foreach name feedback_m1_vgs feedback_m1_vgd feedback_m1_vds feedback_m2_vgs feedback_m2_vds direct_m1_vgs direct_m1_vds direct_m2_vgs direct_m2_vds switch_bit0_vgd switch_bit0_vgs switch_bit0_vds switch_bit1_vgd switch_bit1_vgs switch_bit1_vds switch_bit2_vgd switch_bit2_vgs switch_bit2_vds switch_bit3_vgd switch_bit3_vgs switch_bit3_vds cascode_feedback_vgs cascode_feedback_vgd cascode_feedback_vds cascode_direct_vgs cascode_direct_vgd cascode_direct_vds buffer_inp_vgs buffer_inp_vgd buffer_inp_vds
+  foreach name feedback_m1_vgs feedback_m1_vgd feedback_m1_vds feedback_m2_vgs feedback_m2_vgd feedback_m2_vds direct_m1_vgs direct_m1_vgd direct_m1_vds direct_m2_vgs direct_m2_vgd direct_m2_vds switch_bit0_vgd switch_bit0_vgs switch_bit0_vds switch_bit1_vgd switch_bit1_vgs switch_bit1_vds switch_bit2_vgd switch_bit2_vgs switch_bit2_vds switch_bit3_vgd switch_bit3_vgs switch_bit3_vds cascode_feedback_vgs cascode_feedback_vgd cascode_feedback_vds cascode_direct_vgs cascode_direct_vgd cascode_direct_vds trim_feedback_t0_vgs trim_feedback_t0_vgd trim_feedback_t0_vds trim_feedback_t1_vgs trim_feedback_t1_vgd trim_feedback_t1_vds trim_feedback_t2_vgs trim_feedback_t2_vgd trim_feedback_t2_vds trim_direct_t0_vgs trim_direct_t0_vgd trim_direct_t0_vds trim_direct_t1_vgs trim_direct_t1_vgd trim_direct_t1_vds trim_direct_t2_vgs trim_direct_t2_vgd trim_direct_t2_vds buffer_inp_vgs buffer_inp_vgd buffer_inp_vds buffer_inn_vgs buffer_inn_vgd buffer_inn_vds
     meas tran peak max $name from=25n to=40n
     echo $name = $&peak
   end

@@ -223,6 +223,9 @@ pair_cap bench applies no supply or passive corner to the pairs, so its pairs of
 | on bank switch, gate to source | 1.21 V | 1.09 V | 1.33 V |
 | direct pair, Vgs and Vds (at vtune 0.9 V) | 1.33 V | 1.27 V | 1.34 V |
 | feedback pair, Vgs | 1.06 V | 1.02 V | 1.08 V |
+| direct pair and feedback pair, Vgd | 0.82 V | 0.75 V | 0.87 V |
+| buffer input pair, largest of Vgs, Vgd, Vds | 0.90 V | 0.90 V | 0.88 V |
+| trim cascodes on both tail nets, largest (the off t0 cascode's Vds) | 0.92 V | 0.80 V | 1.03 V |
 | direct-side tail cascode, Vds, least | 0.063 V | 0.047 V | 0.100 V |
 
 Against the 1.32 V we hold for the thin oxide, the off switches are over at every corner (pending,
