@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kaogmtank.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl test rule-check typical signoff blocks layout plot crossings device-voltages fine-sweep mismatch clean
+.PHONY: all netlists rtl test rule-check typical signoff blocks layout plot crossings device-voltages fine-sweep mismatch rc-run clean
 
 all: netlists rtl layout
 
@@ -87,7 +87,8 @@ blocks: all
 # Crossings of the specification's ranges, each block's shortest bench and the
 # short whole-circuit benches (schematic); device voltages at the three corners
 # (schematic); the 10 mV Kvco sweep at the three corners and 30 mismatch samples
-# of the tune bench at tt (extracted core).
+# of the tune bench at tt (extracted core); tune and startup at slow_cold on the
+# core extracted with wire resistance.
 CROSSING_BENCHES := v2i_dc tail_dc bank_cap buffer_ac pair_cap loop startup core
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
 crossings: all
@@ -104,6 +105,11 @@ fine-sweep: all
 
 mismatch: all
 	signoff sim $(CONFIG) tune --corner tt --samples 30
+
+# Magic's RC netlist gives every finger its own nodes, so it is simulated unmerged.
+rc-run: all
+	signoff extract layout/extract_rc.toml vco_core --to build/extracted_rc --out build/signoff/extract_rc
+	signoff sim benches/blocks/extracted_rc.toml tune startup --corner slow_cold
 
 clean:
 	rm -rf build

@@ -369,7 +369,7 @@ for bit in range(4):
         rect(top, "m4", x_line - sign * line_width / 2, link_bus[0], sign * (CAP_START - 1.6), link_bus[1])
         via_array(top, "via4", sign * (CAP_START - 2.5), link_bus[0], sign * (CAP_START - 1.6), link_bus[1])
 
-    # plate bias: inverter on the axis, one resistor to each plate
+    # plate bias: inverter on the axis, a divider (bias leg and ground leg) on each plate
     gate_line = (-0.3, 0.3)
     pull_down = device("nmos", 2.0, 0.13, 1, gate_reach=2.7)
     pull_up = device("pmos", 4.0, 0.13, 1, gate_reach=2.6)
@@ -402,6 +402,24 @@ for bit in range(4):
         bias_pin = pin_stack(far, "m3")
         rect(top, "m3", bias_pin.left, bias_pin.bottom, bias_pin.right, bias_bus[1])
         via_array(top, "via3", bias_pin.left, bias_bus[0], bias_pin.right, bias_bus[1])
+
+        # ground leg: the same resistor one track up, from the plate pin to a
+        # bank tie strip; Metal1 joins the two near pins clear of the bias body
+        ground_near, ground_far = resistor(sizes["plate_ground_res_length"], sign * (CAP_START + 3.7),
+                                           y0 + 14.0, sign > 0, sizes["plate_res_width"])
+        ground_pin = pin_stack(ground_near, "m1")
+        centre = plate_pin.center().x
+        inner = (plate_pin.left, centre + 0.15) if sign > 0 else (centre - 0.15, plate_pin.right)
+        rect(top, "m1", inner[0], plate_pin.bottom, inner[1], ground_pin.top)
+        tie_pin = pin_stack(ground_far, "m1")
+        if bit > 0:
+            # up to the tie strip under the next row
+            rect(top, "m1", tie_pin.left, tie_pin.bottom, tie_pin.right, y0 + 17.8)
+        else:
+            # the top row has no strip above it: out past the bias pin and down to its own strip
+            drop = (tie_pin.right + 0.5, tie_pin.right + 1.5) if sign > 0 else (tie_pin.left - 1.5, tie_pin.left - 0.5)
+            rect(top, "m1", min(tie_pin.left, drop[0]), tie_pin.bottom, max(tie_pin.right, drop[1]), tie_pin.top)
+            rect(top, "m1", drop[0], y0 - 0.6, drop[1], tie_pin.top)
 
 # fixed centring cap: top plate on tank_p, bottom plate carried over to tank_n
 fixed_side = sizes["fixed_cap_side"]

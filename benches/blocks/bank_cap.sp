@@ -139,10 +139,12 @@ echo "q_bits_on = $&q_bits_on"
 * MSB plate falls at the 0-to-1 edge and rises back at 62 ns
 tran 20p 125n 0 50p
 meas tran supply find v(vdd) at=1n
-let fall_tau = supply*exp(-1)
-let fall_done = supply*exp(-5)
-let rise_tau = supply*(1-exp(-1))
-let rise_done = supply*(1-exp(-5))
+* the off plate sits on its divider, about half of vdd; the on plate at 0 V
+meas tran plate_off find v(xstep.plate_a3) at=1.9n
+let fall_tau = plate_off*exp(-1)
+let fall_done = plate_off*exp(-5)
+let rise_tau = plate_off*(1-exp(-1))
+let rise_done = plate_off*(1-exp(-5))
 meas tran edge_on when v(sb3)=supply/2 rise=1
 meas tran edge_off when v(sb3)=supply/2 fall=1
 meas tran fall_1 when v(xstep.plate_a3)=$&fall_tau fall=1
@@ -155,6 +157,7 @@ let settle_fall_ns = (fall_5-edge_on)*1e9
 let settle_rise_ns = (rise_5-edge_off)*1e9
 let tau_msb_ns = max(tau_fall_ns, tau_rise_ns)
 let settle_msb_ns = max(settle_fall_ns, settle_rise_ns)
+echo "plate_off_v = $&plate_off"
 echo "tau_msb_ns = $&tau_msb_ns"
 echo "settle_msb_ns = $&settle_msb_ns"
 echo "settle_msb_fall_ns = $&settle_fall_ns"

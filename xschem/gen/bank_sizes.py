@@ -15,7 +15,7 @@ def read(path=TABLE):
             raise ValueError("%s: row '%s' has no value" % (path, " ".join(row)))
         sizes[row[0]] = float(row[1])
     needed = ["unit_cap_side", "fixed_cap_side", "switch_width_per_unit", "switch_fingers_per_unit",
-              "plate_res_width", "plate_res_length"] + ["units_bit%d" % bit for bit in range(4)]
+              "plate_res_width", "plate_res_length", "plate_ground_res_length"] + ["units_bit%d" % bit for bit in range(4)]
     missing = [name for name in needed if name not in sizes]
     if missing:
         raise ValueError("%s: missing %s" % (path, ", ".join(missing)))

@@ -25,13 +25,18 @@ for bit, units in enumerate(sizes["units"]):
           "plate_a%d" % bit, "bank%d" % bit, "plate_b%d" % bit, "vss",
           "32 um a unit: Q above 45 on, off share under 200 fF" if bit == 0 else None)
     s.mos("pmos", "MP%d" % bit, left, base + 200, 4, 0.13, 1, "bias%d" % bit, "bank%d" % bit, "vdd", "vdd",
-          "off bit: plates to vdd" if bit == 0 else None)
+          "off bit: bias node to vdd, plates to vdd/2 through the divider" if bit == 0 else None)
     s.mos("nmos", "MN%d" % bit, left, base + 400, 2, 0.13, 1, "bias%d" % bit, "bank%d" % bit, "vss", "vss",
           "on bit: plates to ground" if bit == 0 else None)
     s.res("RA%d" % bit, left + 400, base + 200, sizes["plate_res_width"], sizes["plate_res_length"],
           "bias%d" % bit, "plate_a%d" % bit, "vss",
-          "12 kOhm: MSB plate tau under 12 ns, light tank loading" if bit == 0 else None)
+          "24 kOhm, 12 kOhm with the ground leg: MSB plate tau about 12 ns, light tank loading" if bit == 0 else None)
     s.res("RB%d" % bit, left + 400, base + 400, sizes["plate_res_width"], sizes["plate_res_length"],
           "bias%d" % bit, "plate_b%d" % bit, "vss")
+    s.res("RGA%d" % bit, left + 800, base + 200, sizes["plate_res_width"], sizes["plate_ground_res_length"],
+          "plate_a%d" % bit, "vss", "vss",
+          "ground leg equal to the bias leg: off plate at vdd/2, off switch under 1.32 V" if bit == 0 else None)
+    s.res("RGB%d" % bit, left + 800, base + 400, sizes["plate_res_width"], sizes["plate_ground_res_length"],
+          "plate_b%d" % bit, "vss", "vss")
 
 s.write(sys.argv[1])
