@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kaogmtank.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl test rule-check typical signoff blocks layout plot crossings device-voltages fine-sweep mismatch clean
+.PHONY: all netlists rtl test logic rule-check typical signoff blocks layout plot crossings device-voltages fine-sweep mismatch clean
 
 all: netlists rtl layout
 
@@ -60,6 +60,11 @@ build/rtl/band_select.vvp: rtl/band_select.sv
 # TESTS OF THE MEASUREMENT SCRIPTS
 test:
 	tclsh tests/run.tcl
+
+# BAND-SELECT BENCHES ON THE MODEL
+logic:
+	@test -n "$(PARAMS)" || { echo "usage: make logic PARAMS=FILE"; exit 1; }
+	tclsh meas/logic.tcl $(PARAMS)
 
 # OWN RULE CHECKS
 rule-check:

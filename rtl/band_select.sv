@@ -22,7 +22,8 @@ module band_select #(
   output logic [COUNT_BITS-1:0] last_count  // count of the last window, for test
 );
 
-  localparam int TIMER_BITS = $clog2(SETTLE_CYCLES > 256 ? SETTLE_CYCLES : 256) + 1;
+  localparam int TIMER_BITS   = $clog2(SETTLE_CYCLES > 256 ? SETTLE_CYCLES : 256) + 1;
+  localparam int DRAIN_CYCLES = 16;  // gate close seen back in clk_ref, for count_clk above 9 MHz
 
   typedef enum logic [2:0] {IDLE, WAIT_MID, SETTLE, GATE, DRAIN} state_t;
   typedef enum logic [1:0] {SEARCH, CHECK_LOW, CHECK_HIGH} phase_t;
@@ -36,24 +37,50 @@ module band_select #(
   // The count restarts at 1 on the first edge of an open gate, so opening the gate also clears it.
   // Reset release is not synchronized to count_clk. The gate stays low for many clk_ref cycles
   // after reset, so these flops do not change while it is released.
-  logic [1:0] gate_sync;
+  // The counter is split so that no carry crosses all of it in one count_clk cycle. The low part
+  // counts every edge, and a registered flag one edge ahead of its wrap steps the high part. Twelve
+  // bits hold the longest window (256 clk_ref cycles) up to 640 MHz, and a sticky overflow flag
+  // saturates the reading.
+  localparam int LOW_BITS  = 4;
+  localparam int HIGH_BITS = 8;
+
+  logic [1:0]           gate_sync;
+  logic [LOW_BITS-1:0]  count_low;
+  logic [HIGH_BITS-1:0] count_high;
+  logic                 low_full;   // count_low is all ones
+  logic                 overflow;
 
   always_ff @(posedge count_clk or negedge rst_n) begin
     if (!rst_n) begin
-      gate_sync <= '0;
-      gate_open <= 1'b0;
-      count     <= '0;
+      gate_sync  <= '0;
+      gate_open  <= 1'b0;
+      count_low  <= '0;
+      count_high <= '0;
+      low_full   <= 1'b0;
+      overflow   <= 1'b0;
     end else begin
       gate_sync <= {gate_sync[0], gate};
       gate_open <= gate_sync[1];
       if (gate_sync[1]) begin
-        if (!gate_open)
-          count <= COUNT_BITS'(1);
-        else if (count != '1)
-          count <= count + 1'b1;  // saturate
+        if (!gate_open) begin
+          count_low  <= LOW_BITS'(1);
+          count_high <= '0;
+          low_full   <= 1'b0;
+          overflow   <= 1'b0;
+        end else begin
+          count_low <= count_low + 1'b1;
+          low_full  <= count_low == LOW_BITS'((1 << LOW_BITS) - 2);
+          if (low_full) begin
+            count_high <= count_high + 1'b1;
+            if (count_high == '1)
+              overflow <= 1'b1;
+          end
+        end
       end
     end
   end
+
+  assign count = overflow ? '1 : COUNT_BITS'({count_high, count_low});
 
   // CLK_REF SYNCHRONIZERS
 
@@ -78,14 +105,17 @@ module band_select #(
 
   // MEASUREMENT
 
-  // The count is read only once open_sync shows the gate closed, when it no longer changes.
+  // The count is read only once open_sync shows the gate closed, when it no longer changes. A
+  // gate still seen open at the end of the drain wait means count_clk stopped with the gate open,
+  // and that window reads zero.
   logic [COUNT_BITS-1:0] measured;
   logic [COUNT_BITS-1:0] error;
   logic                  above;
   logic                  open_seen;
 
+  assign measured = (open_seen && !open_sync[1]) ? count : '0;  // zero when count_clk never ran
+
   always_comb begin
-    measured = open_seen ? count : '0;  // zero when count_clk never ran
     above    = {measured, 1'b0} > (COUNT_BITS + 1)'(target);
     error    = (measured > COUNT_BITS'(target)) ? measured - COUNT_BITS'(target)
                                                 : COUNT_BITS'(target) - measured;
@@ -157,6 +187,7 @@ module band_select #(
             open_seen <= 1'b1;
           if (timer == '0) begin
             gate  <= 1'b0;
+            timer <= TIMER_BITS'(DRAIN_CYCLES - 1);
             state <= DRAIN;
           end else begin
             timer <= timer - 1'b1;
@@ -164,8 +195,9 @@ module band_select #(
         end
 
         DRAIN: begin
-          if (open_sync[1]) begin
+          if (open_sync[1] && timer != '0) begin
             open_seen <= 1'b1;
+            timer     <= timer - 1'b1;
           end else begin
             last_count <= measured;
             timer      <= TIMER_BITS'(SETTLE_CYCLES - 1);
