@@ -17,6 +17,14 @@ all: netlists rtl layout
 .NOTPARALLEL: netlists
 netlists: $(NETLISTS)
 
+# The bank and the tail mirror are regular arrays, typed out by their scripts;
+# the bank's script and the layout script read the same size table.
+xschem/coarse_bank.sch: xschem/gen/coarse_bank.py xschem/gen/bank_sizes.py xschem/gen/coarse_bank_sizes.tsv xschem/gen/sheet.py
+	cd xschem/gen && python3 coarse_bank.py ../coarse_bank.sch
+
+xschem/tail_source.sch: xschem/gen/tail_source.py xschem/gen/sheet.py
+	cd xschem/gen && python3 tail_source.py ../tail_source.sch
+
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \

@@ -63,8 +63,8 @@ proc logic::figures {params work} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: logic.tcl PARAMS"
+    if {[llength $argv] > 1} {
+        puts stderr "usage: logic.tcl \[PARAMS\]"
         exit 2
     }
     if {[info exists env(SIGNOFF_DIR)]} {
@@ -72,7 +72,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     } else {
         set work [file join $logic::root build logic]
     }
-    if {[catch {logic::figures [lindex $argv 0] $work} figures]} {
+    # Without a parameter file the model is fitted here, from the simulations
+    # of the corner that the environment names.
+    if {[catch {
+        if {[llength $argv] == 1} {
+            set params [lindex $argv 0]
+        } else {
+            source [file join $logic::root model fit.tcl]
+            set params [file join $work vco_params.txt]
+            fit::write_parameters [dict get [fit::at_corner $work 0] parameters] $params
+        }
+        logic::figures $params $work
+    } figures]} {
         puts stderr $figures
         exit 1
     }

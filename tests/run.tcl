@@ -7,6 +7,7 @@ source [file join $root meas startup.tcl]
 source [file join $root meas leeson.tcl]
 source [file join $root meas bandsel.tcl]
 source [file join $root meas loop.tcl]
+source [file join $root meas model.tcl]
 
 set passed 0
 set failed 0
@@ -65,6 +66,7 @@ source [file join $root tests loop_tests.tcl]
 source [file join $root tests rule_check_tests.tcl]
 source [file join $root tests merge_fingers_tests.tcl]
 source [file join $root tests logic_tests.tcl]
+source [file join $root tests model_tests.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
