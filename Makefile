@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kaogmtank.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl test rule-check typical signoff blocks layout plot crossings device-voltages fine-sweep mismatch clean
+.PHONY: all netlists rtl flow test rule-check typical signoff blocks layout plot crossings device-voltages fine-sweep mismatch clean
 
 all: netlists rtl layout
 
@@ -56,6 +56,10 @@ rtl: build/rtl/band_select.vvp
 build/rtl/band_select.vvp: rtl/band_select.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# STOCK OPENROAD FLOW FOR BAND_SELECT
+flow:
+	tclsh flow/run.tcl build/flow
 
 # TESTS OF THE MEASUREMENT SCRIPTS
 test:

@@ -63,7 +63,7 @@ Code 8 sits at 4.904 GHz at mid-control at tt (4.913 at slow_cold, 4.882 at fast
 tune runs. The phase noise is an estimate: ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise bench takes the noise factor from `.noise` at the operating
 point, the loaded tank Q from an `.ac` run with the pairs off, and the signal power from a
-transient, and applies Leeson's formula. The model, logic and flow rows are not built yet;
+transient, and applies Leeson's formula. The model and logic rows are not built yet;
 `signoff/pending` lists them with the other open items, among them the off bank switches'
 gate-to-plate voltage (1.66 V at fast_hot, schematic).
 
@@ -142,6 +142,15 @@ specification over the corners and mismatch. Only a last line of SIGNOFF PASS is
 Our own script `layout/rule_check.py` measures the kit's rule LU.b and the wide-line spacing rules
 on the built GDS (`make rule-check`, which `.ci/run` also runs) and prints a count for each; its
 known-answer tests are in `make test`.
+
+We take band_select through the stock OpenROAD flow with `flow/run.tcl` (`make flow`, and the bench
+flow in `signoff/kaogmtank.toml`). The script runs the flow on one thread from synthesis to the
+final routed database at the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, then
+times the routed design in OpenSTA at each corner on its own, with the extracted parasitics and
+the 5% derate of `flow/constraint.sdc`. It prints the detailed-route violations and the worst setup
+and hold slack over both corners and both clocks. The last `signoff sim signoff/kaogmtank.toml flow`
+gave no violations, 0.254 ns of setup slack (slow corner, count_clk) and 0.106 ns of hold slack
+(fast corner, clk_ref) on 974 cells, in 3.6 CPU-minutes.
 
 ## Commands
 
