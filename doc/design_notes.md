@@ -119,27 +119,36 @@ With the points settled, the tune bench at tt gave a Kvco ratio of 2.18 rather t
 slope falls steadily from 1233 MHz/V at 0.45 V to 565 MHz/V at 0.85 V (schematic, plates at
 0.72 vdd).
 
-## The off bank switches see 1.63 V (open)
+## The off bank switches saw 1.63 V
 
-The off plates, biased at vdd, carry the tank swing through their MIMs, so each off switch sees
+The off plates, biased at vdd, carried the tank swing through their MIMs, so each off switch saw
 about 1.63 V from gate to plate at fast_hot. The thin-oxide devices are specified for the 1.2 V
 supply (process specification, MOS parameters at 1.2 V; BVDSS at least 2.0 V), and we hold every
-peak at or below the 1.32 V top of the supply range, so this is over.
+peak at or below the 1.32 V top of the supply range.
 
 - Attempt 1: the bias inverters' pull-ups ran from a kit-resistor divider at about 0.7 vdd, then
   0.6 vdd. Block bench device_voltages at fast_hot, schematic, code 8, with the 0.6 vdd divider:
-  off switches at most 1.09 V gate to plate, the direct pair 1.31 V peak Vgs and Vds at vtune
-  0.9 V, the feedback pair 1.02 V, the tank down to -0.39 V. But block bench bank_cap then showed
-  the MSB plate rising back, when its bit turns off, with a time constant of about 32 ns at
-  fast_hot and more than 60 ns at slow_cold (the fall stays near 10 ns), against the 64 ns that
-  the band search settles each trial code: the pull-up PMOS has its source at 0.64 V at
-  slow_cold and is barely on, and both plates charge through the divider's 8 kOhm.
+  off switches at most 1.09 V gate to plate. But block bench bank_cap then showed the MSB plate
+  rising back, when its bit turns off, with a time constant of about 32 ns at fast_hot and more
+  than 60 ns at slow_cold, against the 64 ns that the band search settles each trial code: the
+  pull-up PMOS has its source at 0.64 V at slow_cold and is barely on, and both plates charge
+  through the divider's 8 kOhm.
 - Attempt 2: the divider a quarter as long (2 kOhm out) with the pull-ups twice as wide and their
-  well on the divider: 5 time constants of the rise take 49.8 ns at fast_hot and 62.3 ns at tt,
-  but the time constant is still about 41 ns at slow_cold.
-- The plates are back at vdd, where the rise and fall both settle within the search's 64 ns. The
-  fix that remains is a divider on each plate (one resistor to the bias node, one to ground) behind
-  a full-swing inverter, which needs eight more resistors in the bank's layout.
+  well on the divider: still about 41 ns at slow_cold.
+- Attempt 3 (kept): the inverter swings its bias node rail to rail again, and each plate has its
+  own divider, a bias leg to the inverter and an equal ground leg to a bank tie strip, so an off
+  plate sits at vdd/2 and an on plate at 0 V. With both legs 12 kOhm (0.5 by 23 um) the plate sees
+  6 kOhm, and block bench bank_cap at tt gave an off-state Q of 33 at code 0 (58 with the plates at
+  vdd). Both legs are now 24 kOhm (0.5 by 46 um), 12 kOhm seen from the plate as before: bank_cap
+  (schematic) gives an off-state Q of 74, 66 and 59 at code 0 (slow_cold, tt, fast_hot; 65, 58
+  and 51 before), the MSB plate settled to 5 time constants in 52.4, 46.0 and 40.9 ns (52.6, 45.7,
+  40.2 before), and the off plate at 0.53, 0.59 and 0.65 V. The plate's lower reverse bias adds
+  about 25 fF of off-state capacitance a side and takes about 25 fF off the bank's span (range_ff
+  714, 638 and 563 fF against 738, 663 and 588). Each extra resistor is drawn beside its bias leg,
+  so the core gained eight rppd and stayed at zero DRC errors with an LVS match. The divider draws
+  25 uA from each off plate, 150 uA at code 8.
+- Code 8 moved down by 0.25% with the extra off-state capacitance (tune bench at tt on the
+  extracted core, 4.888 GHz with the 8.1 um centring MIM), so that MIM is now 7.9 um: 4.902 GHz.
 
 ## The extracted core was six times slower to simulate
 
@@ -215,22 +224,25 @@ pair_cap bench applies no supply or passive corner to the pairs, so its pairs of
 ## Device voltages
 
 `make device-voltages` (block bench device_voltages, schematic, code 8, trim 4) prints the peak
-|Vgs|, |Vgd| and |Vds| over the last 15 ns of a 40 ns run at vtune 0.4 and 0.9 V, plates at vdd:
+|Vgs|, |Vgd| and |Vds| over the last 15 ns of a 40 ns run at vtune 0.4 and 0.9 V. With each off
+plate on its own divider at vdd/2 (commit 238c0a5):
 
 | device | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| off bank switches, gate to plate | 1.52 V | 1.38 V | 1.66 V |
-| on bank switch, gate to source | 1.21 V | 1.09 V | 1.33 V |
+| off bank switches, gate to plate | 0.90 V | 0.82 V | 0.97 V |
+| on bank switch, gate to source (the supply) | 1.21 V | 1.09 V | 1.33 V |
 | direct pair, Vgs and Vds (at vtune 0.9 V) | 1.33 V | 1.27 V | 1.34 V |
 | feedback pair, Vgs | 1.06 V | 1.02 V | 1.08 V |
 | direct pair and feedback pair, Vgd | 0.82 V | 0.75 V | 0.87 V |
-| buffer input pair, largest of Vgs, Vgd, Vds | 0.90 V | 0.90 V | 0.88 V |
-| trim cascodes on both tail nets, largest (the off t0 cascode's Vds) | 0.92 V | 0.80 V | 1.03 V |
+| buffer input pair, largest of Vgs, Vgd, Vds | 0.89 V | 0.90 V | 0.88 V |
+| trim cascodes on both tail nets, largest (the off t0 cascode's Vds) | 0.92 V | 0.79 V | 1.03 V |
 | direct-side tail cascode, Vds, least | 0.063 V | 0.047 V | 0.100 V |
 
-Against the 1.32 V we hold for the thin oxide, the off switches are over at every corner (pending,
-off_switch_voltage) and the direct pair touches it at vtune 0.9 V. The direct-side tail cascode is
-near triode at vtune 0.9 V (47 mV of Vds at slow_cold), which the tune rows include.
+With the plates at vdd the off switches saw 1.52, 1.38 and 1.66 V. Against the 1.32 V we hold for
+the thin oxide, only the direct pair is still over, by 10 mV at tt and 20 mV at fast_hot, at the top
+of the control range where it carries most of the tail current and the swing is largest (listed in
+pending as direct_pair_voltage). The direct-side tail cascode is near triode at vtune 0.9 V (47 mV
+of Vds at slow_cold), which the tune rows include.
 
 ## CI cost
 
