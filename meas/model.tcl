@@ -60,6 +60,14 @@ proc model::figures {transistor search} {
         }
     }
     set search_worst 0.0
+    foreach level $fit::fine_levels {
+        set run [dict get $fitted large [list 8 $level]]
+        puts [format "fine %.3f V  transistor %.5f GHz  swing %.1f mVpp" $level \
+            [expr {[dict get $run frequency] / 1e9}] [expr {1000.0 * [dict get $run swing]}]]
+    }
+    dict for {code frequency} [dict get $search codes] {
+        puts [format "model code %2d  %.5f GHz" $code [expr {$frequency / 1e9}]]
+    }
     foreach channel [dict get $search channels] {
         set error [expr {100.0 * abs([dict get $channel frequency] - [dict get $channel channel]) / [dict get $channel channel]}]
         if {$error > $search_worst} {
