@@ -60,14 +60,6 @@ proc model::figures {transistor search} {
         }
     }
     set search_worst 0.0
-    foreach level $fit::fine_levels {
-        set run [dict get $fitted large [list 8 $level]]
-        puts [format "fine %.3f V  transistor %.5f GHz  swing %.1f mVpp" $level \
-            [expr {[dict get $run frequency] / 1e9}] [expr {1000.0 * [dict get $run swing]}]]
-    }
-    dict for {code frequency} [dict get $search codes] {
-        puts [format "model code %2d  %.5f GHz" $code [expr {$frequency / 1e9}]]
-    }
     foreach channel [dict get $search channels] {
         set error [expr {100.0 * abs([dict get $channel frequency] - [dict get $channel channel]) / [dict get $channel channel]}]
         if {$error > $search_worst} {
@@ -114,6 +106,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set used [expr {[lsearch -exact $fit::fit_codes $code] >= 0 ? "fit" : "check only"}]
         puts [format "code %2d  transistor %.5f GHz  model %.5f GHz  (%s)" $code \
             [expr {[dict get $transistor $code] / 1e9}] [expr {[dict get $search codes $code] / 1e9}] $used]
+    }
+    foreach level $fit::fine_levels {
+        set run [dict get $fitted large [list 8 $level]]
+        puts [format "fine %.3f V  transistor %.5f GHz  swing %.1f mVpp" $level \
+            [expr {[dict get $run frequency] / 1e9}] [expr {1000.0 * [dict get $run swing]}]]
+    }
+    dict for {code frequency} [dict get $search codes] {
+        puts [format "model code %2d  %.5f GHz" $code [expr {$frequency / 1e9}]]
     }
     foreach channel [dict get $search channels] {
         puts [format "channel %.1f MHz  code %2d  model %.5f GHz" [expr {[dict get $channel channel] / 1e6}] \
