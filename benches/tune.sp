@@ -10,16 +10,17 @@ Ibias vdd ibias 50u
 Rbias_source vdd ibias 10meg
 
 * CONTROL
-* Staircase 0.40 to 0.90 V, 36 ns a step from 20 ns (the first step also
+* Staircase 0.40 to 0.90 V, 32 ns a step from 20 ns (the first step also
 * holds the start-up from 0 ns), 1 ns edges. Each point is timed over its
-* last 12 ns, after 24 ns: re-timing 30 ns waveforms after 26 and 22 ns moved the
-* Kvco ratio by at most 0.0045 (tt, fast_hot, one mismatch sample). Points 10 mV
+* last 12 ns, after 20 ns: re-timing 36 ns steps after 20 ns instead of 24 ns
+* moved the Kvco ratio by at most 0.0037 and the range by 0.0024 points
+* (extracted core at tt, slow_cold and fast_hot). Points 10 mV
 * apart sit at 0.45, 0.55, 0.65, 0.75 and 0.85 V so that Kvco is also seen
 * locally, where a 50 mV average would hide a sharp bend.
-Vtune_source vtune_drive 0 pwl(0 0.40 56n 0.40 57n 0.45 92n 0.45 93n 0.46 128n 0.46 129n 0.50 164n
-+ 0.50 165n 0.55 200n 0.55 201n 0.56 236n 0.56 237n 0.60 272n 0.60 273n 0.65 308n 0.65 309n 0.66
-+ 344n 0.66 345n 0.70 380n 0.70 381n 0.75 416n 0.75 417n 0.76 452n 0.76 453n 0.80 488n 0.80 489n
-+ 0.84 524n 0.84 525n 0.85 560n 0.85 561n 0.90 596n 0.90)
+Vtune_source vtune_drive 0 pwl(0 0.40 52n 0.40 53n 0.45 84n 0.45 85n 0.46 116n 0.46 117n 0.50 148n
++ 0.50 149n 0.55 180n 0.55 181n 0.56 212n 0.56 213n 0.60 244n 0.60 245n 0.65 276n 0.65 277n 0.66
++ 308n 0.66 309n 0.70 340n 0.70 341n 0.75 372n 0.75 373n 0.76 404n 0.76 405n 0.80 436n 0.80 437n
++ 0.84 468n 0.84 469n 0.85 500n 0.85 501n 0.90 532n 0.90)
 Rtune vtune_drive vtune 1k
 Vref_source vref_drive 0 0.65
 Rref vref_drive vref 1k
@@ -51,7 +52,7 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 * by up to 0.025% and the Kvco ratio by 0.05. A limit of 3 ps or more moves the
 * lower points and costs more CPU, not less, because more steps are rejected.
 .options klu trtol=8
-.tran 1p 596n 0 2p
+.tran 1p 532n 0 2p
 .save v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vtune)
 
 .control
