@@ -147,3 +147,35 @@ check model_search_output_garbled {
     fails {model::read_search [search_output [sixteen_codes] {}]} "*no channel*" "no channel"
     fails {model::figures [dict create 16 5.0e9] [model::read_search $good]} "*no model frequency*" "unknown code"
 }
+
+# BAND LOCK ACROSS TEMPERATURE
+
+source [file join $root meas band_lock.tcl]
+
+check band_lock_reach_known {
+    set parameters [band_lock::read_parameters [file join $root tests cases band_lock_params.txt]]
+    lassign [band_lock::reach $parameters 8] low high
+    near $low [resonance 0.59e-9 1.87e-12] 1.0 "code 8 at 0.4 V"
+    near $high [resonance 0.59e-9 1.70e-12] 1.0 "code 8 at 0.9 V"
+    lassign [band_lock::reach $parameters 0] low high
+    near $high [resonance 0.59e-9 1.38e-12] 1.0 "code 0 at 0.9 V"
+}
+
+check band_lock_worst_both_orders {
+    set parameters [band_lock::read_parameters [file join $root tests cases band_lock_params.txt]]
+    lassign [band_lock::reach $parameters 8] low high
+    set inside [expr {$low + 0.25 * ($high - $low)}]
+    set outside [expr {$high * 1.01}]
+    set expected [expr {100.0 * ($high - $outside) / $outside}]
+    foreach choices [list [list $inside 8 $outside 8] [list $outside 8 $inside 8]] {
+        near [dict get [band_lock::margins $choices $parameters] worst_pct] $expected 1e-9 "worst margin"
+    }
+    near [dict get [band_lock::margins [list $inside 8] $parameters] worst_pct] \
+        [expr {100.0 * ($inside - $low) / $inside}] 1e-9 "margin inside"
+}
+
+check band_lock_garbled_fails {
+    fails {band_lock::read_parameters [file join $root tests cases band_lock_garbled.txt]} "*unreadable line*" "garbled"
+    fails {band_lock::read_parameters [file join $root tests cases no_such_file.txt]} "*cannot read*" "missing"
+    fails {band_lock::read_choices [file join $root tests cases band_lock_params.txt]} "*no channel lines*" "no channels"
+}
