@@ -126,7 +126,7 @@ mismatch: all
 # Magic's RC netlist gives every finger its own nodes, so it is simulated unmerged.
 rc-run: all
 	signoff extract layout/extract_rc.toml vco_core --to build/extracted_rc --out build/signoff/extract_rc
-	signoff sim benches/blocks/extracted_rc.toml tune startup --corner slow_cold
+	signoff sim benches/blocks/extracted_rc.toml core startup --corner slow_cold
 
 clean:
 	rm -rf build

@@ -21,14 +21,14 @@ Rref vref_drive vref 1k
 
 * SYNTHESIZER MODEL
 * The loop holds vtune at 0.9 V until cal_start at 30 ns, then its filter
-* (10 kOhm, 1 pF) returns it to vref. mid_ready follows at 110 ns, eight time
+* (5 kOhm, 1 pF) returns it to vref. mid_ready follows at 70 ns, eight time
 * constants later, once vtune is within 0.1 mV of vref.
 Vtune_source vtune_drive 0 pwl(0 0.9 30n 0.9 31n 0.65)
-Rtune vtune_drive vtune 10k
+Rtune vtune_drive vtune 5k
 Ctune vtune 0 1p
 Vrst rst_drive 0 pwl(0 0 10n 0 10.2n {vdd})
 Vstart start_drive 0 pwl(0 0 30n 0 30.2n {vdd})
-Vready ready_drive 0 pwl(0 0 110n 0 110.2n {vdd})
+Vready ready_drive 0 pwl(0 0 70n 0 70.2n {vdd})
 Rrst rst_drive rst_pin 100
 Rstart start_drive start_pin 100
 Rready ready_drive ready_pin 100
@@ -78,12 +78,12 @@ astatus [cal_done c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 
 .ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
 
-* cal_done rises at 1682 ns at tt, slow_cold and fast_hot, since the search
+* cal_done rises at 1642 ns at tt, slow_cold and fast_hot, since the search
 * takes a fixed number of clk_ref cycles. The final frequency is timed from
 * 70 ns after cal_done, once the bank has taken the final code and settled,
 * so the run ends 88 cycles after that.
 .options klu
-.tran 1p 1.77u 0 2p
+.tran 1p 1.73u 0 2p
 .save v(out_p) v(out_n) v(bank3) v(bank2) v(bank1) v(bank0) v(done_v) v(n13) v(n12) v(n11) v(n10)
 + v(n9) v(n8) v(n7) v(n6) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
 

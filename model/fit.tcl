@@ -14,8 +14,8 @@ namespace eval fit {
     variable check_codes {0 3 8 12 15}
     variable fine_levels {0.40 0.525 0.65 0.775 0.90}
     variable mid 0.65
-    variable window_from 12e-9
-    variable window_to 24e-9
+    variable window_from 6e-9
+    variable window_to 18e-9
 }
 
 # SPICE NUMBERS

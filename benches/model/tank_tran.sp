@@ -31,9 +31,9 @@ Xdut vdd 0 ibias en vtune vref trim0 trim1 trim2 bank0 bank1 bank2 bank3 out_p o
 XCload_p out_p 0 cap_cmim w=8.165u l=8.165u
 XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 
-* A 1 mV differential seed; the measurement window opens once the swing has settled.
-.ic v(tank_p)=0.5m v(tank_n)=-0.5m
-.tran 1p 24n 0 2p
+* A 0.5 V differential start near the final swing, so that the window can open early.
+.ic v(tank_p)=0.25 v(tank_n)=-0.25
+.tran 1p 18n 0 2p
 .save v(tank_p) v(tank_n)
 .options klu trtol=8
 .end

@@ -303,3 +303,68 @@ No 10 mV step has the wrong sign, and the least swing is 923 mVpp (slow_cold). T
 pairs at 0.55/0.56 and 0.84/0.85 V sit on the fine sweep's extremes, so it reads the ratio within
 0.04. The first attempt at this sweep used 32 ns runs, too short for cycle 150 at slow_cold below
 0.46 V, and a swing window that ngspice read as empty; signoff voided those runs.
+
+## The real-number model
+
+`model/vco_model.sv` takes f = 1 / (2 pi sqrt(Ld C)) per side, with C the fixed capacitance, the
+capacitance of each bank bit that is on, and a fine term against vtune (piecewise linear over five
+points at code 8), and the swing against vtune over the same points. Ld is read from the
+transformer model. The model bench (`meas/model.tcl`, with `model/fit.tcl`) fits it at each corner
+from runs of the whole circuit with the extracted core:
+- small-signal runs (the tank's resonance from a differential test current) at codes 0, 1, 2, 4
+  and 8 give how the bank's capacitance divides among the bits;
+- transients from each run's own operating point with a 0.5 V differential start, timed over 6 to
+  18 ns, at codes 0, 8 and 15
+  (mid-control) set the fixed capacitance and one scale on the bits by least squares, and at code
+  8 with vtune at 0.40, 0.525, 0.65, 0.775 and 0.90 V give the fine curve and the swing;
+- transients at codes 3 and 12, which the fit does not use, and again 0, 8 and 15 are compared
+  with the model.
+
+Two attempts came first:
+- Attempt 1: the fine curve from the small-signal runs, scaled on each half to the transients at
+  0.4 and 0.9 V. The small-signal resonance at code 8 is 4.629 GHz against 4.902 GHz oscillating
+  (tt), since the pairs' capacitance at their operating point differs from its average over a
+  full swing, and its fine curve spans 1.9% against 6.1%, steepest at the top end instead of at
+  0.54 V. The scale needed was 8.3 on the low half and 1.5 on the high half, so the shape was
+  wrong. The fine curve is now the transients' own.
+- Attempt 2: the bits straight from the small-signal runs, with the fixed capacitance moved onto
+  the transient at code 8. Code 15 was then 0.56% off at tt, code 12 0.29%, code 0 0.24%: the
+  pairs' capacitance under a full swing follows the swing, which falls as the code rises. A scale
+  on the bits, fitted with the fixed part on codes 0, 8 and 15, took the worst code to 0.18%.
+
+Model bench at each corner (signoff sim, extracted core, commit 2ce6f21 and later):
+
+| corner | worst code | codes 3 and 12 (not fitted) | bank scale | band search, worst channel | CPU time |
+|---|---|---|---|---|---|
+| tt | 0.176% (code 8) | 0.063%, 0.078% | 1.050 | 0.694% | 200 s |
+| slow_cold | 0.260% (code 8) | 0.154%, 0.121% | 1.117 | 0.858% | |
+| fast_hot | 0.101% (code 8) | 0.036%, 0.036% | 1.022 | 0.671% | |
+
+The band search runs band_select around the model with the product's settings (clk_ref 40 MHz,
+count_clk f/16, window 128 cycles) at 18 channels from 4.800 to 4.967 GHz. Its worst channel sits
+halfway across the step between codes 7 and 8, the largest of the band (92 MHz at slow_cold, 1.9%,
+against 60 MHz between codes 8 and 9): each bit's switch and plate wiring add a fixed off-state
+capacitance, so the small bits step less than their share and the MSB more than the seven below
+it plus one LSB (fitted bits 37, 81, 168 and 341 fF per side at tt). With the MSB given the LSB's
+unit count in the size table (planted fault msb_units, model bench at tt on a patched copy), the
+seven missing units take their off-state capacitance with them too, so code 15 oscillates at
+5.117 GHz (transistor run), every channel ends on code 15, and the search misses the lowest channel
+by 6.6%.
+
+## Band-select logic
+
+- The 14-bit saturating counter closed at -0.40 ns in a check synthesis (Yosys, then OpenSTA on the
+  slow 1.08 V, 125 C library with a 5% late derate, `flow/check_synthesis.tcl`, outside CI). It is
+  now a 4-bit low part and an 8-bit high part stepped by a flag registered one edge ahead of the low
+  part's wrap, with a sticky overflow that reads as the old saturated value; 12 bits hold the
+  longest window (256 clk_ref cycles) up to 640 MHz. The same check gives +1.23 ns.
+- The self-checking bench found that a count_clk stopped with the gate open left the logic waiting
+  in DRAIN for ever. DRAIN now gives up after 16 clk_ref cycles and reads that window as zero.
+- Logic bench (`meas/logic.tcl`, signoff sim at tt on the model fitted there): failures 0 over 33
+  searches, unknown outputs after reset 0 (21 output bits), 167 s of CPU time, most of it the fit.
+  With the final comparison reversed (planted fault final_comparison) the bench counts 29 failures.
+  Its near-tie tolerance is two counts of the final window, since each of the two final counts may
+  be one count off the model's.
+- Stock flow (`flow/run.tcl`, signoff sim): no routing violations, setup slack 1.058 ns (slow
+  corner, count_clk) and hold slack 0.117 ns (fast corner, clk_ref), 202 s of CPU time. With the old
+  counter the same flow closed at 0.254 ns once routed.
