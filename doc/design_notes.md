@@ -265,6 +265,26 @@ ends in 120 minutes. Each cut below was measured against the figures it moves:
 - The extracted core is simulated with its fingers merged (above), without which every bench on
   the extracted core would cost about six times as much.
 
+Once the model, the logic bench, the flow and two more faults came in (about 30 CPU-minutes), the
+following were measured:
+- Tune steps of 32 ns, each point timed over 12 ns after 20 ns: re-timing 36 ns runs of the
+  extracted core moved the Kvco ratio by -0.0012, -0.0031 and -0.0037 and the range by at most
+  0.0024 points (tt, slow_cold, fast_hot), and a real 32 ns run at tt gave 1.7449 against 1.7490.
+  The deck costs 11% less. Kept.
+- reltol 2e-4 in place of 1e-4 (tune bench at tt): 18% less CPU time, but the Kvco ratio moved
+  from 1.745 to 1.715 and the range by 0.019 points. Not kept.
+- A staircase of 12 points, without the 50 mV points between the 10 mV pairs: re-reading six runs
+  of 16 points gave the same figures, but a real 12-point run, whose steps before the pairs are
+  90 mV, gave 1.854 against 1.863 at slow_cold, with the steepest slope 2% higher, since the point
+  after a larger step has not settled as far. Not kept.
+- The model's transients start from a 0.5 V differential swing in place of a 1 mV seed and are
+  timed over 6 to 18 ns in place of 12 to 24 ns: model bench at slow_cold, worst code 0.261%
+  against 0.260% and band search 0.869% against 0.858%, 164 s against 206 s for 24 ns. The 1 mV seed
+  left the run at code 8 and 0.4 V still growing at 12 ns (0.05% low). Kept.
+- The band search raises mid_ready at 70 ns in place of 110 ns, with the synthesizer model's
+  filter at 5 kOhm and 1 pF (eight time constants from cal_start, as before), so the run ends at
+  1.73 us. Kept; the clean-clone run below judges it.
+
 A clean-clone rehearsal of commit 957ab36 (42 ns tune steps, 1.8 us band search), with four other
 simulations sharing the 8 cores, took 12,932 s of user time (215.5 CPU-minutes) and 47 minutes.
 The final clean-clone run of commit 4bb831c (36 ns tune steps, 1.77 us band search), with nothing
