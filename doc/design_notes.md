@@ -298,13 +298,29 @@ We aimed for 20% of margin at the worst corner (start-up 40 ns, Kvco ratio 2.0, 
 frequency error of at most 0.364% (fast_hot). The fine range, which has no margin aim, is 4.60%
 at fast_hot against 4%, and 5.50% at worst over the 8 mismatch samples.
 
-## Not run yet
+## Mismatch beyond CI
 
-- The tune bench over 30 fixed-seed mismatch samples (`make mismatch`): at about 550 s a run on the
-  extracted core this is about 4.6 CPU-hours, which did not fit beside the final CI run.
-- The core with resistance extracted too (D4), tune and startup at slow_cold: Magic's RC netlist
-  gives every finger its own nodes, so the finger merge cannot shrink it, and a tune run would take
-  about six times the 550 s above.
+`make mismatch` ran the tune bench over 30 fixed-seed mismatch samples at tt (signoff sim with
+--samples 30, extracted core, commit a4f1d8e with 32 ns steps and 16 points, 206 CPU-minutes on 4
+cores):
+
+| figure | mean | standard deviation | worst | limit |
+|---|---|---|---|---|
+| fine tuning range | 6.03% | 0.39 points | 5.20% (sample 27) | at least 4% |
+| Kvco ratio | 1.759 | 0.055 | 1.851 (sample 28) | at most 2.5 |
+| least swing | | 44 mVpp | 1023 mVpp | at least 400 mVpp |
+
+No sample had a slope of the wrong sign, and the nominal run gave 6.07% and 1.745. The worst range
+is 3.3 standard deviations above 4%, and the worst ratio 12 below 2.5.
+
+## Resistance-extracted core
+
+Magic's netlist with wire resistance (`layout/extract_rc.toml`, 14,349 resistors) keeps every
+finger of every device apart, 1,866 devices against the 52 that the merged capacitance-only netlist
+simulates, so no time point is cheap. The first attempt, tune and startup at slow_cold, did not end:
+the start-up bench (100 ns) was still running when signoff stopped it at its 60-minute limit, so
+the tune staircase (532 ns) would have taken many hours. The run was restarted with the core bench
+(two 34 ns runs at vtune 0.4 and 0.9 V) in place of the staircase, and startup.
 
 ## Fine Kvco sweep
 
