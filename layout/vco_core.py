@@ -369,6 +369,10 @@ for bit in range(4):
         rect(top, "m4", x_line - sign * line_width / 2, link_bus[0], sign * (CAP_START - 1.6), link_bus[1])
         via_array(top, "via4", sign * (CAP_START - 2.5), link_bus[0], sign * (CAP_START - 1.6), link_bus[1])
 
+    # vss rail along the row's foot, under its tie strip; the plate dividers'
+    # ground legs land on it, so it is drawn as a route and not left to the ties
+    rect(top, "m1", -85.0, y0 - 0.75, 85.0, y0 + 0.15)
+
     # plate bias: inverter on the axis, a divider (bias leg and ground leg) on each plate
     gate_line = (-0.3, 0.3)
     pull_down = device("nmos", 2.0, 0.13, 1, gate_reach=2.7)
