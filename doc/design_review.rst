@@ -50,7 +50,8 @@ Figures are from the schematic (kit models, estimated wire loads).
      - serious
      - Step 1.2% at tt, final comparison of c and c+1 over a window twice as long, target rounded
        to nearest, at least 600 counts in the bench's search window (627 seen).
-     - Rows ``function_tt`` and ``freq_error``. The model row ``search_band_model`` is not built yet.
+     - Rows ``function_tt`` and ``freq_error``, and ``search_band_model`` on the model: 0.869% at
+       worst over 18 channels (slow_cold, clean-clone CI run of commit 7c8c41a).
    * - R6
      - An adc_bridge with a dead band gives unknown states, which Icarus counts as extra edges.
      - serious
@@ -85,12 +86,12 @@ Figures are from the schematic (kit models, estimated wire loads).
      - Slow bias nodes could leave a tune point unsettled.
      - minor
      - Each point settles 36 ns; the two halves of its window must agree within 0.05%.
-     - Row ``tune_settled``: met at slow_cold and fast_hot, 0.060% at tt (listed as pending).
+     - Row ``tune_settled``: 0.0128% at worst since D1 (clean-clone CI run of commit 7c8c41a).
    * - R12
      - The feedback pair's two devices need separate wells or one well on tail_feedback.
      - minor
      - Both wells on tail_feedback.
-     - LVS of the drawn core, not built yet (listed as pending).
+     - LVS of the drawn core: match.
    * - R13
      - The buffer and the bank switches were under-budgeted on the tank.
      - minor
@@ -101,8 +102,9 @@ Figures are from the schematic (kit models, estimated wire loads).
        code 1.7% off.
      - serious
      - A ``mid_ready`` input: the first window opens only after the synthesizer asserts it.
-     - The bandsel bench starts with vtune at 0.9 V and asserts mid_ready 80 ns after the start. A
-       logic-bench case that starts with vtune at each end waits for the logic bench (pending).
+     - The bandsel bench starts with vtune at 0.9 V and asserts mid_ready 40 ns after cal_start.
+       The logic bench starts searches with vtune at 0.4 and 0.9 V, returns it only after hold_mid
+       rises and checks that no window opens before mid_ready (row ``logic_bench``).
    * - S2
      - Frequency fell with rising vtune, which a charge-pump loop built for positive gain drives to a
        rail, and no row checked the sign.
@@ -113,8 +115,8 @@ Figures are from the schematic (kit models, estimated wire loads).
      - Kvco from 50 mV steps can hide a sharp bend, so a ratio of 4.9 passes as 2.45.
      - serious
      - Point pairs 10 mV apart at 0.45, 0.55, 0.65, 0.75 and 0.85 V in the tune staircase.
-     - Rows ``kvco_ratio`` and ``kvco_ratio_mismatch``. The 10 mV sweep over the whole range at
-       every corner outside CI is not run yet (listed as pending).
+     - Rows ``kvco_ratio`` and ``kvco_ratio_mismatch``, and the 10 mV sweep outside CI (fine sweep
+       below).
 
 Closing the corners and drawing the core
 ----------------------------------------
@@ -149,33 +151,50 @@ they come from the schematic or the extracted core.
      - serious
      - The bank's unit counts and sizes live in xschem/gen/coarse_bank_sizes.tsv, read by the
        schematic script and the layout script alike.
-     - With the MSB given one unit in the table, DRC and LVS stay clean (scratch copy). The fault
-       entry on search_band_model waits for the model (pending).
+     - Fault ``msb_units`` on ``search_band_model``: LVS stays clean, code 15 oscillates at
+       5.117 GHz and the search misses the lowest channel by 6.6% at tt; caught in the clean-clone
+       CI run of commit 7c8c41a.
    * - D3
      - The extracted devices drop the pre-layout overlap capacitance and move code 8.
      - minor
-     - Code 8 centred from an extracted run: the centring MIM grew from 6.2 to 8.1 um a side.
+     - Code 8 centred from an extracted run: the centring MIM grew from 6.2 to 8.1 um a side, and
+       went to 7.9 um once the plate dividers of D6 added off-state capacitance.
      - Scratch deck on the extracted core at tt: 5.02 GHz at mid-control before. Tune bench on the
-       extracted core after (final CI run): 4.904 GHz at tt, 4.913 at slow_cold, 4.882 at fast_hot.
+       extracted core after (clean-clone CI run of commit 7c8c41a): 4.902 GHz at tt, 4.911 at
+       slow_cold, 4.880 at fast_hot.
    * - D4
      - Tail routes carry up to 5.1 mA and the tank trunk 11 mA rms, and a capacitance-only
        extraction does not show IR drop.
      - minor
      - Routes sized by the process specification's current densities (README, Drawn core).
-     - The resistance-extracted run at slow_cold is not made yet (pending).
+     - The resistance-extracted run at slow_cold has not ended: Magic's RC netlist keeps 1,866
+       finger devices apart, and a 100 ns start-up run passed 60 minutes (pending, design notes).
    * - D5
      - CI took 248 CPU-minutes on a clean clone, past what a 2-core machine ends in 120 minutes.
      - serious
      - Measured cuts: KLU and trtol 8 in the tune bench, KLU and xtrtol 8 in the band search,
        42 ns tune steps once D1 settled the points, and the extracted core simulated with its
        parallel fingers merged (six times faster than Magic's netlist of 1,818 fingers).
-     - Final clean-clone run of ``.ci/run``: 195.4 CPU-minutes and 34 minutes on 8 cores (README).
+     - Clean-clone run of ``.ci/run`` at commit 7c8c41a, with the model, logic and flow benches
+       and two more faults: 205.4 CPU-minutes and 37 minutes on 8 cores, over the bound, against
+       183.2 CPU-minutes an hour earlier for the same benches (README; listed in pending). Cuts
+       kept: 32 ns tune steps and a shorter model fit (design notes, CI cost).
    * - D6
      - The off bank switches see about 1.63 V from gate to plate at fast_hot.
      - serious
-     - Not mended yet. A 0.6 vdd pull-up brought it to 1.09 V but left the MSB plate too slow to
-       settle at slow_cold, so the plates are back at vdd (design notes).
-     - Block bench ``device_voltages`` (``make device-voltages``); listed in pending.
+     - Each off plate sits at vdd/2 on its own divider (24 kOhm to the bias inverter, 24 kOhm to
+       vss), behind a rail-to-rail inverter, so the plate still sees 12 kOhm and settles as fast
+       as before. Two pull-up dividers were tried first (design notes).
+     - Block bench ``device_voltages`` (schematic): off switches at most 0.90, 0.82 and 0.97 V at
+       tt, slow_cold and fast_hot, from 1.52, 1.38 and 1.66 V. The direct pair still reaches
+       1.34 V at fast_hot at vtune 0.9 V (pending).
+   * - D7
+     - The 14-bit saturating counter misses 340 MHz at the slow corner: -0.35 ns before placement.
+     - serious
+     - A 4-bit low part and an 8-bit high part stepped by a registered carry, 12 bits with a sticky
+       overflow; the clock is unchanged.
+     - Check synthesis: +1.23 ns (flow/check_synthesis.tcl). Rows ``flow_setup_slack`` (1.058 ns,
+       slow corner, count_clk, routed) and ``logic_bench``, which checks every count.
    * - minor
      - The power bench added the 50 uA bias current to i(vdd), which already carries it.
      - minor

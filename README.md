@@ -34,38 +34,45 @@ The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtun
 
 ## Results
 
-Every row of the whole macro below is from `.ci/run` on a clean clone of commit 4bb831c (the same
-decks that `signoff run signoff/kaogmtank.toml` judges), with the drawn core extracted
+Every row of the whole macro below is from `.ci/run` on a clean clone of commit 7c8c41a (the same
+benches that `signoff run signoff/kaogmtank.toml` judges), with the drawn core extracted
 (capacitance only, its parallel fingers merged) and the V-to-I and the buffer as schematics with
 estimated wire loads. The worst corner is given, with the others in brackets. Power is judged at
-typical, as the specification asks.
+typical, as the specification asks. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the
+same figures at each corner with the main curves, and the figures a synthesizer needs.
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| function_tt: frequency error after the band search | at most 1% | 0.073% | tt | bandsel |
-| freq_error | at most 1% | 0.364% at fast_hot (tt 0.073%, slow_cold 0.257%) | all | bandsel |
-| tuning_range at bank code 8 | at least 4% | 4.60% at fast_hot (tt 6.03%, slow_cold 8.05%) | all | tune |
-| kvco_ratio over the central 80% | at most 2.5 | 1.87 at slow_cold (tt 1.77, fast_hot 1.48) | all | tune |
-| swing, least over the control range | at least 400 mVpp | 924 mVpp at slow_cold (tt 1103, fast_hot 1260) | all | tune |
-| tuning_range_mismatch, 8 samples | at least 4% | 5.50% (samples 5.50 to 6.64%) | tt | tune |
-| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.87 (samples 1.66 to 1.87) | tt | tune |
-| v2i_loop_stability, phase margin | at least 45 deg | 60.3 deg at tt (slow_cold 63.7, fast_hot 66.0), crossover 93 to 130 MHz; V-to-I and tail source as schematics | all | loop |
-| startup, enable to 90% of final amplitude | at most 50 ns | 23.1 ns | slow_cold | startup |
-| power, buffer included | at most 10 mW | 8.21 mW | tt | power |
+| function_tt: frequency error after the band search | at most 1% | 0.038% | tt | bandsel |
+| freq_error | at most 1% | 0.411% at fast_hot (tt 0.038%, slow_cold 0.219%) | all | bandsel |
+| tuning_range at bank code 8 | at least 4% | 4.62% at fast_hot (tt 6.07%, slow_cold 8.11%) | all | tune |
+| kvco_ratio over the central 80% | at most 2.5 | 1.87 at slow_cold (tt 1.74, fast_hot 1.49) | all | tune |
+| swing, least over the control range | at least 400 mVpp | 919 mVpp at slow_cold (tt 1098, fast_hot 1257) | all | tune |
+| tuning_range_mismatch, 8 samples | at least 4% | 5.38% (samples 5.38 to 6.53%) | tt | tune |
+| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.82 (samples 1.69 to 1.82) | tt | tune |
+| v2i_loop_stability, phase margin | at least 45 deg | 60.3 deg at tt (slow_cold 63.7, fast_hot 66.0); V-to-I and tail source as schematics | all | loop |
+| startup, enable to 90% of final amplitude | at most 50 ns | 23.0 ns | slow_cold | startup |
+| power, buffer included | at most 10 mW | 8.39 mW | tt | power |
 | phase_noise, Leeson estimate (stretch) | -105 dBc/Hz | -114.3 dBc/Hz at slow_cold (tt -114.5, fast_hot -114.7) | all | noise |
-| fom_t from the estimate (stretch) | none | -171.7 dBc/Hz at fast_hot (tt -174.9, slow_cold -178.3) | all | noise |
+| fom_t from the estimate (stretch) | none | -171.6 dBc/Hz at fast_hot (tt -174.8, slow_cold -178.2) | all | noise |
+| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.261% at slow_cold (tt 0.173%, fast_hot 0.100%) | all | model |
+| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.869% at slow_cold (tt 0.690%, fast_hot 0.665%) | all | model |
+| logic_bench, failures of the self-checking bench | 0 | 0 | once | logic |
+| logic_reset, outputs unknown after reset | 0 | 0 | once | logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 1.058 ns (slow, count_clk), 0.117 ns (fast, clk_ref) | once | flow |
 | kvco_sign, slopes of the wrong sign | 0 | 0 | all | tune |
-| tune_settled, drift within a tune point | at most 0.05% | 0.0069% in sample 1 (slow_cold 0.0068%, tt 0.0052%, fast_hot 0.0029%) | all | tune |
-| count_known_answer, first window against f x window | at most 1 count | 0.34 at tt (slow_cold 0.19, fast_hot 0.08) | all | bandsel |
-| core_fine_range, drawn core extracted | at least 4% | 4.62% at fast_hot (tt 6.07%, slow_cold 8.13%); 0.32 to 1.49% with the transformer dot reversed | all | core |
+| tune_settled, drift within a tune point | at most 0.05% | 0.0128% at slow_cold (tt 0.0110%, fast_hot 0.0066%) | all | tune |
+| count_known_answer, first window against f x window | at most 1 count | 0.62 at fast_hot (tt 0.44, slow_cold 0.43) | all | bandsel |
+| core_fine_range, drawn core extracted | at least 4% | 4.63% at fast_hot (tt 6.11%, slow_cold 8.19%); 0.32 to 1.48% with the transformer dot reversed | all | core |
 
-Code 8 sits at 4.904 GHz at mid-control at tt (4.913 at slow_cold, 4.882 at fast_hot), from the same
+Code 8 sits at 4.902 GHz at mid-control at tt (4.911 at slow_cold, 4.880 at fast_hot), from the same
 tune runs. The phase noise is an estimate: ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise bench takes the noise factor from `.noise` at the operating
 point, the loaded tank Q from an `.ac` run with the pairs off, and the signal power from a
-transient, and applies Leeson's formula. The model and logic rows are not built yet;
-`signoff/pending` lists them with the other open items, among them the off bank switches'
-gate-to-plate voltage (1.66 V at fast_hot, schematic).
+transient, and applies Leeson's formula. The model is fitted at each corner from runs of the whole
+circuit with the extracted core (doc/design_notes.md, The real-number model). `signoff/pending`
+lists what is still open: the direct pair's peak voltage at the top of the control range (1.34 V at
+fast_hot, schematic) and the resistance-extracted run.
 
 ## Drawn core
 
@@ -131,13 +138,17 @@ The project needs `signoff` (installed on the machine image), which judges every
 specification over the corners and mismatch. Only a last line of SIGNOFF PASS is signed off.
 `.ci/run` runs it on both configurations in `signoff/`:
 - `signoff/kaogmtank.toml` (kind models): every row of the whole macro, with the drawn core
-  extracted. Its verdict is SIGNOFF OPEN: every item that fails is listed, with its reason, in
-  `signoff/pending`, which `.ci/run` prints. That list also holds every part of the specification
-  that is not built yet.
+  extracted, and two planted faults: the MSB given the LSB's unit count in the bank's size table
+  (msb_units, caught by search_band_model, since the size table reaches the extracted core through
+  a clean LVS), and the final comparison of the band search keeping the farther code
+  (final_comparison, caught by logic_bench). Its verdict in the run above is SIGNOFF PASS.
 - `signoff/kaogmtank_core.toml` (kind analog): the drawn core alone, with zero DRC errors in the
   kit's deck, an LVS match, its extraction, the row core_fine_range and two planted faults in three
   entries (the transformer dot reversed, caught by core_fine_range; substrate ties left out of part
-  of the core, caught by drc and by our own LU.b check). Its verdict is SIGNOFF PASS.
+  of the core, caught by drc and by our own LU.b check). Its verdict in the run above is SIGNOFF PASS.
+
+`signoff/pending`, which `.ci/run` prints, lists what is not met or not done yet, each with its
+reason; no row of either configuration is on it.
 
 Our own script `layout/rule_check.py` measures the kit's rule LU.b and the wide-line spacing rules
 on the built GDS (`make rule-check`, which `.ci/run` also runs) and prints a count for each; its
@@ -148,16 +159,18 @@ flow in `signoff/kaogmtank.toml`). The script runs the flow on one thread from s
 final routed database at the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, then
 times the routed design in OpenSTA at each corner on its own, with the extracted parasitics and
 the 5% derate of `flow/constraint.sdc`. It prints the detailed-route violations and the worst setup
-and hold slack over both corners and both clocks. The last `signoff sim signoff/kaogmtank.toml flow`
-gave no violations, 0.254 ns of setup slack (slow corner, count_clk) and 0.106 ns of hold slack
-(fast corner, clk_ref) on 974 cells, in 3.6 CPU-minutes.
+and hold slack over both corners and both clocks. The clean-clone CI run above gave no
+violations, 1.058 ns of setup slack (slow corner, count_clk) and 0.117 ns of hold slack (fast
+corner, clk_ref), in about 3.4 CPU-minutes. The window counter is split into a 4-bit low part and an
+8-bit high part with a registered carry, since the 14-bit counter closed at -0.40 ns before
+placement at 340 MHz (doc/design_notes.md, Band-select logic).
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds the leaf netlists, the RTL, the core's GDS, its LVS schematic and the merged extracted netlist |
-| `make test` | runs the tests of the measurement and layout scripts; this is what `.ci/run` calls |
+| `make test` | runs the tests of the measurement, model and layout scripts; this is what `.ci/run` calls |
 | `make signoff` | `signoff run signoff/kaogmtank.toml`, every bench at every corner |
 | `make typical` | the band search, the tune staircase and supply power at the typical corner (`CORNER=slow_cold` for another) |
 | `make rule-check` | our own LU.b and wide-line spacing check on build/layout/vco_core.gds |
@@ -167,8 +180,13 @@ gave no violations, 0.254 ns of setup slack (slow corner, count_clk) and 0.106 n
 | `make device-voltages` | peak device voltages on the tank, plate and tail nets at the three corners |
 | `make fine-sweep` | the 10 mV sweep of vtune at the three corners, extracted core |
 | `make mismatch` | the tune bench over 30 fixed-seed mismatch samples at tt |
+| `make rc-run` | the core bench and startup at slow_cold on the core extracted with wire resistance |
+| `make logic PARAMS=FILE` | the logic bench and reset test on a model parameter file |
+| `make flow` | the stock OpenROAD flow on band_select into build/flow |
+| `python3 doc/plots.py RUNS doc` | redraws the datasheet's curves from a run folder of `signoff run` (needs matplotlib) |
 
-The last four run outside CI; their results are in doc/design_notes.md.
+`make crossings`, `device-voltages`, `fine-sweep`, `mismatch` and `rc-run` run outside CI; their
+results are in doc/design_notes.md.
 
 ## Pins
 
@@ -198,28 +216,38 @@ than 128 cycles are for test only.
 | xschem/ | the seven leaf schematics; coarse_bank and tail_source are typed out by the scripts in xschem/gen/, which also hold the bank's size table |
 | spice/ | the core, V-to-I and top levels and the lumped transformer |
 | rtl/ | band_select.sv |
+| model/ | the real-number model of the VCO, its fit and the band-search bench around it |
+| flow/ | the stock OpenROAD flow script and its settings, and a check synthesis outside CI |
 | benches/ | one ngspice deck per locked bench, and block characterisation decks in benches/blocks/ |
 | meas/ | Tcl measurement scripts |
 | tests/ | tests of the measurement and layout scripts; inputs written here are in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | both configurations, the project copies of the locked limits, and the pending list |
 | layout/ | the KLayout script that draws the core, the finger merge, our own rule check and the plot script |
-| doc/ | design notes, the design review table and the layout plot |
+| doc/ | the datasheet with its plots and their script, design notes, the design review table and the layout plot |
 
 ## Simulation cost
 
-ngspice runs single-threaded. The figures are from the final clean-clone run of `.ci/run`
-(commit 4bb831c) on 8 cores, eight simulations at a time; "solves" counts accepted and rejected
-time points, as ngspice's "Transient timepoints" does.
+ngspice runs single-threaded. The figures are from the clean-clone run of `.ci/run` at commit
+7c8c41a on 8 cores, eight jobs at a time.
 
 | bench | simulated | CPU time a run | runs in CI |
 |---|---|---|---|
-| tune, extracted core, 36 ns steps | 596 ns | 505 to 601 s | 3 corners and 8 mismatch samples |
-| bandsel, extracted core | 1.77 us | 1438 to 1819 s | 3 |
-| noise, startup, power, loop | 40 to 200 ns | up to 70 s (startup) | 8 |
+| tune, extracted core, 32 ns steps | 532 ns | 425 to 491 s | 3 corners and 8 mismatch samples |
+| bandsel, extracted core | 1.73 us | 1318 to 1669 s | 3 |
+| model: fit and comparison (9 transients, 5 small-signal runs) and the band search in Icarus | 9 x 18 ns | 164 s (at slow_cold, run alone outside CI) | 3, and 3 more for the msb_units fault |
+| logic: the fit at tt (7 transients) and both Icarus benches | 7 x 18 ns | 167 s (run outside CI, with the earlier 24 ns transients) | 1, and 1 more for the final_comparison fault |
+| flow: the stock OpenROAD flow and OpenSTA at two corners | | 202 s (run outside CI) | 1 |
+| noise, startup, power, loop | 40 to 200 ns | up to 77 s (startup) | 8 |
 | core configuration: DRC, LVS, extraction, core row, three faults | | about 200 s of wall time | 1 |
 
-The whole of `.ci/run` took 11,726 s of user time (195.4 CPU-minutes, against a bound of 200) and
-34 minutes on 8 cores. Halving the CPU time gives about 100 minutes for a 2-core machine, inside the
-120-minute limit; that is an estimate, and no 2-core run was made. The cuts behind these figures, each with its measured effect, are in doc/design_notes.md
-(CI cost). The band-search deck sets `xtrtol=8`: any XSPICE device makes ngspice drop trtol to 1 for
-the whole deck, which gave 3.3 million points for 2.1 us.
+The whole of `.ci/run` took 12,324 s of user time (205.4 CPU-minutes) and 37 minutes on 8 cores,
+which is over the bound of 200 CPU-minutes. A run of the same benches an hour earlier, on the same
+machine (commit 57d0d12, whose core configuration stopped at its substrate-tie faults' build and so
+skipped about a minute of their checks), took 10,994 s (183.2 CPU-minutes) and 33 minutes: each
+simulation took about 10% longer in the later run (tune at tt 440 s against 420 s, the band search
+at tt 1466 s against 1314 s). Halving the later figure gives about 103 minutes for a 2-core
+machine, inside the 120-minute limit; that is an estimate, and no 2-core run was made. The cuts
+behind these figures, and those tried and dropped, each with its measured effect, are in
+doc/design_notes.md (CI cost); the budget is listed as open in `signoff/pending`. The band-search
+deck sets `xtrtol=8`: any XSPICE device makes ngspice drop trtol to 1 for the whole deck, which gave
+3.3 million points for 2.1 us.

@@ -290,13 +290,27 @@ simulations sharing the 8 cores, took 12,932 s of user time (215.5 CPU-minutes) 
 The final clean-clone run of commit 4bb831c (36 ns tune steps, 1.77 us band search), with nothing
 else running, took 11,726 s of user time (195.4 CPU-minutes) and 34 minutes on 8 cores.
 
+With the model, the logic bench, the flow and the two faults in, a clean-clone run of commit 57d0d12
+took 10,994 s of user time (183.2 CPU-minutes) and 33 minutes; its core configuration stopped at the
+substrate-tie faults' build (the plate dividers' ground legs hung on the tie strips, mended with a
+vss rail). The clean-clone run of commit 7c8c41a, green on both configurations, took 12,324 s
+(205.4 CPU-minutes) and 37 minutes, over the bound: every simulation ran about 10% longer than an
+hour before (tune at tt 440 s against 420 s, band search at tt 1466 s against 1314 s), and a band
+search at slow_cold right after it took 1558 s against 1318 s. Two more cuts were tried after it and
+dropped: a shorter settle after the 10 mV steps of the staircase (14 ns in place of 20 ns) moved the
+Kvco ratio by +0.010 to +0.025 on re-timed runs, and reltol 2e-4 in the band search took its time
+points at slow_cold from 875,755 only to 867,844. The next cut to measure is the band search's
+rejected time points (17% at fast_hot, 0.6% at slow_cold).
+
 ## Margins on the extracted core
 
 We aimed for 20% of margin at the worst corner (start-up 40 ns, Kvco ratio 2.0, frequency error
-0.8%). The final clean-clone CI run of commit 4bb831c, on the extracted core, gives start-up
-23.1 ns at slow_cold, a Kvco ratio of at most 1.87 (slow_cold, and mismatch sample 3) and a
-frequency error of at most 0.364% (fast_hot). The fine range, which has no margin aim, is 4.60%
-at fast_hot against 4%, and 5.50% at worst over the 8 mismatch samples.
+0.8%). The clean-clone CI run of commit 7c8c41a, on the extracted core with the plate dividers,
+gives start-up 23.0 ns at slow_cold, a Kvco ratio of at most 1.87 (slow_cold; 1.82 over the 8
+mismatch samples) and a frequency error of at most 0.411% (fast_hot). The fine range, which has no
+margin aim, is 4.62% at fast_hot against 4%, and 5.38% at worst over the 8 mismatch samples. The
+model's band search, which covers every channel rather than 4.9 GHz alone, has less room: 0.869%
+at slow_cold against 1%, set by the step between codes 7 and 8.
 
 ## Mismatch beyond CI
 
@@ -320,7 +334,10 @@ finger of every device apart, 1,866 devices against the 52 that the merged capac
 simulates, so no time point is cheap. The first attempt, tune and startup at slow_cold, did not end:
 the start-up bench (100 ns) was still running when signoff stopped it at its 60-minute limit, so
 the tune staircase (532 ns) would have taken many hours. The run was restarted with the core bench
-(two 34 ns runs at vtune 0.4 and 0.9 V) in place of the staircase, and startup.
+(two 34 ns runs at vtune 0.4 and 0.9 V) in place of the staircase, and startup, on the layout with
+the plate dividers. Neither had ended after about 25 minutes of CPU time each, and both were
+stopped so that the clean-clone CI runs had the machine alone. The D4 run is still open: it needs
+either a netlist with the fingers merged across their wire resistance or a run of several hours.
 
 ## Fine Kvco sweep
 

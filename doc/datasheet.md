@@ -1,0 +1,128 @@
+# kaogmtank datasheet
+
+kaogmtank is a 4.9 GHz LC VCO hard macro on IHP SG13G2 for the synthesizer of a 2.4 GHz Wi-Fi and
+Bluetooth transceiver, whose divide-by-two makes the quadrature LO. It covers the LO channels of
+4.800 to 4.967 GHz at every corner of process, supply and temperature. The tank holds no varactor:
+fine tuning moves tail current between two cross-coupled PMOS pairs, one of which returns through
+the tank transformer's secondary, and a 4-bit MIM bank sets the band. The band-select logic counts
+the divided VCO against a reference with the control held at mid-scale and picks the bank code.
+
+Figures below name the run that made them and say whether it ran on the extracted core (both pairs,
+the tail source and the coarse bank drawn and extracted, capacitance only; the V-to-I and the buffer
+as schematics with estimated wire loads), on the schematic, or on the real-number model. The
+transformer is a lumped model in every run.
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | in | 50 uA into the pin |
+| en | in | high to run; low turns every current off |
+| vtune | in | control, 0.4 to 0.9 V; frequency rises with vtune |
+| vref | in | the synthesizer's mid-scale, 0.65 V |
+| trim[2:0] | in | tail current 3.2 mA (code 0) to 4.6 mA (code 7), 4.0 mA at code 4 |
+| out_p, out_n | out | buffered differential output, for 100 fF a side |
+| clk_ref | in | reference clock, 40 MHz |
+| rst_n | in | asynchronous reset of the band-select logic, active low |
+| cal_start | in | a rising edge starts a band search |
+| mid_ready | in | the synthesizer asserts it once vtune has settled at vref |
+| count_clk | in | the synthesizer's divided output, f/16, at most 340 MHz |
+| target[11:0] | in | expected count over the long window, rounded to nearest |
+| window[1:0] | in | search window of 16 << window clk_ref cycles; 3 (128 cycles) in the product |
+| bank_manual[3:0], manual | in | bank override for test |
+| cal_busy, cal_done, hold_mid | out | search state; vtune must be held at vref while hold_mid is high |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| bias current | 50 uA into ibias |
+| control voltage | 0.4 to 0.9 V |
+| output load | 100 fF a side (the divider's input) |
+| corners judged | tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors, MIM and HBT at wcs), fast_hot (ff, 1.32 V, 85 C, bcs) |
+
+## Band search
+
+With cal_start the logic raises hold_mid and cal_busy, and waits for mid_ready. Each trial code then
+settles for 8 clk_ref cycles (200 ns at 40 MHz, more than five time constants of the slowest bank
+plate) and count_clk is counted over 16 << window cycles. A count above the target keeps the trial
+bit, since frequency falls as the code rises. After four steps the codes c and c+1 are counted again
+over twice the window, and the nearer one is kept. A search with the product window takes 25.6 us of
+windows and about 27 us in all. target is the count expected over the long window, for example
+round(f / 16 x 256 / 40 MHz) = 1960 for 4.9 GHz. Windows shorter than 128 cycles are for test only.
+If count_clk stops, each window reads zero and the search ends on code 0.
+
+## Results
+
+The rows of the specification, from the clean-clone run of `.ci/run` at commit 7c8c41a, which
+`signoff run signoff/kaogmtank.toml` judges. The tune, band-search, start-up, power and noise rows
+ran on the extracted core; the loop row on the V-to-I and the tail source as schematics; the model
+rows on the model fitted at that corner from runs of the extracted core.
+
+| figure | limit | tt | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|
+| frequency error at mid-control after the band search | at most 1% | 0.038% | 0.219% | 0.411% | extracted core |
+| fine tuning range at bank code 8 | at least 4% | 6.07% | 8.11% | 4.62% | extracted core |
+| Kvco ratio over the central 80% | at most 2.5 | 1.74 | 1.87 | 1.49 | extracted core |
+| least differential tank swing | at least 400 mVpp | 1098 mVpp | 919 mVpp | 1257 mVpp | extracted core |
+| code 8 at mid-control | | 4.902 GHz | 4.911 GHz | 4.880 GHz | extracted core |
+| fine range and Kvco ratio over 8 mismatch samples | at least 4%, at most 2.5 | 5.38% to 6.53%, 1.69 to 1.82 | | | extracted core |
+| enable to 90% of final amplitude | at most 50 ns | | 23.0 ns | | extracted core |
+| supply power, buffer included | at most 10 mW | 8.39 mW | | | extracted core |
+| V-to-I replica loop, phase margin | at least 45 deg | 60.3 deg | 63.7 deg | 66.0 deg | schematic |
+| phase noise at 1 MHz, Leeson estimate (stretch) | -105 dBc/Hz | -114.5 dBc/Hz | -114.3 dBc/Hz | -114.7 dBc/Hz | extracted core, estimate |
+| tuning-range figure of merit from that estimate (stretch) | | -174.8 dBc/Hz | -178.2 dBc/Hz | -171.6 dBc/Hz | extracted core, estimate |
+| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.173% | 0.261% | 0.100% | model |
+| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.690% | 0.869% | 0.665% | model |
+| band-select logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model and RTL |
+| stock flow: routing violations, worst setup and hold slack | 0, at least 0 ns | 0, 1.058 ns, 0.117 ns | | | routed band_select |
+
+The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent
+in transient, so the noise factor comes from `.noise` at the operating point, the loaded tank Q from
+an `.ac` run, and the signal power from a transient, put into Leeson's formula. Over 30 mismatch
+samples at tt, run outside CI (`make mismatch`), the fine range was 6.03% on average (standard
+deviation 0.39 points, least 5.20%) and the Kvco ratio 1.76 (0.055, worst 1.85).
+
+![frequency against vtune](datasheet_frequency.png)
+
+![Kvco against vtune](datasheet_kvco.png)
+
+The band at every code, from the model of each corner, with the transistor runs that check it:
+
+![band at every code](datasheet_band.png)
+
+The largest step of the band lies between codes 7 and 8 (92 MHz at slow_cold, against 60 MHz
+between codes 8 and 9), which sets the worst channel of the model's band search.
+
+![start-up at slow_cold](datasheet_startup.png)
+
+## For the synthesizer
+
+These come from recorded runs outside CI, with the model bench's transistor runs of the whole
+circuit on the extracted core (signoff sim with --at, commit a1ec07a), at code 8 and tt process.
+
+| figure | value | run |
+|---|---|---|
+| supply pushing at mid-control | -40 MHz/V (4.9044 GHz at 1.14 V, 4.8997 GHz at 1.26 V) | model bench at tt, vdd 1.14 and 1.26 V, transistor runs |
+| drift from -40 to 85 C at mid-control | -96 MHz, -0.77 MHz/K (4.9501 to 4.8538 GHz, 1.96%) | model bench at tt, temp -40 and 85 C, transistor runs |
+| fine range at -40 C | 4.788 to 5.044 GHz | same |
+| fine range at 85 C | 4.692 to 4.996 GHz | same |
+
+A band chosen at one end of the temperature range should still reach its channel at the other. On
+the models fitted at -40 and 85 C
+(`tclsh meas/band_lock.tcl CHOSEN OTHER`), every one of the 18 channels from 4.800 to 4.967 GHz
+stays inside the fine range of its code at the other end: chosen at -40 C and heated to 85 C, the
+least margin is 0.11% (channel 4809.8 MHz on code 11, whose reach at 85 C ends at 4.8149 GHz);
+chosen at 85 C and cooled to -40 C, it is 0.72%. The first of these is thin: a band chosen cold
+near the top of its code's reach leaves little room once the die has warmed.
+
+## Layout
+
+![vco_core layout](vco_core_layout.png)
+
+The drawn core is 598 by 198 um: both pairs on the symmetry axis under the tank ports, the coarse
+bank below them with each bit split about the axis, and the tail source at the bottom. It has zero
+DRC errors in the kit's deck and matches its schematic in LVS.
