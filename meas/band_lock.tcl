@@ -1,5 +1,7 @@
 # Whether a band chosen at one temperature still reaches its channel at the other, from two model runs.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] model fit.tcl]
+
 namespace eval band_lock {}
 
 proc band_lock::read_parameters {path} {
@@ -37,18 +39,12 @@ proc band_lock::read_parameters {path} {
 
 # The model's frequency at a code, at the ends of the fine curve's table.
 proc band_lock::reach {parameters code} {
-    set bank 0.0
-    for {set bit 0} {$bit < 4} {incr bit} {
-        if {($code >> $bit) & 1} {
-            set bank [expr {$bank + [lindex [dict get $parameters c_bit_f] $bit]}]
-        }
-    }
+    set bank [fit::bank_sum [dict get $parameters c_bit_f] $code]
     set fine [dict get $parameters fine]
-    set shifts [list [lindex $fine 1] [lindex $fine end]]
     set frequencies {}
-    foreach shift $shifts {
-        set capacitance [expr {[dict get $parameters c_fixed_f] + $bank + $shift}]
-        lappend frequencies [expr {1.0 / (2.0 * acos(-1.0) * sqrt([dict get $parameters ld_h] * $capacitance))}]
+    foreach shift [list [lindex $fine 1] [lindex $fine end]] {
+        lappend frequencies [fit::frequency [dict get $parameters ld_h] \
+            [expr {[dict get $parameters c_fixed_f] + $bank + $shift}]]
     }
     return [lsort -real $frequencies]
 }

@@ -132,6 +132,22 @@ proc fit::capacitance {inductance frequency} {
     return [expr {1.0 / ($inductance * pow(2.0 * $pi * $frequency, 2))}]
 }
 
+proc fit::frequency {inductance capacitance} {
+    variable pi
+    return [expr {1.0 / (2.0 * $pi * sqrt($inductance * $capacitance))}]
+}
+
+# The capacitance that a bank code switches in, from each bit's share.
+proc fit::bank_sum {bits code} {
+    set sum 0.0
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set sum [expr {$sum + [lindex $bits $bit]}]
+        }
+    }
+    return $sum
+}
+
 # SMALL-SIGNAL RESONANCE
 # A differential test current into the tank; the resonance is where the
 # tank impedance turns from inductive to capacitive.
@@ -232,12 +248,7 @@ proc fit::parameters {inductance small large} {
     set sum_xx 0.0
     set sum_xy 0.0
     foreach code $fit_codes {
-        set x 0.0
-        for {set bit 0} {$bit < 4} {incr bit} {
-            if {($code >> $bit) & 1} {
-                set x [expr {$x + [lindex $shares $bit]}]
-            }
-        }
+        set x [bank_sum $shares $code]
         set y [capacitance $inductance [dict get $large [list $code $mid] frequency]]
         incr count
         set sum_x [expr {$sum_x + $x}]
