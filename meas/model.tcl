@@ -1,6 +1,7 @@
 # The model bench: the fit at this corner, the model against the transistor runs, and the band search on the model.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] model fit.tcl]
+source [file join [file dirname [file normalize [info script]]] logic.tcl]
 
 namespace eval model {
     variable channels 18
@@ -73,16 +74,8 @@ proc model::search {dir parameters} {
     variable channels
     variable first_hz
     variable last_hz
-    set root $fit::root
-    set binary [file join $dir search.vvp]
-    if {[catch {exec iverilog -g2012 -o $binary [file join $root model vco_model.sv] \
-            [file join $root rtl band_select.sv] [file join $root model search_tb.sv] 2>@1} message]} {
-        error "model: the search bench did not compile: $message"
-    }
-    if {[catch {exec vvp -n $binary +vco_params=$parameters +channels=$channels \
-            +first_hz=$first_hz +last_hz=$last_hz 2>@1} text]} {
-        error "model: the search bench failed: $text"
-    }
+    set text [logic::simulate $dir search_tb {model/vco_model.sv rtl/band_select.sv model/search_tb.sv} \
+        [list +vco_params=$parameters +channels=$channels +first_hz=$first_hz +last_hz=$last_hz]]
     return [read_search $text]
 }
 
