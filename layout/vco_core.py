@@ -408,7 +408,7 @@ for bit in range(4):
         via_array(top, "via3", bias_pin.left, bias_bus[0], bias_pin.right, bias_bus[1])
 
         # ground leg: the same resistor one track up, from the plate pin to a
-        # bank tie strip; Metal1 joins the two near pins clear of the bias body
+        # vss rail; Metal1 joins the two near pins clear of the bias body
         ground_near, ground_far = resistor(sizes["plate_ground_res_length"], sign * (CAP_START + 3.7),
                                            y0 + 14.0, sign > 0, sizes["plate_res_width"])
         ground_pin = pin_stack(ground_near, "m1")
@@ -417,10 +417,10 @@ for bit in range(4):
         rect(top, "m1", inner[0], plate_pin.bottom, inner[1], ground_pin.top)
         tie_pin = pin_stack(ground_far, "m1")
         if bit > 0:
-            # up to the tie strip under the next row
+            # up to the vss rail at the next row's foot
             rect(top, "m1", tie_pin.left, tie_pin.bottom, tie_pin.right, y0 + 17.8)
         else:
-            # the top row has no strip above it: out past the bias pin and down to its own strip
+            # the top row has no rail above it: out past the bias pin and down to its own rail
             drop = (tie_pin.right + 0.5, tie_pin.right + 1.5) if sign > 0 else (tie_pin.left - 1.5, tie_pin.left - 0.5)
             rect(top, "m1", min(tie_pin.left, drop[0]), tie_pin.bottom, max(tie_pin.right, drop[1]), tie_pin.top)
             rect(top, "m1", drop[0], y0 - 0.6, drop[1], tie_pin.top)
