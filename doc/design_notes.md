@@ -147,6 +147,12 @@ peak at or below the 1.32 V top of the supply range.
   714, 638 and 563 fF against 738, 663 and 588). Each extra resistor is drawn beside its bias leg,
   so the core gained eight rppd and stayed at zero DRC errors with an LVS match. The divider draws
   25 uA from each off plate, 150 uA at code 8.
+- The ground legs first landed on the bank rows' tie strips, whose Metal1 belongs to the tie
+  PCells. The planted substrate-tie fault removes those strips, so in the clean-clone CI run of
+  commit 57d0d12 the faulted core no longer passed LVS (port vss lacked 8 rppd ends) and the
+  fault's build failed before drc could judge it. A Metal1 vss rail is now drawn along each row's
+  foot under its strip; with the fault applied to a copy, LVS matches and drc and our own check
+  each find 5 LU.b violations.
 - Code 8 moved down by 0.25% with the extra off-state capacitance (tune bench at tt on the
   extracted core, 4.888 GHz with the 8.1 um centring MIM), so that MIM is now 7.9 um: 4.902 GHz.
 
