@@ -40,9 +40,12 @@ export KLAYOUT_PATH
 
 layout: build/layout/vco_core.gds build/spice/vco_core.spice build/extracted/vco_core_merged.spice
 
+# The kit's PCell library writes its preprocessed modules to the temporary
+# folder under fixed names, so builds running side by side (the layout faults)
+# each get their own.
 build/layout/vco_core.gds: layout/vco_core.py xschem/gen/bank_sizes.py xschem/gen/coarse_bank_sizes.tsv
-	@mkdir -p build/layout
-	klayout -zz -r layout/vco_core.py
+	@mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) klayout -zz -r layout/vco_core.py
 
 build/spice/vco_core.spice: spice/vco_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p build/spice
