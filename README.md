@@ -248,6 +248,9 @@ simulation took about 10% longer in the later run (tune at tt 440 s against 420 
 at tt 1466 s against 1314 s). Halving the later figure gives about 103 minutes for a 2-core
 machine, inside the 120-minute limit; that is an estimate, and no 2-core run was made. The cuts
 behind these figures, and those tried and dropped, each with its measured effect, are in
-doc/design_notes.md (CI cost); the budget is listed as open in `signoff/pending`. The band-search
+doc/design_notes.md (CI cost); the budget is listed as open in `signoff/pending`. A third run of
+the same benches (commit 3555e07), with the machine slower still, took 243.8 CPU-minutes and 44
+minutes; its core configuration stopped on a race between two KLayout fault builds in the kit's
+temporary files, since mended (commit 852e730, core configuration passed on a fresh clone). The band-search
 deck sets `xtrtol=8`: any XSPICE device makes ngspice drop trtol to 1 for the whole deck, which gave
 3.3 million points for 2.1 us.

@@ -308,6 +308,15 @@ Kvco ratio by +0.010 to +0.025 on re-timed runs, and reltol 2e-4 in the band sea
 points at slow_cold from 875,755 only to 867,844. The next cut to measure is the band search's
 rejected time points (17% at fast_hot, 0.6% at slow_cold).
 
+A third clean-clone run, of commit 3555e07 (two behaviour-preserving script changes after 7c8c41a),
+took 14,628 s (243.8 CPU-minutes) and 44 minutes with the same benches, the machine slower again.
+Its whole-macro configuration passed; the core configuration failed one fault entry, because the
+two substrate-tie fault builds ran KLayout side by side and the kit's PCell library writes its
+preprocessed modules to the temporary folder under fixed names (FileNotFoundError on
+/tmp/via_stack_code_pre.py). Each KLayout build now has its own temporary folder (commit 852e730);
+`signoff run signoff/kaogmtank_core.toml` on a fresh clone of that commit then passed, all three
+faults caught. The whole of `.ci/run` was not run again on it.
+
 ## Margins on the extracted core
 
 We aimed for 20% of margin at the worst corner (start-up 40 ns, Kvco ratio 2.0, frequency error
