@@ -99,8 +99,8 @@ def moved(box, transform):
 DEVICES = {}
 
 
-def device(kind, width, length, fingers, gate_reach=0.0, dummy=False):
-    key = (kind, width, length, fingers, gate_reach, dummy)
+def device(kind, width, length, fingers, gate_reach=0.0, dummy=False, gate_rows=1):
+    key = (kind, width, length, fingers, gate_reach, dummy, gate_rows)
     if key in DEVICES:
         return DEVICES[key]
     cell = layout.create_cell("%s_%g_%g_%d%s" % (kind, width, length, fingers, "_dummy" if dummy else ""))
@@ -111,12 +111,27 @@ def device(kind, width, length, fingers, gate_reach=0.0, dummy=False):
     strips = [0.15 + index * pitch for index in range(fingers + 1)]
     gates = [0.34 + length / 2 + index * pitch for index in range(fingers)]
 
-    rect(cell, "poly", min(0.34, gates[0] - 0.15), height + 0.10, max(gates[-1] + length / 2, gates[-1] + 0.15), height + 0.65)
-    for x in gates:
-        rect(cell, "cont", x - 0.08, height + 0.30, x + 0.08, height + 0.46)
-        rect(cell, "via1", x - 0.095, height + 0.305, x + 0.095, height + 0.495)
-    rect(cell, "m1", gates[0] - 0.16, height + 0.25, gates[-1] + 0.16, height + 0.55)
-    gate = [gates[0] - 0.2, height + 0.25, gates[-1] + 0.2 + gate_reach, height + 0.75]
+    if gate_rows == 1:
+        rect(cell, "poly", min(0.34, gates[0] - 0.15), height + 0.10, max(gates[-1] + length / 2, gates[-1] + 0.15), height + 0.65)
+        for x in gates:
+            rect(cell, "cont", x - 0.08, height + 0.30, x + 0.08, height + 0.46)
+            rect(cell, "via1", x - 0.095, height + 0.305, x + 0.095, height + 0.495)
+        rect(cell, "m1", gates[0] - 0.16, height + 0.25, gates[-1] + 0.16, height + 0.55)
+        gate = [gates[0] - 0.2, height + 0.25, gates[-1] + 0.2 + gate_reach, height + 0.75]
+    else:
+        # The pairs' gates carry tank current into their gate capacitance, so the
+        # bar has two rows of contacts and vias, more contacts between the fingers
+        # where the pitch leaves room, and a strap tall enough for two rows of via2.
+        rect(cell, "poly", min(0.34, gates[0] - 0.15), height + 0.10, max(gates[-1] + length / 2, gates[-1] + 0.15), height + 0.95)
+        columns = list(gates) + (strips[1:-1] if pitch >= 0.68 else [])
+        for x in columns:
+            for y in (0.24, 0.58):
+                rect(cell, "cont", x - 0.08, height + y, x + 0.08, height + y + 0.16)
+        for x in gates:
+            for y in (0.20, 0.61):
+                rect(cell, "via1", x - 0.095, height + y, x + 0.095, height + y + 0.19)
+        rect(cell, "m1", gates[0] - 0.16, height + 0.19, gates[-1] + 0.16, height + 0.85)
+        gate = [gates[0] - 0.2, height + 0.15, gates[-1] + 0.2 + gate_reach, height + 0.95]
 
     if fingers == 1:
         bottom = min(0.0, height - 0.6)
@@ -369,6 +384,19 @@ for bit in range(4):
         rect(top, "m4", x_line - sign * line_width / 2, link_bus[0], sign * (CAP_START - 1.6), link_bus[1])
         via_array(top, "via4", sign * (CAP_START - 2.5), link_bus[0], sign * (CAP_START - 1.6), link_bus[1])
 
+    # The plate current runs along the wide switches' straps, so Metal3 and
+    # Metal4 follow each strap from its own end to short of the other's line.
+    if units >= 4:
+        inner_edge = line_x - line_width / 2
+        for box, x0, x1, sign in ((terminals["d"], terminals["d"].left, inner_edge - 0.6, -1),
+                                  (terminals["s"], -inner_edge + 0.6, terminals["s"].right, 1)):
+            for name in ("m3", "m4"):
+                rect(top, name, x0, box.bottom, x1, box.top)
+            # vias only clear of the line's own arrays
+            low, high = (-inner_edge + 0.3, x1) if sign < 0 else (x0, inner_edge - 0.3)
+            via_array(top, "via2", low, box.bottom, high, box.top)
+            via_array(top, "via3", low, box.bottom, high, box.top)
+
     # vss rail along the row's foot, under its tie strip; the plate dividers'
     # ground legs land on it, so it is drawn as a route and not left to the ties
     rect(top, "m1", -85.0, y0 - 0.75, 85.0, y0 + 0.15)
@@ -433,8 +461,8 @@ fixed_inner = CAP_START + sizes["units"][0] * CAP_PITCH
 place(fixed_cap, -(fixed_inner + fixed_side), y0 + 0.6)
 rect(top, "tm1", -(fixed_inner + fixed_side - 0.53), y0 + 1.13, -(CAP_START + 0.53), y0 + fixed_side + 0.07)
 rect(top, "m5", -(fixed_inner + fixed_side + 0.6), y0, -(fixed_inner + fixed_side - 1.4), y0 + 9.0)
-stack(-(fixed_inner + fixed_side + 0.6), y0 + 7.6, -(fixed_inner + fixed_side - 1.4), y0 + 9.0, "m4", "m5")
-rect(top, "m4", -(fixed_inner + fixed_side + 0.6), y0 + 7.6, CAP_START + 2.95, y0 + 9.0)
+stack(-(fixed_inner + fixed_side + 0.6), y0 + 5.6, -(fixed_inner + fixed_side - 1.4), y0 + 9.0, "m4", "m5")
+rect(top, "m4", -(fixed_inner + fixed_side + 0.6), y0 + 5.6, CAP_START + 2.95, y0 + 9.0)
 stack(CAP_START + 1.05, y0 + 7.55, CAP_START + 2.95, y0 + 9.2, "m5", "tm1")
 via_array(top, "via4", CAP_START + 1.05, y0 + 7.6, CAP_START + 2.95, y0 + 9.0)
 rect(top, "tm1", CAP_START + 1.05, y0 + side_cap + 0.07, CAP_START + 2.95, y0 + 9.2)
@@ -445,20 +473,21 @@ rect(top, "tm1", CAP_START + 1.05, y0 + side_cap + 0.07, CAP_START + 2.95, y0 + 
 PAIR_Y = 160.0
 FEEDBACK_HALF = (55.0, 0.4, 11)
 DIRECT_HALF = (15.0, 0.2, 3)
-feedback = device("pmos", *FEEDBACK_HALF)
+feedback = device("pmos", *FEEDBACK_HALF, gate_rows=2)
 feedback_dummy = device("pmos", 10.0, 0.4, 2, dummy=True)
-direct = device("pmos", *DIRECT_HALF, gate_reach=1.6)
+direct = device("pmos", *DIRECT_HALF, gate_reach=1.6, gate_rows=2)
 direct_dummy = device("pmos", 5.0, 0.2, 1, dummy=True)
 
 # The tank buses are on TopMetal1, well above the pairs, and each drain and
 # gate line climbs straight to its own bus, so that a line of one tank net
 # crosses the other's bus only on Metal3.
-ABOVE = {"src_p": (167.0, 169.0), "src_n": (169.6, 171.6), "tank_p": (177.2, 179.4), "tank_n": (184.2, 186.4)}
+ABOVE = {"src_p": (166.6, 171.0), "src_n": (171.6, 176.0), "tank_p": (177.2, 179.4), "tank_n": (184.2, 186.4)}
 TAIL_FEEDBACK_BUS = (149.0, 152.0)
 TAIL_DIRECT_BUS = (153.0, 157.4)
 PORT_X = {"tank_p": -38.0, "src_p": -44.0, "tail_feedback": -50.0}
-bus(*ABOVE["src_p"], PORT_X["src_p"] - 3.0, 34.0)
-bus(*ABOVE["src_n"], -34.0, -PORT_X["src_p"] + 3.0)
+# The source buses carry the secondary's current, so each is Metal4 and Metal5 together.
+rect(top, "m5", PORT_X["src_p"] - 3.0, ABOVE["src_p"][0], 34.0, ABOVE["src_p"][1])
+rect(top, "m5", -34.0, ABOVE["src_n"][0], -PORT_X["src_p"] + 3.0, ABOVE["src_n"][1])
 rect(top, "tm1", PORT_X["tank_p"] - 3.0, ABOVE["tank_p"][0], 36.0, ABOVE["tank_p"][1])
 rect(top, "tm1", -36.0, ABOVE["tank_n"][0], -PORT_X["tank_p"] + 3.0, ABOVE["tank_n"][1])
 
@@ -532,9 +561,10 @@ for sign in (-1, 1):
         else:
             drain_net, gate_net, source_net = {
                 "A": ("tank_p", "tank_n", "src_p"), "B": ("tank_n", "tank_p", "src_n")}[role]
-            link(terminals["s"], origin + sign * 1.1, 1.8, ABOVE[source_net])
-            climb(terminals["g"], origin + sign * 3.45, 1.3, gate_net)
-            climb(terminals["d"], origin + sign * 6.1, 2.0, drain_net)
+            link(terminals["s"], origin + sign * 1.0, 1.6, ABOVE[source_net])
+            stack(origin + sign * 1.0 - 0.8, ABOVE[source_net][0], origin + sign * 1.0 + 0.8, ABOVE[source_net][1], "m4", "m5")
+            climb(terminals["g"], origin + sign * 3.3, 2.2, gate_net)
+            climb(terminals["d"], origin + sign * 6.4, 2.6, drain_net)
         x += entry["width"] + 1.0
     feedback_edge = x - 1.0
     rect(top, "nwell", sign * (feedback_start - 0.31), 157.5, sign * (feedback_edge + 0.31), PAIR_Y + 5.31)
@@ -574,7 +604,7 @@ for sign, tank in ((-1, "tank_p"), (1, "tank_n")):
     label("tm1", tank, port[0], EDGE - 2.0, port[1], EDGE)
 for sign, source in ((-1, "src_p"), (1, "src_n")):
     low, high = sorted((sign * -PORT_X["src_p"], sign * (-PORT_X["src_p"] + 3.0)))
-    stack(low, ABOVE[source][0], high, ABOVE[source][1], "m4", "tm1")
+    stack(low, ABOVE[source][0], high, ABOVE[source][1], "m5", "tm1")
     rect(top, "tm1", low, ABOVE[source][0], high, EDGE)
     label("tm1", source, low, EDGE - 2.0, high, EDGE)
 feedback_port = (PORT_X["tail_feedback"] - 3.0, PORT_X["tail_feedback"])

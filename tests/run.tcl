@@ -65,6 +65,7 @@ source [file join $root tests bandsel_tests.tcl]
 source [file join $root tests loop_tests.tcl]
 source [file join $root tests rule_check_tests.tcl]
 source [file join $root tests merge_fingers_tests.tcl]
+source [file join $root tests reduce_rc_tests.tcl]
 source [file join $root tests logic_tests.tcl]
 source [file join $root tests model_tests.tcl]
 
