@@ -44,8 +44,10 @@ run
 let vtank = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran first_low when vtank=0 rise=100
 meas tran last_low when vtank=0 rise=150
+meas tran swing_low pp vtank from=$&first_low to=$&last_low
 let f_low = 50 / (last_low - first_low)
 set f_low_value = "$&f_low"
+set swing_low_value = "$&swing_low"
 
 alterparam vtune_level = 0.9
 reset
@@ -53,6 +55,7 @@ run
 let vtank = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran first_high when vtank=0 rise=100
 meas tran last_high when vtank=0 rise=150
+meas tran swing_high pp vtank from=$&first_high to=$&last_high
 let f_high = 50 / (last_high - first_high)
 
 let range_pct = 200 * abs(f_high - $f_low_value) / (f_high + $f_low_value)
@@ -60,6 +63,19 @@ let f_low_ghz = $f_low_value / 1e9
 let f_high_ghz = f_high / 1e9
 echo "f_low_ghz = $&f_low_ghz"
 echo "f_high_ghz = $&f_high_ghz"
-echo "range_pct = $&range_pct"
+echo "swing_low_vpp = $swing_low_value"
+echo "swing_high_vpp = $&swing_high"
+
+* A tank that rings down still crosses zero at its resonance, so the range is
+* printed only when both runs oscillate at the specification's least swing.
+let least = $swing_low_value
+if swing_high < least
+  let least = swing_high
+end
+if least >= 0.4
+  echo "range_pct = $&range_pct"
+else
+  echo "core: the tank swings $&least Vpp at most, under 0.4 Vpp, so it is not oscillating"
+end
 .endc
 .end
