@@ -126,10 +126,12 @@ fine-sweep: all
 mismatch: all
 	signoff sim $(CONFIG) tune --corner tt --samples 30
 
-# Magic's RC netlist gives every finger its own nodes, so it is simulated unmerged.
+# Magic's RC netlist gives every finger its own nodes; layout/reduce_rc.py ties
+# each device's fingers together at its terminals before the run.
 rc-run: all
 	signoff extract layout/extract_rc.toml vco_core --to build/extracted_rc --out build/signoff/extract_rc
-	signoff sim benches/blocks/extracted_rc.toml core startup --corner slow_cold
+	cd layout && $(PYTHON_EXE) reduce_rc.py ../build/extracted_rc/vco_core.spice ../build/extracted_rc/vco_core_reduced.spice
+	signoff sim benches/blocks/extracted_rc.toml tune startup --corner slow_cold
 
 clean:
 	rm -rf build
