@@ -165,10 +165,15 @@ they come from the schematic or the extracted core.
    * - D4
      - Tail routes carry up to 5.1 mA and the tank trunk 11 mA rms, and a capacitance-only
        extraction does not show IR drop.
-     - minor
-     - Routes sized by the process specification's current densities (README, Drawn core).
-     - The resistance-extracted run at slow_cold has not ended: Magic's RC netlist keeps 1,866
-       finger devices apart, and a 100 ns start-up run passed 60 minutes (pending, design notes).
+     - serious
+     - Routes sized by the process specification's current densities (README, Drawn core). The
+       resistance-extracted run showed the wiring eating the pairs' start-up margin; three layout
+       attempts cut that loss by a third (gate contacts and climbs on the pairs, source buses on
+       Metal5, strapped bank switches, a wider centring return, and the centring MIM at 7.5 um).
+     - ``make rc-run`` at slow_cold, fingers tied by ``layout/reduce_rc.py``: before, no
+       oscillation; after, tune 231 mVpp at vtune 0.4 V and Kvco ratio 8.07, start-up under 10 mV
+       5 ns after the kick. Tank conductance at vtune 0.4 V: -0.12 mS against -1.12 mS with
+       capacitance only (pending, design notes).
    * - D5
      - CI took 248 CPU-minutes on a clean clone, past what a 2-core machine ends in 120 minutes.
      - serious

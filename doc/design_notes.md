@@ -130,7 +130,7 @@ peak at or below the 1.32 V top of the supply range.
   0.6 vdd. Block bench device_voltages at fast_hot, schematic, code 8, with the 0.6 vdd divider:
   off switches at most 1.09 V gate to plate. But block bench bank_cap then showed the MSB plate
   rising back, when its bit turns off, with a time constant of about 32 ns at fast_hot and more
-  than 60 ns at slow_cold, against the 64 ns that the band search settles each trial code: the
+  than 60 ns at slow_cold, against the 64 ns that the band search then settled each trial code: the
   pull-up PMOS has its source at 0.64 V at slow_cold and is barely on, and both plates charge
   through the divider's 8 kOhm.
 - Attempt 2: the divider a quarter as long (2 kOhm out) with the pull-ups twice as wide and their
@@ -224,7 +224,8 @@ was missed, so no crossing became a row.
 | startup, enable to 90% amplitude (at most 50 ns) | 18.4 ns | 21.3 ns | 27.1 ns | 7.5 ns |
 | core, fine range at code 8 (at least 4%) | 5.61% | 5.76% | 6.65% | 5.38% |
 
-The MSB plate's settling stays inside the 64 ns that the band search gives each trial code. The
+The MSB plate's settling to five time constants stays under 64 ns at every crossing. The band
+search now gives each trial code 40 ns, by which its frequency has settled (CI cost). The
 pair_cap bench applies no supply or passive corner to the pairs, so its pairs of columns repeat.
 
 ## Device voltages
@@ -317,6 +318,16 @@ preprocessed modules to the temporary folder under fixed names (FileNotFoundErro
 `signoff run signoff/kaogmtank_core.toml` on a fresh clone of that commit then passed, all three
 faults caught. The whole of `.ci/run` was not run again on it.
 
+The band search now runs its reference at 200 MHz in place of 125 MHz, so each trial code settles
+for 8 cycles (40 ns) and the run ends at 1.14 us in place of 1.73 us. Run at tt, slow_cold and
+fast_hot on the extracted core (scratch copy of the deck, commit e3eeafa), it chose the same code
+at every corner and gave the same final frequency to 10 kHz (freq_error 0.038, 0.219 and 0.411%),
+with count_known_answer at 0.15, 0.14 and 0.39 counts. The frequency over every trial window was
+within 0.0002% of that code's settled frequency, timed from the waveforms, so the shorter settle
+reads nothing early. The run took 598,029 accepted time points at tt against 905,822, a third
+fewer. The MSB plate's own settling to five time constants (52 ns at slow_cold) is longer than 40
+ns, but what the count sees is the frequency, and that has settled.
+
 ## Margins on the extracted core
 
 We aimed for 20% of margin at the worst corner (start-up 40 ns, Kvco ratio 2.0, frequency error
@@ -346,13 +357,65 @@ is 3.3 standard deviations above 4%, and the worst ratio 12 below 2.5.
 
 Magic's netlist with wire resistance (`layout/extract_rc.toml`, 14,349 resistors) keeps every
 finger of every device apart, 1,866 devices against the 52 that the merged capacitance-only netlist
-simulates, so no time point is cheap. The first attempt, tune and startup at slow_cold, did not end:
-the start-up bench (100 ns) was still running when signoff stopped it at its 60-minute limit, so
-the tune staircase (532 ns) would have taken many hours. The run was restarted with the core bench
-(two 34 ns runs at vtune 0.4 and 0.9 V) in place of the staircase, and startup, on the layout with
-the plate dividers. Neither had ended after about 25 minutes of CPU time each, and both were
-stopped so that the clean-clone CI runs had the machine alone. The D4 run is still open: it needs
-either a netlist with the fingers merged across their wire resistance or a run of several hours.
+simulates, and two earlier runs on it did not end in an hour. `layout/reduce_rc.py` now ties the
+fingers of each merged device together at each terminal (drain and source by net, gate and well
+apart), keeps every other resistor and capacitor, folds plain series pairs and merges the fingers:
+52 devices, 4,170 resistors and 1,706 capacitors. What it drops is the resistance inside a device
+from one finger's contact to the next. Small-signal runs of the unreduced netlist show that this
+is optimistic by about 0.2 mS of tank conductance (below), so the reduced figures are a best case.
+
+The first run on it (make rc-run, slow_cold, layout of commit e3eeafa) showed that the core does not
+oscillate once wire resistance is in:
+- tune: no output cycles in the first point's window (the post stops on "fewer than 50 cycles");
+- startup: the tank held 1.3 mV 5 ns after the 1 mV kick, under the 10 mV that shows growth;
+- core: 0.24 and 6.2 mVpp at vtune 0.4 and 0.9 V. The bench printed a range of 1.24% all the same,
+  because a ringing tank still crosses zero, so `benches/core.sp` now prints range_pct only when
+  both runs swing at least 0.4 Vpp.
+
+An `.ac` run with a current source across the tank, at the operating point, gives the tank's net
+conductance where its reactance crosses zero (negative means the pairs win). At slow_cold it was
+-1.11 and -1.30 mS at vtune 0.4 and 0.9 V with capacitance only, +0.40 and +0.10 mS on the reduced
+RC netlist and +0.59 and +0.30 mS on the unreduced one, so the wiring takes about 1.4 mS, more
+than the whole margin. Shorting groups of resistors (x0.01) and summing the dissipation of every
+resistor from a single-frequency `.ac` run placed the loss on the tank nets (61%: the pairs' gate
+lines, mostly the contacts, via stacks and 1.3 um climbs to the TopMetal1 buses, then the centring
+MIM's 7.5 Ohm return to tank_n), the source buses (25%: 2 um of Metal4 across the whole pair row,
+2.3 to 2.6 Ohm from the port, in series with the secondary's 7.5 Ohm of reactance) and the MSB
+switch's plate straps (13%). The tail and supply routes take almost none. Adding the same series
+resistance to the secondary in the capacitance-only core moved the range up, not down, so the
+source buses cost start-up margin and not range.
+
+Attempts, each measured by the same `.ac` check at slow_cold (vtune 0.4 / 0.9 V, reduced RC
+netlist; capacitance-only frequency shift at the same point in brackets):
+- Attempt 1: two rows of gate contacts and vias on both pairs, with contacts between the feedback
+  fingers too: +0.31 / +0.02 mS (-0.08%). Not enough alone.
+- Attempt 2: as 1, with the feedback gate and drain climbs widened from 1.3 and 2.0 um to 2.2 and
+  2.6 um and a gate strap tall enough for two rows of via2: +0.13 / -0.15 mS (-0.25%).
+- Attempt 3: as 2, with the source buses 4.4 um wide on Metal5 (Metal4 and Metal5 together gave
+  -0.05 / -0.27 mS but -0.67%, since the tank climbs pass under them), Metal3 and Metal4 along the
+  straps of the two widest bank switches, and the centring MIM's return strip three times as tall:
+  -0.09 / -0.32 mS (-0.49%). The centring MIM then went from 7.9 to 7.5 um, which put the
+  capacitance-only tank back within 0.02% of where it was (core at tt, vtune 0.65 V: 4.9021 GHz
+  before, 4.8741 at 7.9 um, 4.9079 at 7.4 um). Kept.
+
+With attempt 3 and the 7.5 um centring MIM the reduced RC netlist gives -0.12 / -0.35 mS at
+slow_cold, -0.18 / -0.52 mS at tt and -0.34 / -0.73 mS at fast_hot, against -1.12 / -1.31,
+-1.15 / -1.44 and -1.29 / -1.63 mS with capacitance only.
+
+The same runs on that layout (make rc-run at slow_cold, commit 6ee3d22) now oscillate, but far from
+the specification:
+- tune: 4.559 GHz at vtune 0.4 V, 4.702 GHz at 0.65 V and 4.831 GHz at 0.9 V (capacitance only:
+  4.691, 4.912 and 5.087 GHz), range 6.17% and Kvco ratio 8.07. The swing is 231 mVpp at 0.4 V,
+  794 mVpp at 0.7 V and 545 mVpp at 0.9 V, and above 0.84 V the frequency falls again (two slopes
+  of the wrong sign). The tank runs near its small-signal resonance wherever the pairs barely win;
+- startup: 4.6 mV 5 ns after the 1 mV kick, still under the 10 mV that shows growth;
+- core: 0.12 and 0.53 Vpp at vtune 0.4 and 0.9 V, so no range is printed.
+
+The pairs now start on the resistance-extracted core only with about a tenth of the margin they
+have on the capacitance-only one at the low end of the control range. The remaining loss is in the
+same places, and what is left to try is larger: the tank and source buses on TopMetal2, gate
+contacts on both ends of each finger, and more tail current (power is 8.4 mW against 10 mW), each
+followed by a new centring. The item stays open in `signoff/pending`.
 
 ## Fine Kvco sweep
 
