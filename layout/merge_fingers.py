@@ -63,29 +63,35 @@ def merge(lines):
     return text, len(merged)
 
 
-def main(argv):
+def rewrite(argv, script, transform):
+    """Reads a netlist, writes what transform makes of it and prints the figures it returns."""
     if len(argv) != 3:
-        sys.stderr.write("usage: merge_fingers.py EXTRACTED MERGED\n")
+        sys.stderr.write("usage: %s.py EXTRACTED OUTPUT\n" % script)
         return 2
     try:
         with open(argv[1]) as handle:
             lines = handle.readlines()
-    except OSError as error:
-        sys.stderr.write("merge_fingers: %s\n" % error)
-        return 1
-    if not any(line.lower().startswith(".subckt") for line in lines):
-        sys.stderr.write("merge_fingers: %s holds no subcircuit\n" % argv[1])
-        return 1
-    try:
-        text, devices = merge(lines)
-    except ValueError as error:
-        sys.stderr.write("merge_fingers: %s\n" % error)
+        text, figures = transform(lines)
+    except (OSError, ValueError) as error:
+        sys.stderr.write("%s: %s\n" % (script, error))
         return 1
     with open(argv[2], "w") as handle:
-        handle.write("* Written by layout/merge_fingers.py from %s\n" % argv[1])
+        handle.write("* Written by layout/%s.py from %s\n" % (script, argv[1]))
         handle.write("\n".join(text) + "\n")
-    print("mos_devices = %d" % devices)
+    for name, value in figures.items():
+        print("%s = %d" % (name, value))
     return 0
+
+
+def merged_netlist(lines):
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise ValueError("the netlist holds no subcircuit")
+    text, devices = merge(lines)
+    return text, {"mos_devices": devices}
+
+
+def main(argv):
+    return rewrite(argv, "merge_fingers", merged_netlist)
 
 
 if __name__ == "__main__":

@@ -200,22 +200,7 @@ def reduce(lines):
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.stderr.write("usage: reduce_rc.py EXTRACTED REDUCED\n")
-        return 2
-    try:
-        with open(argv[1]) as handle:
-            lines = handle.readlines()
-        text, figures = reduce(lines)
-    except (OSError, ValueError) as error:
-        sys.stderr.write("reduce_rc: %s\n" % error)
-        return 1
-    with open(argv[2], "w") as handle:
-        handle.write("* Written by layout/reduce_rc.py from %s\n" % argv[1])
-        handle.write("\n".join(text) + "\n")
-    for key, value in figures.items():
-        print("%s = %d" % (key, value))
-    return 0
+    return merge_fingers.rewrite(argv, "reduce_rc", reduce)
 
 
 if __name__ == "__main__":

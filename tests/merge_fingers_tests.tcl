@@ -1,14 +1,19 @@
 # MERGE FINGERS
 
-proc merge_fingers {input} {
+# Runs a netlist script of layout/ on a case and returns what it printed and wrote.
+proc netlist_script {script input} {
     global root
-    set output [file join $root build tests merged.spice]
+    set output [file join $root build tests $script.spice]
     file mkdir [file dirname $output]
-    set printed [exec [rule_python] [file join $root layout merge_fingers.py] $input $output]
+    set printed [exec [rule_python] [file join $root layout $script.py] $input $output]
     set handle [open $output r]
     set text [read $handle]
     close $handle
     return [list $printed $text]
+}
+
+proc merge_fingers {input} {
+    return [netlist_script merge_fingers $input]
 }
 
 check merge_fingers_known_answer {

@@ -1,14 +1,7 @@
 # REDUCE RC
 
 proc reduce_rc {input} {
-    global root
-    set output [file join $root build tests reduced.spice]
-    file mkdir [file dirname $output]
-    set printed [exec [rule_python] [file join $root layout reduce_rc.py] $input $output]
-    set handle [open $output r]
-    set text [read $handle]
-    close $handle
-    return [list $printed $text]
+    return [netlist_script reduce_rc $input]
 }
 
 proc resistance {text first second} {
