@@ -33,11 +33,11 @@ Rrst rst_drive rst_pin 100
 Rstart start_drive start_pin 100
 Rready ready_drive ready_pin 100
 
-* REFERENCE CLOCK: 200 MHz, 100 ps edges, through 50 Ohm
-* Each trial code settles for 8 cycles (40 ns) before its window opens; the
-* frequency over every window was within 0.0002% of that code's settled
+* REFERENCE CLOCK: 250 MHz, 100 ps edges, through 50 Ohm
+* Each trial code settles for 8 cycles (32 ns) before its window opens; the
+* frequency over every trial window was within 0.0002% of that code's settled
 * frequency at tt, slow_cold and fast_hot.
-Vclk clk_drive 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)
+Vclk clk_drive 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
 Rclk clk_drive clk_pin 50
 
 * DUT
@@ -52,11 +52,13 @@ acount [%vd(out_p out_n)] [count_clk] comparator
 .model comparator adc_bridge in_low=0 in_high=0 rise_delay=3p fall_delay=3p
 
 * LOGIC INPUTS
-* Window 0 (16 cycles of clk_ref, 80 ns). Target: the long window's count at
-* 4.9 GHz, 4.9e9 x 32 x 5 ns = 784 (0011 0001 0000).
+* Window 1 (32 cycles of clk_ref, 128 ns), so that a trial window holds about
+* 627 counts and the final comparison's window 1254. Target: the long
+* window's count at 4.9 GHz, 4.9e9 x 64 x 4 ns = 1254.4, rounded to 1254
+* (0100 1110 0110).
 alogic [clk_pin rst_pin start_pin ready_pin] [clk_ref rst_n cal_start mid_ready] logic_input
-atarget [0 0 high high 0 0 0 high 0 0 0 0] [t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] logic_input
-astatic [0 0 0 0 0 0 0] [w1 w0 bm3 bm2 bm1 bm0 manual] logic_input
+atarget [0 high 0 0 high high high 0 0 high high 0] [t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] logic_input
+astatic [0 high 0 0 0 0 0] [w1 w0 bm3 bm2 bm1 bm0 manual] logic_input
 .model logic_input adc_bridge in_low=0.6 in_high=0.6 rise_delay=5p fall_delay=5p
 
 * BAND SELECT
@@ -81,12 +83,12 @@ astatus [cal_done c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 
 .ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
 
-* cal_done rises at 1052 ns at tt, slow_cold and fast_hot, since the search
+* cal_done rises at 1370 ns at tt, slow_cold and fast_hot, since the search
 * takes a fixed number of clk_ref cycles. The final frequency is timed from
 * 70 ns after cal_done, once the bank has taken the final code and settled,
 * so the run ends 88 cycles after that.
 .options klu
-.tran 1p 1.14u 0 2p
+.tran 1p 1.46u 0 2p
 .save v(out_p) v(out_n) v(bank3) v(bank2) v(bank1) v(bank0) v(done_v) v(n13) v(n12) v(n11) v(n10)
 + v(n9) v(n8) v(n7) v(n6) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
 

@@ -10,17 +10,16 @@ Ibias vdd ibias 50u
 Rbias_source vdd ibias 10meg
 
 * CONTROL
-* Staircase 0.40 to 0.90 V, 32 ns a step from 20 ns (the first step also
-* holds the start-up from 0 ns), 1 ns edges. Each point is timed over its
-* last 12 ns, after 20 ns: re-timing 36 ns steps after 20 ns instead of 24 ns
+* Staircase 0.40 to 0.90 V, 32 ns a step from 0 ns, 1 ns edges. Each point is
+* timed over its last 12 ns, after 20 ns: re-timing 36 ns steps after 20 ns instead of 24 ns
 * moved the Kvco ratio by at most 0.0037 and the range by 0.0024 points
 * (extracted core at tt, slow_cold and fast_hot). Points 10 mV
 * apart sit at 0.45, 0.55, 0.65, 0.75 and 0.85 V so that Kvco is also seen
 * locally, where a 50 mV average would hide a sharp bend.
-Vtune_source vtune_drive 0 pwl(0 0.40 52n 0.40 53n 0.45 84n 0.45 85n 0.46 116n 0.46 117n 0.50 148n
-+ 0.50 149n 0.55 180n 0.55 181n 0.56 212n 0.56 213n 0.60 244n 0.60 245n 0.65 276n 0.65 277n 0.66
-+ 308n 0.66 309n 0.70 340n 0.70 341n 0.75 372n 0.75 373n 0.76 404n 0.76 405n 0.80 436n 0.80 437n
-+ 0.84 468n 0.84 469n 0.85 500n 0.85 501n 0.90 532n 0.90)
+Vtune_source vtune_drive 0 pwl(0 0.40 32n 0.40 33n 0.45 64n 0.45 65n 0.46 96n 0.46 97n 0.50 128n
++ 0.50 129n 0.55 160n 0.55 161n 0.56 192n 0.56 193n 0.60 224n 0.60 225n 0.65 256n 0.65 257n 0.66
++ 288n 0.66 289n 0.70 320n 0.70 321n 0.75 352n 0.75 353n 0.76 384n 0.76 385n 0.80 416n 0.80 417n
++ 0.84 448n 0.84 449n 0.85 480n 0.85 481n 0.90 512n 0.90)
 Rtune vtune_drive vtune 1k
 Vref_source vref_drive 0 0.65
 Rref vref_drive vref 1k
@@ -43,8 +42,11 @@ Xdut vdd 0 ibias en vtune vref trim0 trim1 trim2 bank0 bank1 bank2 bank3 out_p o
 XCload_p out_p 0 cap_cmim w=8.165u l=8.165u
 XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 
-* A 1 mV differential seed at t = 0, with the bias already settled
-.ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
+* A 0.5 V differential start at t = 0, so that the first point needs no
+* separate start-up time. Against a 1 mV seed and a first step 20 ns longer, the
+* 0.4 V point moved by at most 0.007% (slow_cold), the range by 0.007 points
+* and the Kvco ratio by 0.0024 (extracted core, tt, slow_cold and fast_hot).
+.ic v(xdut.tank_p)=0.25 v(xdut.tank_n)=-0.25
 
 * KLU changes only the roundoff. trtol 8 (default 7) cuts the steps that the
 * truncation test rejects near the top of the staircase, where the step stays
@@ -52,7 +54,7 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 * by up to 0.025% and the Kvco ratio by 0.05. A limit of 3 ps or more moves the
 * lower points and costs more CPU, not less, because more steps are rejected.
 .options klu trtol=8
-.tran 1p 532n 0 2p
+.tran 1p 512n 0 2p
 .save v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vtune)
 
 .control
