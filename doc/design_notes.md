@@ -225,7 +225,7 @@ was missed, so no crossing became a row.
 | core, fine range at code 8 (at least 4%) | 5.61% | 5.76% | 6.65% | 5.38% |
 
 The MSB plate's settling to five time constants stays under 64 ns at every crossing. The band
-search now gives each trial code 40 ns, by which its frequency has settled (CI cost). The
+search now gives each trial code 32 ns, by which its frequency has settled (CI cost). The
 pair_cap bench applies no supply or passive corner to the pairs, so its pairs of columns repeat.
 
 ## Device voltages
@@ -245,11 +245,15 @@ plate on its own divider at vdd/2 (commit 238c0a5):
 | trim cascodes on both tail nets, largest (the off t0 cascode's Vds) | 0.92 V | 0.79 V | 1.03 V |
 | direct-side tail cascode, Vds, least | 0.063 V | 0.047 V | 0.100 V |
 
-With the plates at vdd the off switches saw 1.52, 1.38 and 1.66 V. Against the 1.32 V we hold for
-the thin oxide, only the direct pair is still over, by 10 mV at tt and 20 mV at fast_hot, at the top
-of the control range where it carries most of the tail current and the swing is largest (listed in
-pending as direct_pair_voltage). The direct-side tail cascode is near triode at vtune 0.9 V (47 mV
-of Vds at slow_cold), which the tune rows include.
+With the plates at vdd the off switches saw 1.52, 1.38 and 1.66 V. We aimed to keep every peak
+at or under 1.32 V, the top of the supply range. Only the direct pair is over that aim, by 10 mV at
+tt and 20 mV at fast_hot, at the top of the control range where it carries most of the tail
+current and the swing is largest. The kit's rating is wider: the SG13G2 process specification
+(Process Control Parameters, NMOS and PMOS) holds the low-voltage devices to VGS of at most 1.65 V at
+125 C, and gives a drain-source breakdown of at least 2.2 V for the PMOS (10 x 0.13 um). The direct
+pair's 1.34 V is 0.31 V inside the gate rating and far from breakdown, so it is recorded here and
+not listed as open. The direct-side tail cascode is near triode at vtune 0.9 V (47 mV of Vds at
+slow_cold), which the tune rows include.
 
 ## CI cost
 
@@ -318,25 +322,46 @@ preprocessed modules to the temporary folder under fixed names (FileNotFoundErro
 `signoff run signoff/kaogmtank_core.toml` on a fresh clone of that commit then passed, all three
 faults caught. The whole of `.ci/run` was not run again on it.
 
-The band search now runs its reference at 200 MHz in place of 125 MHz, so each trial code settles
-for 8 cycles (40 ns) and the run ends at 1.14 us in place of 1.73 us. Run at tt, slow_cold and
-fast_hot on the extracted core (scratch copy of the deck, commit e3eeafa), it chose the same code
-at every corner and gave the same final frequency to 10 kHz (freq_error 0.038, 0.219 and 0.411%),
-with count_known_answer at 0.15, 0.14 and 0.39 counts. The frequency over every trial window was
-within 0.0002% of that code's settled frequency, timed from the waveforms, so the shorter settle
-reads nothing early. The run took 598,029 accepted time points at tt against 905,822, a third
-fewer. The MSB plate's own settling to five time constants (52 ns at slow_cold) is longer than 40
-ns, but what the count sees is the frequency, and that has settled.
+The band search first ran its reference at 200 MHz in place of 125 MHz, with window 0, so that each
+trial code settled for 8 cycles (40 ns) and the run ended at 1.14 us in place of 1.73 us. Run at
+tt, slow_cold and fast_hot on the extracted core (scratch copy of the deck, commit e3eeafa), it
+chose the same code at every corner and gave the same final frequency to 10 kHz, with a third fewer
+time points (598,029 accepted at tt against 905,822). The clean-clone run of commit b25577a with it
+was green on both configurations and took 10,834 s of user time (180.6 CPU-minutes) and 30 minutes
+on 8 cores. But a 16-cycle window then holds only 392 counts and the final window 784, under the
+600 and 1200 that the plan asks of the transistor bench so that the search's error budget holds
+(0.26% a count). Not kept.
+
+The band search now runs its reference at 250 MHz with window 1 (32 cycles), so a trial window
+holds about 627 counts and the final comparison's 1254, as at 125 MHz with window 0, while each
+trial code settles for 8 cycles (32 ns) and the drain waits are shorter. cal_done rises at
+1370 ns in place of 1642 ns and the run ends at 1.46 us. Run at tt, slow_cold and fast_hot on the
+extracted core (scratch copy of the deck, commit 63fcf19), it chose the same code at every corner
+and gave the same final frequency to 100 kHz as the 200 MHz runs (freq_error 0.013, 0.244 and
+0.489%), with count_known_answer at 0.28, 0.27 and 0.13 counts. The frequency over every trial
+window was within 0.0002% of that code's settled frequency, timed from the waveforms, so the 32 ns
+settle reads nothing early; the MSB plate's own settling to five time constants (52 ns at
+slow_cold) is longer, but what the count sees is the frequency. The run took 766,350 accepted time
+points at tt against 905,822 at 125 MHz.
+
+The tune bench now starts from a 0.5 V differential swing in place of a 1 mV seed, so its first
+point no longer holds the start-up and the staircase ends at 512 ns in place of 532 ns (3.4% fewer
+accepted time points). Against the runs of commit b25577a (extracted core), the 0.4 V point moved
+by +0.0002%, +0.007% and -0.001% at tt, slow_cold and fast_hot, the range by at most 0.007 points
+and the Kvco ratio by -0.0019, +0.0024 and +0.0005. The first point's drift over its window is
+0.004% at slow_cold against 0.0015% before, inside the 0.05% of tune_settled. Kept.
 
 ## Margins on the extracted core
 
 We aimed for 20% of margin at the worst corner (start-up 40 ns, Kvco ratio 2.0, frequency error
-0.8%). The clean-clone CI run of commit 7c8c41a, on the extracted core with the plate dividers,
-gives start-up 23.0 ns at slow_cold, a Kvco ratio of at most 1.87 (slow_cold; 1.82 over the 8
-mismatch samples) and a frequency error of at most 0.411% (fast_hot). The fine range, which has no
-margin aim, is 4.62% at fast_hot against 4%, and 5.38% at worst over the 8 mismatch samples. The
-model's band search, which covers every channel rather than 4.9 GHz alone, has less room: 0.869%
-at slow_cold against 1%, set by the step between codes 7 and 8.
+0.8%). The clean-clone CI run of commit b25577a, on the extracted core (capacitance only) with the
+widened tank wiring, gives start-up 23.0 ns at slow_cold, a Kvco ratio of at most 1.89 (slow_cold;
+1.84 over the 8 mismatch samples) and a frequency error of at most 0.489% (fast_hot; 0.411% before
+the wiring changed, since the centring was set at tt). The fine range, which has no margin aim, is
+4.62% at fast_hot against 4%, and 5.38% at worst over the 8 mismatch samples. The model's band
+search, which covers every channel rather than 4.9 GHz alone, has less room: 0.856% at slow_cold
+against 1%, set by the step between codes 7 and 8. None of this holds with wire resistance
+(Resistance-extracted core).
 
 ## Mismatch beyond CI
 
