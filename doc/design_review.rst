@@ -50,8 +50,8 @@ Figures are from the schematic (kit models, estimated wire loads).
      - serious
      - Step 1.2% at tt, final comparison of c and c+1 over a window twice as long, target rounded
        to nearest, at least 600 counts in the bench's search window (627 seen).
-     - Rows ``function_tt`` and ``freq_error``, and ``search_band_model`` on the model: 0.869% at
-       worst over 18 channels (slow_cold, clean-clone CI run of commit 7c8c41a).
+     - Rows ``function_tt`` and ``freq_error``, and ``search_band_model`` on the model: 0.856% at
+       worst over 18 channels (slow_cold, clean-clone CI run of commit 6257327).
    * - R6
      - An adc_bridge with a dead band gives unknown states, which Icarus counts as extra edges.
      - serious
@@ -86,7 +86,7 @@ Figures are from the schematic (kit models, estimated wire loads).
      - Slow bias nodes could leave a tune point unsettled.
      - minor
      - Each point settles 36 ns; the two halves of its window must agree within 0.05%.
-     - Row ``tune_settled``: 0.0128% at worst since D1 (clean-clone CI run of commit 7c8c41a).
+     - Row ``tune_settled``: 0.0130% at worst since D1 (clean-clone CI run of commit 6257327).
    * - R12
      - The feedback pair's two devices need separate wells or one well on tail_feedback.
      - minor
@@ -152,16 +152,17 @@ they come from the schematic or the extracted core.
      - The bank's unit counts and sizes live in xschem/gen/coarse_bank_sizes.tsv, read by the
        schematic script and the layout script alike.
      - Fault ``msb_units`` on ``search_band_model``: LVS stays clean, code 15 oscillates at
-       5.117 GHz and the search misses the lowest channel by 6.6% at tt; caught in the clean-clone
-       CI run of commit 7c8c41a.
+       5.117 GHz and the search misses the lowest channel by 6.6% at tt (commit 7c8c41a); caught
+       again in the clean-clone CI run of commit 6257327, 5.8 to 7.5% at the three corners.
    * - D3
      - The extracted devices drop the pre-layout overlap capacitance and move code 8.
      - minor
-     - Code 8 centred from an extracted run: the centring MIM grew from 6.2 to 8.1 um a side, and
-       went to 7.9 um once the plate dividers of D6 added off-state capacitance.
+     - Code 8 centred from an extracted run: the centring MIM grew from 6.2 to 8.1 um a side, went
+       to 7.9 um once the plate dividers of D6 added off-state capacitance, and to 7.5 um once the
+       tank wiring was widened for D4.
      - Scratch deck on the extracted core at tt: 5.02 GHz at mid-control before. Tune bench on the
-       extracted core after (clean-clone CI run of commit 7c8c41a): 4.902 GHz at tt, 4.911 at
-       slow_cold, 4.880 at fast_hot.
+       extracted core after (clean-clone CI run of commit 6257327): 4.901 GHz at tt, 4.912 at
+       slow_cold, 4.876 at fast_hot.
    * - D4
      - Tail routes carry up to 5.1 mA and the tank trunk 11 mA rms, and a capacitance-only
        extraction does not show IR drop.
@@ -178,12 +179,15 @@ they come from the schematic or the extracted core.
      - CI took 248 CPU-minutes on a clean clone, past what a 2-core machine ends in 120 minutes.
      - serious
      - Measured cuts: KLU and trtol 8 in the tune bench, KLU and xtrtol 8 in the band search,
-       42 ns tune steps once D1 settled the points, and the extracted core simulated with its
-       parallel fingers merged (six times faster than Magic's netlist of 1,818 fingers).
-     - Clean-clone run of ``.ci/run`` at commit 7c8c41a, with the model, logic and flow benches
-       and two more faults: 205.4 CPU-minutes and 37 minutes on 8 cores, over the bound, against
-       183.2 CPU-minutes an hour earlier for the same benches (README; listed in pending). Cuts
-       kept: 32 ns tune steps and a shorter model fit (design notes, CI cost).
+       32 ns tune steps once D1 settled the points and a 0.5 V start for the staircase, a shorter
+       model fit, a 250 MHz reference with 32-cycle windows in the band search (the same counts
+       a window), and the extracted core simulated with its parallel fingers merged (six times
+       faster than Magic's netlist of 1,818 fingers).
+     - Clean-clone run of ``.ci/run`` at commit 6257327: 191.7 CPU-minutes and 32 minutes on 8
+       cores, inside the bound, with the band search's trial windows still holding 627 counts.
+       A 200 MHz reference with 16-cycle windows took 180.6 CPU-minutes (commit b25577a) but left
+       392 counts a window and was dropped. Earlier runs with the 125 MHz band search took 183.2
+       to 243.8 CPU-minutes as the machine's speed changed (README, design notes, CI cost).
    * - D6
      - The off bank switches see about 1.63 V from gate to plate at fast_hot.
      - serious
@@ -192,7 +196,8 @@ they come from the schematic or the extracted core.
        as before. Two pull-up dividers were tried first (design notes).
      - Block bench ``device_voltages`` (schematic): off switches at most 0.90, 0.82 and 0.97 V at
        tt, slow_cold and fast_hot, from 1.52, 1.38 and 1.66 V. The direct pair still reaches
-       1.34 V at fast_hot at vtune 0.9 V (pending).
+       1.34 V at fast_hot at vtune 0.9 V, over the 1.32 V top of the supply that we aimed at but
+       inside the kit's 1.65 V gate rating (process specification, Process Control Parameters).
    * - D7
      - The 14-bit saturating counter misses 340 MHz at the slow corner: -0.35 ns before placement.
      - serious

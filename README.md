@@ -34,7 +34,7 @@ The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtun
 
 ## Results
 
-Every row of the whole macro below is from `.ci/run` on a clean clone of commit 7c8c41a (the same
+Every row of the whole macro below is from `.ci/run` on a clean clone of commit 6257327 (the same
 benches that `signoff run signoff/kaogmtank.toml` judges), with the drawn core extracted
 (capacitance only, its parallel fingers merged) and the V-to-I and the buffer as schematics with
 estimated wire loads. The worst corner is given, with the others in brackets. Power is judged at
@@ -43,36 +43,36 @@ same figures at each corner with the main curves, and the figures a synthesizer 
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| function_tt: frequency error after the band search | at most 1% | 0.038% | tt | bandsel |
-| freq_error | at most 1% | 0.411% at fast_hot (tt 0.038%, slow_cold 0.219%) | all | bandsel |
-| tuning_range at bank code 8 | at least 4% | 4.62% at fast_hot (tt 6.07%, slow_cold 8.11%) | all | tune |
-| kvco_ratio over the central 80% | at most 2.5 | 1.87 at slow_cold (tt 1.74, fast_hot 1.49) | all | tune |
-| swing, least over the control range | at least 400 mVpp | 919 mVpp at slow_cold (tt 1098, fast_hot 1257) | all | tune |
+| function_tt: frequency error after the band search | at most 1% | 0.013% | tt | bandsel |
+| freq_error | at most 1% | 0.489% at fast_hot (tt 0.013%, slow_cold 0.244%) | all | bandsel |
+| tuning_range at bank code 8 | at least 4% | 4.62% at fast_hot (tt 6.06%, slow_cold 8.09%) | all | tune |
+| kvco_ratio over the central 80% | at most 2.5 | 1.89 at slow_cold (tt 1.75, fast_hot 1.46) | all | tune |
+| swing, least over the control range | at least 400 mVpp | 921 mVpp at slow_cold (tt 1098, fast_hot 1255) | all | tune |
 | tuning_range_mismatch, 8 samples | at least 4% | 5.38% (samples 5.38 to 6.53%) | tt | tune |
-| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.82 (samples 1.69 to 1.82) | tt | tune |
+| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.84 (samples 1.68 to 1.84) | tt | tune |
 | v2i_loop_stability, phase margin | at least 45 deg | 60.3 deg at tt (slow_cold 63.7, fast_hot 66.0); V-to-I and tail source as schematics | all | loop |
 | startup, enable to 90% of final amplitude | at most 50 ns | 23.0 ns | slow_cold | startup |
 | power, buffer included | at most 10 mW | 8.39 mW | tt | power |
 | phase_noise, Leeson estimate (stretch) | -105 dBc/Hz | -114.3 dBc/Hz at slow_cold (tt -114.5, fast_hot -114.7) | all | noise |
 | fom_t from the estimate (stretch) | none | -171.6 dBc/Hz at fast_hot (tt -174.8, slow_cold -178.2) | all | noise |
-| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.261% at slow_cold (tt 0.173%, fast_hot 0.100%) | all | model |
-| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.869% at slow_cold (tt 0.690%, fast_hot 0.665%) | all | model |
+| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.250% at slow_cold (tt 0.168%, fast_hot 0.097%) | all | model |
+| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.856% at slow_cold (tt 0.706%, fast_hot 0.564%) | all | model |
 | logic_bench, failures of the self-checking bench | 0 | 0 | once | logic |
 | logic_reset, outputs unknown after reset | 0 | 0 | once | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 1.058 ns (slow, count_clk), 0.117 ns (fast, clk_ref) | once | flow |
 | kvco_sign, slopes of the wrong sign | 0 | 0 | all | tune |
-| tune_settled, drift within a tune point | at most 0.05% | 0.0128% at slow_cold (tt 0.0110%, fast_hot 0.0066%) | all | tune |
-| count_known_answer, first window against f x window | at most 1 count | 0.62 at fast_hot (tt 0.44, slow_cold 0.43) | all | bandsel |
-| core_fine_range, drawn core extracted | at least 4% | 4.63% at fast_hot (tt 6.11%, slow_cold 8.19%); 0.32 to 1.48% with the transformer dot reversed | all | core |
+| tune_settled, drift within a tune point | at most 0.05% | 0.0130% at slow_cold (tt 0.0113%, fast_hot 0.0066%) | all | tune |
+| count_known_answer, first window against f x window | at most 1 count | 0.28 at tt (slow_cold 0.27, fast_hot 0.13) | all | bandsel |
+| core_fine_range, drawn core extracted | at least 4% | 4.64% at fast_hot (tt 6.10%, slow_cold 8.17%); 0.34 to 1.48% with the transformer dot reversed | all | core |
 
-Code 8 sits at 4.902 GHz at mid-control at tt (4.911 at slow_cold, 4.880 at fast_hot), from the same
+Code 8 sits at 4.901 GHz at mid-control at tt (4.912 at slow_cold, 4.876 at fast_hot), from the same
 tune runs. The phase noise is an estimate: ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise bench takes the noise factor from `.noise` at the operating
 point, the loaded tank Q from an `.ac` run with the pairs off, and the signal power from a
 transient, and applies Leeson's formula. The model is fitted at each corner from runs of the whole
 circuit with the extracted core (doc/design_notes.md, The real-number model). `signoff/pending`
-lists what is still open: the direct pair's peak voltage at the top of the control range (1.34 V at
-fast_hot, schematic) and the resistance-extracted run.
+lists what is still open: the core extracted with wire resistance as well, on which the tank
+oscillates only weakly (Drawn core, below).
 
 ## Drawn core
 
@@ -87,10 +87,13 @@ The floor plan, from the top edge down:
 - The two pairs in one row on the symmetry axis. The direct pair sits in the middle (dummy, A B B A,
   dummy) in its own well on tail_direct, and each half of the feedback pair sits on either side of
   it (B A and a dummy outside), in wells on tail_feedback. The tank buses run above the row on
-  TopMetal1, and every drain and gate line climbs to its own bus.
+  TopMetal1, and every drain and gate line climbs to its own bus, the feedback pair's 2.2 um (gate)
+  and 2.6 um (drain) wide. The pairs' gate bars have two rows of contacts and vias. The source
+  buses, src_p and src_n, run 4.4 um wide on Metal5 between the row and the tank buses.
 - The coarse bank, one row per bit with the MSB lowest. Each bit has its tank_p units left of the
   axis and its tank_n units right of it, with the switch, the plate-bias inverter and the plate
-  resistors on the axis. The fixed centring cap sits in the LSB row.
+  resistors on the axis. The two widest switches carry Metal3 and Metal4 along their straps. The
+  fixed centring cap sits in the LSB row.
 - The tail source at the bottom, near vdd: 48 mirror units and two dummies in one row, feedback and
   direct units alternating, with the trim units inside the row and the cascodes in a second row.
   The enable and trim switches and the cascode bias sit at the right end.
@@ -99,12 +102,12 @@ The floor plan, from the top edge down:
 |---|---|---|
 | DRC, kit deck, one thread | 0 errors | `signoff run signoff/kaogmtank_core.toml --only drc,lvs,pex` |
 | LVS against build/spice/vco_core.spice | match | same run |
-| extraction (capacitance only) | done, 3090 fF of wiring in all | same run, and `signoff extract layout/extract.toml vco_core` |
+| extraction (capacitance only) | done, 3212 fF of wiring in all | same run, and `signoff extract layout/extract.toml vco_core` |
 | area (bounding box) | 118,424 um2 (598 x 198 um) | same run |
-| tank_p wiring, all capacitors on the node | 102 fF: 30 to vss, 22 to tank_n, 15 to src_p, the rest to tail, source and plate nets | extracted netlist |
-| tank_n wiring, all capacitors on the node | 114 fF: 37 to vss, 22 to tank_p, 15 to src_n, the rest as tank_p | extracted netlist |
-| src_p, src_n wiring | 37 fF each | extracted netlist |
-| tail_feedback, tail_direct wiring | 372 fF and 351 fF | extracted netlist |
+| tank_p wiring, all capacitors on the node | 110 fF: 29 to vss, 25 to tank_n, 15 to src_p, 12 to src_n, the rest to tail and plate nets | extracted netlist |
+| tank_n wiring, all capacitors on the node | 127 fF: 40 to vss, 25 to tank_p, 15 to src_n, 8 to src_p, the rest as tank_p | extracted netlist |
+| src_p, src_n wiring | 39 fF and 43 fF | extracted netlist |
+| tail_feedback, tail_direct wiring | 375 fF and 354 fF | extracted netlist |
 
 The netlist that every bench simulates is Magic's extraction with its parallel fingers merged
 (`layout/merge_fingers.py`, built by `make layout`): Magic writes 1,818 finger devices where the
@@ -112,8 +115,8 @@ schematic has 52, which made each time point six times as costly. The merge keep
 capacitor, and the power bench at tt moved by 0.01% (design notes).
 
 The tank sides differ because the centring cap's bottom plate (tank_n) is carried across the bank
-on Metal4. Note that the 22 fF between the tank nodes counts twice for a differential swing, so those two
-terms alone load each side with about 30 + 2 x 22 = 74 fF, against the 100 fF of the old estimate,
+on Metal4. Note that the 25 fF between the tank nodes counts twice for a differential swing, so those two
+terms alone load each side with about 29 + 2 x 25 = 79 fF, against the 100 fF of the old estimate,
 and the couplings to the source nets, which swing too, come on top. The
 tail nets are far above the old 30 fF estimate: a third of each is the drain-to-source coupling of
 the cascode units' own fingers, and most of the rest is the 520 um of bus along the row.
@@ -122,6 +125,13 @@ We size routes for current by the process specification's metal table: 2 mA/um o
 Metal5, 15 mA/um on TopMetal1 and 0.4 mA a via (1.4 mA a TopVia1). The tail risers are 3.2 um of
 Metal5 each and their buses 3 um of Metal4, for 5.1 mA, and the tank trunks are 2.4 um of
 TopMetal1, for 11 mA rms.
+
+Current density is not the whole story at 4.9 GHz. Extracted with wire resistance as well
+(`make rc-run`, slow_cold), the core does not meet its rows: the gate lines, the source buses and
+the bank switches' straps take about 1.0 mS of the pairs' 1.1 mS of negative conductance at vtune
+0.4 V, so the tank swings only 231 mVpp there and start-up is slow. Three layout attempts cut that
+loss by a third, and the item stays open in `signoff/pending` (design notes, Resistance-extracted
+core).
 
 The layout departs from the plan in three places:
 - The tail source sits below the bank, not above the pairs. The ports must share one edge with
@@ -228,29 +238,24 @@ than 128 cycles are for test only.
 ## Simulation cost
 
 ngspice runs single-threaded. The figures are from the clean-clone run of `.ci/run` at commit
-7c8c41a on 8 cores, eight jobs at a time.
+6257327 on 8 cores, eight jobs at a time.
 
 | bench | simulated | CPU time a run | runs in CI |
 |---|---|---|---|
-| tune, extracted core, 32 ns steps | 532 ns | 425 to 491 s | 3 corners and 8 mismatch samples |
-| bandsel, extracted core | 1.73 us | 1318 to 1669 s | 3 |
+| tune, extracted core, 32 ns steps from a 0.5 V start | 512 ns | 411 to 478 s | 3 corners and 8 mismatch samples |
+| bandsel, extracted core, 250 MHz reference, 32-cycle windows | 1.46 us | 1104 to 1375 s | 3 |
 | model: fit and comparison (9 transients, 5 small-signal runs) and the band search in Icarus | 9 x 18 ns | 164 s (at slow_cold, run alone outside CI) | 3, and 3 more for the msb_units fault |
 | logic: the fit at tt (7 transients) and both Icarus benches | 7 x 18 ns | 167 s (run outside CI, with the earlier 24 ns transients) | 1, and 1 more for the final_comparison fault |
 | flow: the stock OpenROAD flow and OpenSTA at two corners | | 202 s (run outside CI) | 1 |
-| noise, startup, power, loop | 40 to 200 ns | up to 77 s (startup) | 8 |
+| noise, startup, power, loop | 40 to 200 ns | up to 76 s (startup) | 8 |
 | core configuration: DRC, LVS, extraction, core row, three faults | | about 200 s of wall time | 1 |
 
-The whole of `.ci/run` took 12,324 s of user time (205.4 CPU-minutes) and 37 minutes on 8 cores,
-which is over the bound of 200 CPU-minutes. A run of the same benches an hour earlier, on the same
-machine (commit 57d0d12, whose core configuration stopped at its substrate-tie faults' build and so
-skipped about a minute of their checks), took 10,994 s (183.2 CPU-minutes) and 33 minutes: each
-simulation took about 10% longer in the later run (tune at tt 440 s against 420 s, the band search
-at tt 1466 s against 1314 s). Halving the later figure gives about 103 minutes for a 2-core
-machine, inside the 120-minute limit; that is an estimate, and no 2-core run was made. The cuts
-behind these figures, and those tried and dropped, each with its measured effect, are in
-doc/design_notes.md (CI cost); the budget is listed as open in `signoff/pending`. A third run of
-the same benches (commit 3555e07), with the machine slower still, took 243.8 CPU-minutes and 44
-minutes; its core configuration stopped on a race between two KLayout fault builds in the kit's
-temporary files, since mended (commit 852e730, core configuration passed on a fresh clone). The band-search
-deck sets `xtrtol=8`: any XSPICE device makes ngspice drop trtol to 1 for the whole deck, which gave
+The whole of `.ci/run` took 11,503 s of user time (191.7 CPU-minutes) and 32 minutes on 8 cores,
+inside the bound of 200 CPU-minutes. Halving it gives about 96 minutes for a 2-core machine, inside
+the 120-minute limit; that is an estimate, and no 2-core run was made. The same machine's speed
+has varied by up to a third between runs of the same benches (183.2, 205.4 and 243.8 CPU-minutes
+for three runs with the band search at 125 MHz and the staircase at 532 ns), so the margin of 8
+CPU-minutes does not cover its slowest hour. The cuts behind these figures, and those tried and
+dropped, each with its measured effect, are in doc/design_notes.md (CI cost). The band-search deck
+sets `xtrtol=8`: any XSPICE device makes ngspice drop trtol to 1 for the whole deck, which gave
 3.3 million points for 2.1 us.

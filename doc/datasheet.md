@@ -57,34 +57,35 @@ If count_clk stops, each window reads zero and the search ends on code 0.
 
 ## Results
 
-The rows of the specification, from the clean-clone run of `.ci/run` at commit 7c8c41a, which
+The rows of the specification, from the clean-clone run of `.ci/run` at commit 6257327, which
 `signoff run signoff/kaogmtank.toml` judges. The tune, band-search, start-up, power and noise rows
 ran on the extracted core; the loop row on the V-to-I and the tail source as schematics; the model
 rows on the model fitted at that corner from runs of the extracted core.
 
 | figure | limit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|
-| frequency error at mid-control after the band search | at most 1% | 0.038% | 0.219% | 0.411% | extracted core |
-| fine tuning range at bank code 8 | at least 4% | 6.07% | 8.11% | 4.62% | extracted core |
-| Kvco ratio over the central 80% | at most 2.5 | 1.74 | 1.87 | 1.49 | extracted core |
-| least differential tank swing | at least 400 mVpp | 1098 mVpp | 919 mVpp | 1257 mVpp | extracted core |
-| code 8 at mid-control | | 4.902 GHz | 4.911 GHz | 4.880 GHz | extracted core |
-| fine range and Kvco ratio over 8 mismatch samples | at least 4%, at most 2.5 | 5.38% to 6.53%, 1.69 to 1.82 | | | extracted core |
+| frequency error at mid-control after the band search | at most 1% | 0.013% | 0.244% | 0.489% | extracted core |
+| fine tuning range at bank code 8 | at least 4% | 6.06% | 8.09% | 4.62% | extracted core |
+| Kvco ratio over the central 80% | at most 2.5 | 1.75 | 1.89 | 1.46 | extracted core |
+| least differential tank swing | at least 400 mVpp | 1098 mVpp | 921 mVpp | 1255 mVpp | extracted core |
+| code 8 at mid-control | | 4.901 GHz | 4.912 GHz | 4.876 GHz | extracted core |
+| fine range and Kvco ratio over 8 mismatch samples | at least 4%, at most 2.5 | 5.38% to 6.53%, 1.68 to 1.84 | | | extracted core |
 | enable to 90% of final amplitude | at most 50 ns | | 23.0 ns | | extracted core |
 | supply power, buffer included | at most 10 mW | 8.39 mW | | | extracted core |
 | V-to-I replica loop, phase margin | at least 45 deg | 60.3 deg | 63.7 deg | 66.0 deg | schematic |
 | phase noise at 1 MHz, Leeson estimate (stretch) | -105 dBc/Hz | -114.5 dBc/Hz | -114.3 dBc/Hz | -114.7 dBc/Hz | extracted core, estimate |
 | tuning-range figure of merit from that estimate (stretch) | | -174.8 dBc/Hz | -178.2 dBc/Hz | -171.6 dBc/Hz | extracted core, estimate |
-| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.173% | 0.261% | 0.100% | model |
-| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.690% | 0.869% | 0.665% | model |
+| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.168% | 0.250% | 0.097% | model |
+| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.706% | 0.856% | 0.564% | model |
 | band-select logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model and RTL |
 | stock flow: routing violations, worst setup and hold slack | 0, at least 0 ns | 0, 1.058 ns, 0.117 ns | | | routed band_select |
 
 The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the noise factor comes from `.noise` at the operating point, the loaded tank Q from
 an `.ac` run, and the signal power from a transient, put into Leeson's formula. Over 30 mismatch
-samples at tt, run outside CI (`make mismatch`), the fine range was 6.03% on average (standard
-deviation 0.39 points, least 5.20%) and the Kvco ratio 1.76 (0.055, worst 1.85).
+samples at tt, run outside CI (`make mismatch`, on the layout before the tank wiring was widened,
+commit a4f1d8e), the fine range was 6.03% on average (standard deviation 0.39 points, least 5.20%)
+and the Kvco ratio 1.76 (0.055, worst 1.85).
 
 ![frequency against vtune](datasheet_frequency.png)
 
@@ -94,15 +95,17 @@ The band at every code, from the model of each corner, with the transistor runs 
 
 ![band at every code](datasheet_band.png)
 
-The largest step of the band lies between codes 7 and 8 (92 MHz at slow_cold, against 60 MHz
-between codes 8 and 9), which sets the worst channel of the model's band search.
+Within the channel range the largest step lies between codes 7 and 8 (90 MHz at slow_cold, against
+59 MHz between codes 8 and 9), which sets the worst channel of the model's band search.
 
 ![start-up at slow_cold](datasheet_startup.png)
 
 ## For the synthesizer
 
 These come from recorded runs outside CI, with the model bench's transistor runs of the whole
-circuit on the extracted core (signoff sim with --at, commit a1ec07a), at code 8 and tt process.
+circuit on the extracted core (signoff sim with --at, commit a1ec07a, on the layout before the tank
+wiring was widened and the centring MIM resized, which put code 8 back within 0.02%), at code 8
+and tt process.
 
 | figure | value | run |
 |---|---|---|
@@ -126,3 +129,8 @@ near the top of its code's reach leaves little room once the die has warmed.
 The drawn core is 598 by 198 um: both pairs on the symmetry axis under the tank ports, the coarse
 bank below them with each bit split about the axis, and the tail source at the bottom. It has zero
 DRC errors in the kit's deck and matches its schematic in LVS.
+
+Every figure above is from the core extracted with capacitance only. Extracted with wire
+resistance too, at slow_cold, the tank oscillates only weakly at the low end of the control range
+(231 mVpp at vtune 0.4 V) and start-up is slow, because the wiring takes most of the pairs'
+negative conductance there. This is open (README, Drawn core).

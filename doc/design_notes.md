@@ -351,10 +351,16 @@ by +0.0002%, +0.007% and -0.001% at tt, slow_cold and fast_hot, the range by at 
 and the Kvco ratio by -0.0019, +0.0024 and +0.0005. The first point's drift over its window is
 0.004% at slow_cold against 0.0015% before, inside the 0.05% of tune_settled. Kept.
 
+The clean-clone run of commit 6257327, with both cuts, was green on both configurations and took
+11,503 s of user time (191.7 CPU-minutes) and 32 minutes on 8 cores, inside the bound. Its band
+searches took 1104 to 1375 s each and its tune runs 411 to 478 s. The margin of 8 CPU-minutes is
+smaller than the spread we have seen between runs of the same benches on this machine, so a slow
+hour could still pass the bound.
+
 ## Margins on the extracted core
 
 We aimed for 20% of margin at the worst corner (start-up 40 ns, Kvco ratio 2.0, frequency error
-0.8%). The clean-clone CI run of commit b25577a, on the extracted core (capacitance only) with the
+0.8%). The clean-clone CI run of commit 6257327, on the extracted core (capacitance only) with the
 widened tank wiring, gives start-up 23.0 ns at slow_cold, a Kvco ratio of at most 1.89 (slow_cold;
 1.84 over the 8 mismatch samples) and a frequency error of at most 0.489% (fast_hot; 0.411% before
 the wiring changed, since the centring was set at tt). The fine range, which has no margin aim, is
