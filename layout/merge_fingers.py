@@ -22,17 +22,26 @@ def number(text):
     return float(low)
 
 
+def finger_key(fields, net=lambda node: node):
+    """What makes fingers one device: model, gate, well, the source-drain pair (either
+    order) and every parameter that is not summed. net maps a node to the net it
+    belongs to. Returns the key and the finger's parameters."""
+    drain, gate, source, body, model = fields[1:6]
+    params = dict(field.split("=", 1) for field in fields[6:])
+    fixed = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED + ("ng",)))
+    return (model, net(gate), net(body), frozenset((net(drain), net(source))), fixed), params
+
+
 def merge(lines):
     merged, output = {}, []
     for line in lines:
         fields = line.split()
         if len(fields) > 5 and fields[0][0] in "xX" and fields[5] in MOS_MODELS:
             name, drain, gate, source, body, model = fields[:6]
-            params = dict(field.split("=", 1) for field in fields[6:])
-            if any(key not in params for key in SUMMED + ("l",)):
+            key, params = finger_key(fields)
+            if any(parameter not in params for parameter in SUMMED + ("l",)):
                 raise ValueError("%s: device without %s" % (name, ", ".join(SUMMED + ("l",))))
-            fixed = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED + ("ng",)))
-            key = (model, gate, body, frozenset((drain, source)), fixed)
+            fixed = key[4]
             values = {k: number(params[k]) for k in SUMMED}
             values["ng"] = int(params.get("ng", "1"))
             if key not in merged:

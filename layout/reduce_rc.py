@@ -75,13 +75,8 @@ def parse(lines):
 def tie_fingers(devices, groups):
     members = defaultdict(list)
     for fields in devices:
-        drain, gate, source, body, model = fields[1:6]
-        params = dict(field.split("=", 1) for field in fields[6:])
-        fixed = tuple(sorted((k, v) for k, v in params.items()
-                             if k not in merge_fingers.SUMMED + ("ng",)))
-        key = (model, net_of(gate), net_of(body),
-               frozenset((net_of(drain), net_of(source))), fixed)
-        members[key].append((drain, gate, source, body))
+        key, _ = merge_fingers.finger_key(fields, net_of)
+        members[key].append(tuple(fields[1:5]))
     # Drain and source swap from finger to finger, so they are tied by net. The
     # gate and the well are tied apart from them even where the net is the same.
     for fingers in members.values():

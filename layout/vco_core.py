@@ -485,7 +485,8 @@ ABOVE = {"src_p": (166.6, 171.0), "src_n": (171.6, 176.0), "tank_p": (177.2, 179
 TAIL_FEEDBACK_BUS = (149.0, 152.0)
 TAIL_DIRECT_BUS = (153.0, 157.4)
 PORT_X = {"tank_p": -38.0, "src_p": -44.0, "tail_feedback": -50.0}
-# The source buses carry the secondary's current, so each is Metal4 and Metal5 together.
+# The source buses carry the secondary's current, so each is 4.4 um of Metal5;
+# Metal4 would couple more to the tank climbs passing under it.
 rect(top, "m5", PORT_X["src_p"] - 3.0, ABOVE["src_p"][0], 34.0, ABOVE["src_p"][1])
 rect(top, "m5", -34.0, ABOVE["src_n"][0], -PORT_X["src_p"] + 3.0, ABOVE["src_n"][1])
 rect(top, "tm1", PORT_X["tank_p"] - 3.0, ABOVE["tank_p"][0], 36.0, ABOVE["tank_p"][1])
@@ -561,8 +562,9 @@ for sign in (-1, 1):
         else:
             drain_net, gate_net, source_net = {
                 "A": ("tank_p", "tank_n", "src_p"), "B": ("tank_n", "tank_p", "src_n")}[role]
-            link(terminals["s"], origin + sign * 1.0, 1.6, ABOVE[source_net])
-            stack(origin + sign * 1.0 - 0.8, ABOVE[source_net][0], origin + sign * 1.0 + 0.8, ABOVE[source_net][1], "m4", "m5")
+            source_x = origin + sign * 1.0
+            link(terminals["s"], source_x, 1.6, ABOVE[source_net])
+            stack(source_x - 0.8, ABOVE[source_net][0], source_x + 0.8, ABOVE[source_net][1], "m4", "m5")
             climb(terminals["g"], origin + sign * 3.3, 2.2, gate_net)
             climb(terminals["d"], origin + sign * 6.4, 2.6, drain_net)
         x += entry["width"] + 1.0
