@@ -442,6 +442,18 @@ the specification:
 - startup: 4.6 mV 5 ns after the 1 mV kick, still under the 10 mV that shows growth;
 - core: 0.12 and 0.53 Vpp at vtune 0.4 and 0.9 V, so no range is printed.
 
+Three drawing slips in these attempts were caught by the kit's DRC deck and mended before any run:
+- The two-row gate bar's Metal1 started 0.15 um above the active, under the 0.18 um Metal1 space to
+  the PCell's own strips (M1.b). It now starts at 0.19 um.
+- The source port's via stack overlapped the new source bus's own via4 array (V4.a, V4.b). The
+  port now stacks from Metal5 up only.
+- The strap bands' via2 and via3 arrays overlapped those of the plate lines at the switch ends
+  (V2.b, V3.b). The band vias now stop 0.3 um short of each line.
+
+The resistance-extracted configuration (benches/blocks/extracted_rc.toml) kept timing its tune run
+from 20 ns after the staircase moved to start at 0 ns. It now times from 0 ns like the CI
+configuration. The runs recorded above were made with the 532 ns staircase of their commit.
+
 The pairs now start on the resistance-extracted core only with about a tenth of the margin they
 have on the capacitance-only one at the low end of the control range. The remaining loss is in the
 same places, and what is left to try is larger: the tank and source buses on TopMetal2, gate
