@@ -251,11 +251,14 @@ ngspice runs single-threaded. The figures are from the clean-clone run of `.ci/r
 | core configuration: DRC, LVS, extraction, core row, three faults | | about 200 s of wall time | 1 |
 
 The whole of `.ci/run` took 11,503 s of user time (191.7 CPU-minutes) and 32 minutes on 8 cores,
-inside the bound of 200 CPU-minutes. Halving it gives about 96 minutes for a 2-core machine, inside
-the 120-minute limit; that is an estimate, and no 2-core run was made. The same machine's speed
-has varied by up to a third between runs of the same benches (183.2, 205.4 and 243.8 CPU-minutes
-for three runs with the band search at 125 MHz and the staircase at 532 ns), so the margin of 8
-CPU-minutes does not cover its slowest hour. The cuts behind these figures, and those tried and
+inside the bound of 200 CPU-minutes. A second clean-clone run, of commit e433fbe (a refactor of
+the netlist scripts that leaves every netlist and the GDS byte for byte the same, and the same
+figures to the last digit), took 11,967 s (199.5 CPU-minutes) and 32 minutes: inside the bound by
+half a minute. Halving the larger gives about 100 minutes for a 2-core machine, inside the
+120-minute limit; that is an estimate, and no 2-core run was made. The same machine's speed has
+varied by up to a third between runs of the same benches (183.2, 205.4 and 243.8 CPU-minutes for
+three runs with the band search at 125 MHz and the staircase at 532 ns), so a slow hour would
+take the run over the bound. The cuts behind these figures, and those tried and
 dropped, each with its measured effect, are in doc/design_notes.md (CI cost). The band-search deck
 sets `xtrtol=8`: any XSPICE device makes ngspice drop trtol to 1 for the whole deck, which gave
 3.3 million points for 2.1 us.

@@ -356,6 +356,8 @@ The clean-clone run of commit 6257327, with both cuts, was green on both configu
 searches took 1104 to 1375 s each and its tune runs 411 to 478 s. The margin of 8 CPU-minutes is
 smaller than the spread we have seen between runs of the same benches on this machine, so a slow
 hour could still pass the bound.
+A second clean-clone run, of commit e433fbe (netlist-script refactor, same netlists, GDS and
+figures), took 11,967 s (199.5 CPU-minutes) and 32 minutes, inside the bound by half a minute.
 
 ## Margins on the extracted core
 
