@@ -183,8 +183,9 @@ they come from the schematic or the extracted core.
        model fit, a 250 MHz reference with 32-cycle windows in the band search (the same counts
        a window), and the extracted core simulated with its parallel fingers merged (six times
        faster than Magic's netlist of 1,818 fingers).
-     - Clean-clone run of ``.ci/run`` at commit 6257327: 191.7 CPU-minutes and 32 minutes on 8
-       cores, inside the bound, with the band search's trial windows still holding 627 counts.
+     - Clean-clone runs of ``.ci/run`` at commits 6257327 and e433fbe: 191.7 and 199.5
+       CPU-minutes, 32 minutes each on 8 cores, inside the bound (the second by half a minute),
+       with the band search's trial windows still holding 627 counts.
        A 200 MHz reference with 16-cycle windows took 180.6 CPU-minutes (commit b25577a) but left
        392 counts a window and was dropped. Earlier runs with the 125 MHz band search took 183.2
        to 243.8 CPU-minutes as the machine's speed changed (README, design notes, CI cost).
