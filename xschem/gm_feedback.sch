@@ -12,12 +12,12 @@ tank (about 0.3 pF per side over the split), and
 T {Both wells tied to tail_feedback, so the two
 devices share one n-well (no body effect at the
 source swing, which the secondary moves)} 60 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.4u w=110u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 -100 0 0 {name=M1 l=0.4u w=110u ng=22 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=tank_n}
 C {lab_pin.sym} 20 -130 0 1 {name=l3 lab=src_p}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=tail_feedback}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M2 l=0.4u w=110u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 100 0 0 {name=M2 l=0.4u w=110u ng=22 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=tank_n}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=tank_p}
 C {lab_pin.sym} 20 70 0 1 {name=l7 lab=src_n}
