@@ -29,7 +29,8 @@ proc waveform::read_table {path} {
             error "waveform: $path line [expr {$row + 1}] has [llength $values] fields, not [llength $names]"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value]} {
+            # Tcl reads nan and inf as doubles, and neither belongs in a table.
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
                 error "waveform: $path line [expr {$row + 1}] has '$value' where a number belongs"
             }
             dict lappend columns $name $value

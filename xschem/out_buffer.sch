@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l9 lab=ncut}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
-T {5 um per 50 uA, same L as the v2i diode} 60 180 0 0 0.3 0.3 {}
+T {5/1 on the ibias gate line: 61 uA} 60 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MCUT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l13 lab=pbias}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=en_on}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -170 0 1 {name=l17 lab=pbias}
 C {lab_pin.sym} -20 -200 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 20 -230 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 -200 0 1 {name=l20 lab=vdd}
-T {50 uA unit at 5 uA/um} 60 -220 0 0 0.3 0.3 {}
+T {61 uA unit at 6.1 uA/um} 60 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 1 {name=l21 lab=pbias}
 C {lab_pin.sym} 580 -200 0 0 {name=l22 lab=en_on}
@@ -60,19 +60,19 @@ C {lab_pin.sym} 380 800 0 0 {name=l38 lab=en_b}
 C {lab_pin.sym} 420 830 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 420 800 0 1 {name=l40 lab=vss}
 T {PAIR} 1200 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MTAIL l=0.2u w=380u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MTAIL l=0.2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 1180 0 0 0 {name=l42 lab=pbias}
 C {lab_pin.sym} 1220 -30 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l44 lab=vdd}
-T {38 units, 1.9 mA, buffer under 2.4 mW} 1260 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MINP l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16 units, 1.0 mA: 0.4 Vpp into the divider, so the tank pairs can have the current} 1260 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1200 300 0 0 {name=MINP l=0.13u w=30u ng=6 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l45 lab=out_n}
 C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=tank_p}
 C {lab_pin.sym} 1220 270 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=tail}
-T {60 um: low Vsg for tail headroom, input under 0.1 pF} 1260 280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MINN l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {RF device on the tank; 30 um: low Vsg at 1 mA, input about 50 fF} 1260 280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1800 300 0 0 {name=MINN l=0.13u w=30u ng=6 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 1 {name=l49 lab=out_p}
 C {lab_pin.sym} 1780 300 0 0 {name=l50 lab=tank_n}
 C {lab_pin.sym} 1820 270 0 1 {name=l51 lab=tail}

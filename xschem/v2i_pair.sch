@@ -18,12 +18,12 @@ C {iopin.sym} -400 0 0 0 {name=p11 lab=fa}
 C {iopin.sym} -400 20 0 0 {name=p12 lab=fb}
 C {iopin.sym} -400 40 0 0 {name=p13 lab=tail}
 T {BIAS INPUT AND ENABLE} 0 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l14 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l15 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l17 lab=vss}
-T {5/1 diode for 50 uA, shared gate line} 70 -20 0 0 0.25 0.25 {}
+T {4.1/1 diode for 50 uA: every 5/1 unit on the gate line runs 61 uA} 70 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l18 lab=ibias}
 C {lab_pin.sym} -20 200 0 0 {name=l19 lab=en_b}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 720 -30 0 1 {name=l38 lab=pb}
 C {lab_pin.sym} 680 0 0 0 {name=l39 lab=ibias}
 C {lab_pin.sym} 720 30 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 720 0 0 1 {name=l41 lab=vss}
-T {same 5/1 as the diode: 50 uA} 770 -20 0 0 0.25 0.25 {}
+T {5/1 unit: 61 uA} 770 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=M6 l=1u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 230 0 1 {name=l42 lab=pb}
 C {lab_pin.sym} 680 200 0 0 {name=l43 lab=pb}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 720 630 0 1 {name=l50 lab=top}
 C {lab_pin.sym} 680 600 0 0 {name=l51 lab=pb}
 C {lab_pin.sym} 720 570 0 1 {name=l52 lab=vdd}
 C {lab_pin.sym} 720 600 0 1 {name=l53 lab=vdd}
-T {20 uA into the replica} 770 580 0 0 0.25 0.25 {}
+T {24 uA into the replica} 770 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=M9 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 770 0 1 {name=l54 lab=top}
 C {lab_pin.sym} 680 800 0 0 {name=l55 lab=vref}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 720 1170 0 1 {name=l62 lab=wb}
 C {lab_pin.sym} 680 1200 0 0 {name=l63 lab=ibias}
 C {lab_pin.sym} 720 1230 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 720 1200 0 1 {name=l65 lab=vss}
-T {200 uA follower bias} 770 1180 0 0 0.25 0.25 {}
+T {244 uA follower bias} 770 1180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1400 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1370 0 1 {name=l66 lab=wb}
 C {lab_pin.sym} 680 1400 0 0 {name=l67 lab=en_b}
@@ -118,13 +118,13 @@ T {1.4 pF on about 2.5 pF of mirror gates} 1470 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=CKB w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1400 670 0 1 {name=l76 lab=en_b}
 C {lab_pin.sym} 1400 730 0 1 {name=l77 lab=in_b}
-T {FLOORS: 20 UA ON THE DIRECT SIDE, 10 UA ON THE FEEDBACK SIDE} 2100 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M15 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {FLOORS: 61 UA ON THE DIRECT SIDE, 12 UA ON THE FEEDBACK SIDE} 2100 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M15 l=0.5u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l78 lab=in_a}
 C {lab_pin.sym} 2080 0 0 0 {name=l79 lab=vref}
 C {lab_pin.sym} 2120 30 0 1 {name=l80 lab=fa}
 C {lab_pin.sym} 2120 0 0 1 {name=l81 lab=vss}
-T {cascode, same density as M21; the larger floor keeps the direct pair from starving, which softens the low end of Kvco} 2170 -20 0 0 0.25 0.25 {}
+T {cascode, same density as M21. The direct floor carries the start-up gain at the low end of control, where the slow feedback pair holds most of the current} 2170 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M17 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l82 lab=in_b}
 C {lab_pin.sym} 2080 200 0 0 {name=l83 lab=vref}
