@@ -5,19 +5,17 @@ V {}
 S {}
 E {}
 T {FEEDBACK PAIR} -200 -260 0 0 0.5 0.5 {}
-T {110/0.4 um, 22 fingers: long L carries the
-bias-dependent gate capacitance that tunes the
-tank (about 0.3 pF per side over the split), and
-3.8 mA alone still starts the tank at slow_cold} 60 -200 0 0 0.25 0.25 {}
+T {110/0.25 um, 22 fingers of 5 um: slow enough that
+its channel delay tunes the tank} 60 -200 0 0 0.25 0.25 {}
 T {Both wells tied to tail_feedback, so the two
 devices share one n-well (no body effect at the
 source swing, which the secondary moves)} 60 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 -100 0 0 {name=M1 l=0.4u w=110u ng=22 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 -100 0 0 {name=M1 l=0.25u w=110u ng=22 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=tank_p}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=tank_n}
 C {lab_pin.sym} 20 -130 0 1 {name=l3 lab=src_p}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=tail_feedback}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 100 0 0 {name=M2 l=0.4u w=110u ng=22 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 100 0 0 {name=M2 l=0.25u w=110u ng=22 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=tank_n}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=tank_p}
 C {lab_pin.sym} 20 70 0 1 {name=l7 lab=src_n}
