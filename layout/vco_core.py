@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -99,8 +100,8 @@ def moved(box, transform):
 DEVICES = {}
 
 
-def device(kind, width, length, fingers, gate_reach=0.0, dummy=False, gate_rows=1):
-    key = (kind, width, length, fingers, gate_reach, dummy, gate_rows)
+def device(kind, width, length, fingers, gate_reach=0.0, dummy=False):
+    key = (kind, width, length, fingers, gate_reach, dummy)
     if key in DEVICES:
         return DEVICES[key]
     cell = layout.create_cell("%s_%g_%g_%d%s" % (kind, width, length, fingers, "_dummy" if dummy else ""))
@@ -111,27 +112,12 @@ def device(kind, width, length, fingers, gate_reach=0.0, dummy=False, gate_rows=
     strips = [0.15 + index * pitch for index in range(fingers + 1)]
     gates = [0.34 + length / 2 + index * pitch for index in range(fingers)]
 
-    if gate_rows == 1:
-        rect(cell, "poly", min(0.34, gates[0] - 0.15), height + 0.10, max(gates[-1] + length / 2, gates[-1] + 0.15), height + 0.65)
-        for x in gates:
-            rect(cell, "cont", x - 0.08, height + 0.30, x + 0.08, height + 0.46)
-            rect(cell, "via1", x - 0.095, height + 0.305, x + 0.095, height + 0.495)
-        rect(cell, "m1", gates[0] - 0.16, height + 0.25, gates[-1] + 0.16, height + 0.55)
-        gate = [gates[0] - 0.2, height + 0.25, gates[-1] + 0.2 + gate_reach, height + 0.75]
-    else:
-        # The pairs' gates carry tank current into their gate capacitance, so the
-        # bar has two rows of contacts and vias, more contacts between the fingers
-        # where the pitch leaves room, and a strap tall enough for two rows of via2.
-        rect(cell, "poly", min(0.34, gates[0] - 0.15), height + 0.10, max(gates[-1] + length / 2, gates[-1] + 0.15), height + 0.95)
-        columns = list(gates) + (strips[1:-1] if pitch >= 0.68 else [])
-        for x in columns:
-            for y in (0.24, 0.58):
-                rect(cell, "cont", x - 0.08, height + y, x + 0.08, height + y + 0.16)
-        for x in gates:
-            for y in (0.20, 0.61):
-                rect(cell, "via1", x - 0.095, height + y, x + 0.095, height + y + 0.19)
-        rect(cell, "m1", gates[0] - 0.16, height + 0.19, gates[-1] + 0.16, height + 0.85)
-        gate = [gates[0] - 0.2, height + 0.15, gates[-1] + 0.2 + gate_reach, height + 0.95]
+    rect(cell, "poly", min(0.34, gates[0] - 0.15), height + 0.10, max(gates[-1] + length / 2, gates[-1] + 0.15), height + 0.65)
+    for x in gates:
+        rect(cell, "cont", x - 0.08, height + 0.30, x + 0.08, height + 0.46)
+        rect(cell, "via1", x - 0.095, height + 0.305, x + 0.095, height + 0.495)
+    rect(cell, "m1", gates[0] - 0.16, height + 0.25, gates[-1] + 0.16, height + 0.55)
+    gate = [gates[0] - 0.2, height + 0.25, gates[-1] + 0.2 + gate_reach, height + 0.75]
 
     if fingers == 1:
         bottom = min(0.0, height - 0.6)
@@ -145,8 +131,7 @@ def device(kind, width, length, fingers, gate_reach=0.0, dummy=False, gate_rows=
         split = 0.4 if height >= 3.0 else 0.15
         source = [strips[0] - 0.145, 0.0, strips[-1] + 0.145, height / 2 - split]
         drain = [strips[0] - 0.145, height / 2 + split, strips[-1] + 0.145, height - 0.35]
-        # Strip pads are kept to 0.21 um, with the via endcaps along the strip, to
-        # hold down the drain-to-gate coupling of the cross-coupled pairs.
+        # strip pads 0.21 um wide, via endcaps along the strip
         for index, x in enumerate(strips):
             span = source if index % 2 == 0 else drain
             rect(cell, "m1", x - 0.105, span[1], x + 0.105, span[3])
@@ -470,13 +455,123 @@ rect(top, "tm1", CAP_START + 1.05, y0 + side_cap + 0.07, CAP_START + 2.95, y0 + 
 # ====================================================================
 # CROSS-COUPLED PAIRS
 # ====================================================================
-PAIR_Y = 160.0
-FEEDBACK_HALF = (55.0, 0.4, 11)
-DIRECT_HALF = (15.0, 0.2, 3)
-feedback = device("pmos", *FEEDBACK_HALF, gate_rows=2)
-feedback_dummy = device("pmos", 10.0, 0.4, 2, dummy=True)
-direct = device("pmos", *DIRECT_HALF, gate_reach=1.6, gate_rows=2)
-direct_dummy = device("pmos", 5.0, 0.2, 1, dummy=True)
+# One line a pair: W and L in um, fingers per device, rfpmos units per device.
+# The units split evenly about the axis, so their number must be even.
+PAIRS = {
+    "feedback": (110.0, 0.25, 22, 2),
+    "direct": (60.0, 0.13, 12, 2),
+}
+PAIR_Y = 157.5  # foot of the pairs' wells
+SHARED = 0.94  # neighbouring units overlap so that they share one guard ring
+WELL_GAP = 1.8  # NW.b1: the two pairs' wells are on different nets
+RING = 0.3  # width of the PCell's gate ring
+# Mn.e asks 0.24 um between the straps and the gate ring on Metal2; 0.6 um cuts
+# the drain-to-gate coupling of a feedback unit from 4.6 to 3.6 fF.
+CLEAR = 0.6
+RF_UNITS = {}
+
+
+def rf_unit(width, length, fingers):
+    """An rfpmos turned so that its fingers run along y, with Metal2 straps on its
+    terminals. Boxes are in the cell's own coordinates."""
+    key = (width, length, fingers)
+    if key in RF_UNITS:
+        return RF_UNITS[key]
+    cell = layout.create_cell("rfpmos_%g_%g_%d" % key)
+    prim = pcell("rfpmos", w="%gu" % width, l="%gu" % length, ng="%d" % fingers,
+                 Met2Cont="No", gat_ring="Yes", guard_ring="Yes")
+    turn = pya.DTrans(pya.DTrans.M45)
+    cell.insert(pya.DCellInstArray(prim.cell_index(), turn))
+
+    # the PCell's own channel, strips, gate ring and guard ring, read back
+    def boxes(name):
+        return [turn * shape.dbbox() for shape in prim.each_shape(layer(name)) if not shape.is_text()]
+    actives = sorted(boxes("activ"), key=lambda box: box.area())
+    active, guard = actives[0], actives[-1]
+    strips = sorted((box for box in boxes("m1") if box.inside(active)), key=lambda box: box.left)
+    ring = min((box for box in boxes("m1") if active.inside(box)), key=lambda box: box.area())
+    if len(strips) != fingers + 1:
+        raise RuntimeError("rfpmos %s: %d strips for %d fingers" % (key, len(strips), fingers))
+
+    # sources in the lower half, drains in the upper half
+    middle = active.center().y
+    source = [strips[0].left, ring.bottom + RING + CLEAR, strips[-1].right, middle - 0.3]
+    drain = [strips[0].left, middle + 0.3, strips[-1].right, ring.top - RING - CLEAR]
+    for index, strip in enumerate(strips):
+        span = source if index % 2 == 0 else drain
+        x = strip.center().x
+        via_array(cell, "via1", x - 0.145, span[1] - 0.02, x + 0.145, span[3] + 0.02)
+    rect(cell, "m2", *source)
+    rect(cell, "m2", *drain)
+
+    # gate ring on Metal2 as well, and a strap above it for the climbs
+    gate = [ring.left, ring.top - RING, ring.right, ring.top + 1.2]
+    rect(cell, "m2", *gate)
+    rect(cell, "m2", ring.left, ring.bottom, ring.right, ring.bottom + RING)
+    rect(cell, "m2", ring.left, ring.bottom, ring.left + RING, ring.top)
+    rect(cell, "m2", ring.right - RING, ring.bottom, ring.right, ring.top)
+    via_array(cell, "via1", ring.left, ring.bottom, ring.right, ring.bottom + RING)
+    via_array(cell, "via1", ring.left, ring.top - RING, ring.right, ring.top)
+    for x in (ring.left, ring.right - RING):
+        via_array(cell, "via1", x, ring.bottom + RING + 0.25, x + RING, ring.top - RING - 0.25)
+
+    outline = turn * prim.dbbox()
+    entry = {"cell": cell, "s": source, "d": drain, "g": gate, "width": outline.width(),
+             "strips": (strips[0].left, strips[-1].right), "gates": (ring.left, ring.right), "guard": guard}
+    RF_UNITS[key] = entry
+    return entry
+
+
+def pair_unit(name):
+    width, length, fingers, units = PAIRS[name]
+    if units % 2 or fingers % units:
+        raise ValueError("%s pair: %d fingers do not split into %d units, half on each side" % (name, fingers, units))
+    return rf_unit(width / units, length, fingers // units), units
+
+
+def spread(span, widths, gap=0.4):
+    """Lines of the given width ratios across a span, gap apart."""
+    scale = (span[1] - span[0] - gap * (len(widths) - 1)) / sum(widths)
+    lines, x = [], span[0]
+    for width in widths:
+        # even hundredths, so that a line drawn about its centre stays on the 5 nm grid
+        width = math.floor(width * scale * 50) / 50
+        lines.append((x, x + width))
+        x += width + gap
+    return lines
+
+
+def put_unit(entry, inner, sign):
+    """A unit with its inner edge at inner from the axis, mirrored on the left.
+    Returns its terminals and a map from a local span to the global line (centre, width)."""
+    terminals = put(entry, sign * inner, PAIR_Y, pya.DTrans.R0 if sign > 0 else pya.DTrans.M90)
+
+    def line(span):
+        return sign * (inner + (span[0] + span[1]) / 2), span[1] - span[0]
+    return terminals, line
+
+
+def tie_strip(low, high, entry):
+    """Metal1 to Metal4 along the bottom of a row of guard rings; returns its top."""
+    guard = entry["guard"]
+    bottom, top = PAIR_Y + guard.bottom - 0.21, PAIR_Y + guard.bottom + 0.32
+    stack(low + guard.left, bottom, high - guard.left, top, "m1", "m4")
+    return top
+
+
+ROLES = {"A": ("tank_p", "tank_n", "src_p"), "B": ("tank_n", "tank_p", "src_n")}  # drain, gate, feedback source
+
+
+def side_roles(units):
+    return ["B" if index % 2 == 0 else "A" for index in range(units)]
+
+
+direct, direct_units = pair_unit("direct")
+feedback, feedback_units = pair_unit("feedback")
+direct_edge = direct_units * (direct["width"] - SHARED) + SHARED / 2
+feedback_start = direct_edge + WELL_GAP
+feedback_edge = feedback_start + feedback_units * (feedback["width"] - SHARED) + SHARED
+reach = math.ceil(feedback_edge)
 
 # The tank buses are on TopMetal1, well above the pairs, and each drain and
 # gate line climbs straight to its own bus, so that a line of one tank net
@@ -484,13 +579,13 @@ direct_dummy = device("pmos", 5.0, 0.2, 1, dummy=True)
 ABOVE = {"src_p": (166.6, 171.0), "src_n": (171.6, 176.0), "tank_p": (177.2, 179.4), "tank_n": (184.2, 186.4)}
 TAIL_FEEDBACK_BUS = (149.0, 152.0)
 TAIL_DIRECT_BUS = (153.0, 157.4)
-PORT_X = {"tank_p": -38.0, "src_p": -44.0, "tail_feedback": -50.0}
+PORT_X = {"tank_p": -(reach + 4.0), "src_p": -(reach + 10.0), "tail_feedback": -(reach + 16.0)}
 # The source buses carry the secondary's current, so each is 4.4 um of Metal5;
 # Metal4 would couple more to the tank climbs passing under it.
-rect(top, "m5", PORT_X["src_p"] - 3.0, ABOVE["src_p"][0], 34.0, ABOVE["src_p"][1])
-rect(top, "m5", -34.0, ABOVE["src_n"][0], -PORT_X["src_p"] + 3.0, ABOVE["src_n"][1])
-rect(top, "tm1", PORT_X["tank_p"] - 3.0, ABOVE["tank_p"][0], 36.0, ABOVE["tank_p"][1])
-rect(top, "tm1", -36.0, ABOVE["tank_n"][0], -PORT_X["tank_p"] + 3.0, ABOVE["tank_n"][1])
+rect(top, "m5", PORT_X["src_p"] - 3.0, ABOVE["src_p"][0], reach, ABOVE["src_p"][1])
+rect(top, "m5", -reach, ABOVE["src_n"][0], -PORT_X["src_p"] + 3.0, ABOVE["src_n"][1])
+rect(top, "tm1", PORT_X["tank_p"] - 3.0, ABOVE["tank_p"][0], reach + 2.0, ABOVE["tank_p"][1])
+rect(top, "tm1", -(reach + 2.0), ABOVE["tank_n"][0], -PORT_X["tank_p"] + 3.0, ABOVE["tank_n"][1])
 
 
 def climb(box, x, width, net):
@@ -513,70 +608,45 @@ def collect(box, x, width, net):
 
 COLLECTOR = {"tank_p": (177.2, 179.4), "tank_n": (184.2, 186.4)}
 
-# direct pair in the middle: dummy A B B A dummy
-gap = 2.4
-slots = [direct_dummy, direct, direct, direct, direct, direct_dummy]
-total = sum(entry["width"] for entry in slots) + gap * (len(slots) - 1)
-x = -total / 2
-for index, entry in enumerate(slots):
-    code = pya.DTrans.R0 if x < 0 else pya.DTrans.M90
-    origin = x if code == pya.DTrans.R0 else x + entry["width"]
-    terminals = put(entry, origin, PAIR_Y, code)
-    if entry is direct_dummy:
-        box = terminals["s"]
-        link(box, box.center().x, 0.29, TAIL_DIRECT_BUS)
-    else:
-        drain_net, gate_net = ("tank_p", "tank_n") if index in (1, 4) else ("tank_n", "tank_p")
-        sign = 1 if code == pya.DTrans.R0 else -1
-        link(terminals["s"], origin + sign * 0.45, 0.8, TAIL_DIRECT_BUS)
-        collect(terminals["d"], origin + sign * 1.5, 0.8, drain_net)
-        # the two middle gate bars overlap, so they share one line on the axis
-        if index == 2:
-            collect(terminals["g"], 0.0, 0.4, gate_net)
-        elif index != 3:
-            collect(terminals["g"], origin + sign * 3.1, 0.4, gate_net)
-    x += entry["width"] + gap
-direct_edge = total / 2
+# direct pair in the middle, A B B A, its well and sources on tail_direct; the
+# source lines run down to the tail bus under the full width of the strips,
+# the drain and gate lines up to collectors under the tank buses. The drain
+# and gate lines are a micron apart, since their coupling loads the tank twice.
+drain_line, gate_line = spread((direct["strips"][0], direct["gates"][1]), (1.8, 1.2), gap=1.0)
+inner_gates = []
+for sign in (-1, 1):
+    for index, role in enumerate(side_roles(direct_units)):
+        terminals, line = put_unit(direct, -SHARED / 2 + index * (direct["width"] - SHARED), sign)
+        drain_net, gate_net = ROLES[role][:2]
+        link(terminals["s"], *line(direct["strips"]), TAIL_DIRECT_BUS)
+        collect(terminals["d"], *line(drain_line), drain_net)
+        collect(terminals["g"], *line(gate_line), gate_net)
+        if index == 0:
+            inner_gates.append(terminals["g"])
+# the two inner units' gate straps meet over their shared guard ring
+rect(top, "m2", inner_gates[0].right, inner_gates[0].bottom, inner_gates[1].left, inner_gates[0].top)
 for net, span in COLLECTOR.items():
     stack(-direct_edge, span[0], direct_edge, span[1], "m4", "tm1")
-rect(top, "nwell", -direct_edge - 0.31, 157.5, direct_edge + 0.31, PAIR_Y + 5.31)
-ntap_direct = pcell("ntap1", w="%gu" % (2 * direct_edge - 1.0), l="1u")
-place(ntap_direct, -direct_edge + 0.5, 157.8)
-stack(-direct_edge + 0.6, 157.9, direct_edge - 0.6, 158.7, "m1", "m4")
+direct_tie = tie_strip(-direct_edge, direct_edge, direct)
+rect(top, "m4", -direct_edge - 0.3, TAIL_DIRECT_BUS[0], direct_edge + 0.3, direct_tie)
 
-# feedback pair on both sides: A B | direct | B A, dummies outside
-feedback_start = direct_edge + 0.31 + 1.8 + 0.31
+# feedback pair on both sides of it, B A outwards, wells on tail_feedback; the
+# source line runs between the gate and drain lines to keep the tank nets apart
+gate_line, source_line, drain_line = spread((feedback["gates"][0], feedback["strips"][1]), (2.2, 1.6, 2.6), gap=0.6)
 for sign in (-1, 1):
-    x = feedback_start
-    for entry, role in ((feedback, "B"), (feedback, "A"), (feedback_dummy, "dummy")):
-        # dummies face the other way so that their tie bar is on the outside
-        mirrored = (sign < 0) != (role == "dummy")
-        code = pya.DTrans.M90 if mirrored else pya.DTrans.R0
-        near_edge = sign * x
-        far_edge = sign * (x + entry["width"])
-        origin = max(near_edge, far_edge) if mirrored else min(near_edge, far_edge)
-        terminals = put(entry, origin, PAIR_Y, code)
-        if role == "dummy":
-            box = terminals["s"]
-            link(box, box.center().x, 0.29, TAIL_FEEDBACK_BUS)
-        else:
-            drain_net, gate_net, source_net = {
-                "A": ("tank_p", "tank_n", "src_p"), "B": ("tank_n", "tank_p", "src_n")}[role]
-            source_x = origin + sign * 1.0
-            link(terminals["s"], source_x, 1.6, ABOVE[source_net])
-            stack(source_x - 0.8, ABOVE[source_net][0], source_x + 0.8, ABOVE[source_net][1], "m4", "m5")
-            climb(terminals["g"], origin + sign * 3.3, 2.2, gate_net)
-            climb(terminals["d"], origin + sign * 6.4, 2.6, drain_net)
-        x += entry["width"] + 1.0
-    feedback_edge = x - 1.0
-    rect(top, "nwell", sign * (feedback_start - 0.31), 157.5, sign * (feedback_edge + 0.31), PAIR_Y + 5.31)
-    ntap_feedback = pcell("ntap1", w="%gu" % (feedback_edge - feedback_start - 1.0), l="1u")
-    place(ntap_feedback, (feedback_start + 0.5) if sign > 0 else -(feedback_edge - 0.5), 157.8)
-    inner, outer = feedback_start + 0.6, feedback_edge - 0.6
-    stack(sign * inner, 157.9, sign * outer, 158.7, "m1", "m4")
-    rect(top, "m4", sign * inner, TAIL_FEEDBACK_BUS[0], sign * outer, 158.7)
+    for index, role in enumerate(side_roles(feedback_units)):
+        terminals, line = put_unit(feedback, feedback_start + index * (feedback["width"] - SHARED), sign)
+        drain_net, gate_net, source_net = ROLES[role]
+        source_x, source_width = line(source_line)
+        link(terminals["s"], source_x, source_width, ABOVE[source_net])
+        stack(source_x - source_width / 2, ABOVE[source_net][0], source_x + source_width / 2, ABOVE[source_net][1],
+              "m4", "m5")
+        climb(terminals["g"], *line(gate_line), gate_net)
+        climb(terminals["d"], *line(drain_line), drain_net)
+    low, high = sorted((sign * feedback_start, sign * feedback_edge))
+    feedback_tie = tie_strip(low, high, feedback)
+    rect(top, "m4", low + 0.6, TAIL_FEEDBACK_BUS[0], high - 0.6, feedback_tie)
 rect(top, "m4", -(feedback_edge - 0.6), TAIL_FEEDBACK_BUS[0], feedback_edge - 0.6, TAIL_FEEDBACK_BUS[1])
-rect(top, "m4", -direct_edge - 0.3, TAIL_DIRECT_BUS[0], direct_edge + 0.3, 158.7)
 
 # tail risers on Metal5, on and beside the axis
 rect(top, "m5", *TAIL_DIRECT_LINE[:1], R4["tail_direct"][0], TAIL_DIRECT_LINE[1], TAIL_DIRECT_BUS[1])
