@@ -41,3 +41,20 @@ check merge_fingers_missing_file_fails {
 check merge_fingers_device_without_length_fails {
     fails {merge_fingers [file join $root tests cases merge_fingers_no_length.spice]} "*device without*" "no length"
 }
+
+check merge_fingers_rf_known_answer {
+    lassign [merge_fingers [file join $root tests cases merge_fingers_rf.spice]] printed text
+    if {$printed ne "mos_devices = 2"} {error "printed '$printed'"}
+    # X0, X1 (drain and source swapped) and X2 (two fingers) are RF; X3 and X4 are plain fingers on the same nets
+    if {![regexp {\nX0 tank_p tank_n src tail sg13_lv_pmos w=([^ ]+) ad=([^ ]+) as=([^ ]+) pd=[^ ]+ ps=[^ ]+ ng=4 l=0.25u pre_layout=0 rfmode=1\n} $text -> w ad as]} {
+        error "no merged RF device X0 with ng=4 and rfmode=1 in '$text'"
+    }
+    near $w 20e-6 1e-12 "RF width"
+    near $ad 6e-12 1e-18 "RF drain area, X1's source counted on the drain"
+    near $as 7e-12 1e-18 "RF source area"
+    if {![regexp {\nX3 tank_p tank_n src tail sg13_lv_pmos w=([^ ]+) .* ng=2 l=0.25u pre_layout=0\n} $text -> w]} {
+        error "no merged plain device X3 with ng=2 and without rfmode in '$text'"
+    }
+    near $w 10e-6 1e-12 "plain width"
+    if {[regexp "\nX1 |\nX2 |\nX4 " $text]} {error "merged fingers still listed"}
+}
