@@ -3,9 +3,10 @@
 Magic writes every finger of a MOS as its own instance, so the extracted core
 holds about 1,800 of them against some 60 in the schematic, and ngspice spends
 six times as long a time point on it. Fingers on the same four nets (drain and
-source in either order) with the same model and length are one device: their
-widths, finger counts, junction areas and perimeters add. Every other line,
-capacitors included, is kept as it is.
+source in either order) with the same model, length and rfmode are one device:
+their widths, finger counts, junction areas and perimeters add. An RF finger is
+never merged with a plain one. Every other line, capacitors included, is kept
+as it is.
 """
 import sys
 
