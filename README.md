@@ -78,18 +78,24 @@ oscillates only weakly (Drawn core, below).
 
 The core (both pairs, the tail source and the coarse bank) is one KLayout cell, `vco_core`, drawn by
 `layout/vco_core.py` from the kit's PCells. The bank's unit counts and sizes come from the same table
-as its schematic (`xschem/gen/coarse_bank_sizes.tsv`), so a change there reaches both views.
+as its schematic (`xschem/gen/coarse_bank_sizes.tsv`), so a change there reaches both views. The
+pairs' sizes are one table in the script (`PAIRS`: W, L, fingers and units per device), and a
+resize is one line there and the same values in `xschem/gm_feedback.sch` or `xschem/gm_direct.sch`.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
 The floor plan, from the top edge down:
 - TopMetal1 ports at the top edge: src_p, tank_p, tank_n, src_n, and tail_feedback beside src_p.
-- The two pairs in one row on the symmetry axis. The direct pair sits in the middle (dummy, A B B A,
-  dummy) in its own well on tail_direct, and each half of the feedback pair sits on either side of
-  it (B A and a dummy outside), in wells on tail_feedback. The tank buses run above the row on
-  TopMetal1, and every drain and gate line climbs to its own bus, the feedback pair's 2.2 um (gate)
-  and 2.6 um (drain) wide. The pairs' gate bars have two rows of contacts and vias. The source
-  buses, src_p and src_n, run 4.4 um wide on Metal5 between the row and the tank buses.
+- The two pairs in one row on the symmetry axis, each device drawn as two units of the kit's
+  rfpmos with 5 um fingers: feedback 110/0.25 um in two units of 11 fingers, direct 60/0.13 um in
+  two units of 6. Every finger is contacted at both ends through the unit's gate ring, which is
+  doubled on Metal2, and the unit's guard ring is its n-well tie. Neighbouring units share one side
+  of their guard rings. The direct pair sits in the middle (A B B A) with its wells and sources on
+  tail_direct, and the feedback pair's units sit on either side of it (B A outwards), with their
+  wells on tail_feedback. There are no dummies. The tank buses run above the row on TopMetal1, and
+  every drain and gate line climbs to its own bus. The feedback pair's lines are 2.2 um (gate) and
+  2.6 um (drain) wide, with the 1.6 um source line between them. The source buses, src_p and src_n,
+  run 4.4 um wide on Metal5 between the row and the tank buses.
 - The coarse bank, one row per bit with the MSB lowest. Each bit has its tank_p units left of the
   axis and its tank_n units right of it, with the switch, the plate-bias inverter and the plate
   resistors on the axis. The two widest switches carry Metal3 and Metal4 along their straps. The
@@ -100,24 +106,32 @@ The floor plan, from the top edge down:
 
 | check or figure | result | run |
 |---|---|---|
-| DRC, kit deck, one thread | 0 errors | `signoff run signoff/kaogmtank_core.toml --only drc,lvs,pex` |
-| LVS against build/spice/vco_core.spice | match | same run |
-| extraction (capacitance only) | done, 3212 fF of wiring in all | same run, and `signoff extract layout/extract.toml vco_core` |
+| DRC, kit deck, one thread | 0 errors | `signoff run signoff/kaogmtank_core.toml --only drc,lvs,pex` on commit de3554e |
+| LVS against build/spice/vco_core.spice | match, 97 devices and 17 ports | same run |
+| extraction (capacitance only) | done, 3298 fF of wiring in all | same run, and `signoff extract layout/extract.toml vco_core` (`make layout`) on the same commit |
 | area (bounding box) | 118,424 um2 (598 x 198 um) | same run |
-| tank_p wiring, all capacitors on the node | 110 fF: 29 to vss, 25 to tank_n, 15 to src_p, 12 to src_n, the rest to tail and plate nets | extracted netlist |
-| tank_n wiring, all capacitors on the node | 127 fF: 40 to vss, 25 to tank_p, 15 to src_n, 8 to src_p, the rest as tank_p | extracted netlist |
-| src_p, src_n wiring | 39 fF and 43 fF | extracted netlist |
-| tail_feedback, tail_direct wiring | 375 fF and 354 fF | extracted netlist |
+| own LU.b and wide-line spacing check | 0 violations of every rule | `make rule-check` on the same commit |
+| tank_p wiring, all capacitors on the node | 161 fF: 37 to tank_n, 28 to vss, 27 to tail_direct, 21 to src_p, 18 to tail_feedback, 16 to src_n, the rest to plate nets | build/extracted/vco_core.spice of the same commit |
+| tank_n wiring, all capacitors on the node | 179 fF: 39 to vss, 37 to tank_p, 28 to tail_direct, 22 to src_n, 18 to tail_feedback, 12 to src_p, the rest to plate nets | same netlist |
+| src_p, src_n wiring | 47 fF and 51 fF | same netlist |
+| tail_feedback, tail_direct wiring | 390 fF and 397 fF | same netlist |
 
 The netlist that every bench simulates is Magic's extraction with its parallel fingers merged
-(`layout/merge_fingers.py`, built by `make layout`): Magic writes 1,818 finger devices where the
-schematic has 52, which made each time point six times as costly. The merge keeps every extracted
-capacitor, and the power bench at tt moved by 0.01% (design notes).
+(`layout/merge_fingers.py`, built by `make layout`): Magic writes 1,824 finger devices, which the
+merge turns into 50, and the unmerged netlist made each time point six times as costly. The merge
+keeps every extracted capacitor, and the power bench at tt moved by 0.01% (design notes). Every
+pair finger carries rfmode=1 in Magic's netlist, and the four merged pair devices keep it, with
+ng=22 (feedback) and ng=12 (direct).
 
 The tank sides differ because the centring cap's bottom plate (tank_n) is carried across the bank
-on Metal4. Note that the 25 fF between the tank nodes counts twice for a differential swing, so those two
-terms alone load each side with about 29 + 2 x 25 = 79 fF, against the 100 fF of the old estimate,
-and the couplings to the source nets, which swing too, come on top. The
+on Metal4. Note that the 37 fF between the tank nodes counts twice for a differential swing, so those
+two terms alone load each side with about 28 + 2 x 37 = 102 fF, against the 100 fF of the old
+estimate, and the couplings to the source nets, which swing too, come on top. The tank nodes carry
+about 50 fF more each than with the plain-pmos pairs (110 and 127 fF), and most of it lies inside
+the units: there the coupling to the other tank node rose from about 10 to 21 fF and that to the
+tail nets from about 10 to 38 fF, mostly between the gate ring and the guard ring (the well tie) and
+between neighbouring drain and source strips, and the direct pair is twice as wide as before
+(design notes, The pairs as rfpmos). The band has not been centred again on these figures. The
 tail nets are far above the old 30 fF estimate: a third of each is the drain-to-source coupling of
 the cascode units' own fingers, and most of the rest is the 520 um of bus along the row.
 
@@ -126,14 +140,15 @@ Metal5, 15 mA/um on TopMetal1 and 0.4 mA a via (1.4 mA a TopVia1). The tail rise
 Metal5 each and their buses 3 um of Metal4, for 5.1 mA, and the tank trunks are 2.4 um of
 TopMetal1, for 11 mA rms.
 
-Current density is not the whole story at 4.9 GHz. Extracted with wire resistance as well
-(`make rc-run`, slow_cold), the core does not meet its rows: the gate lines, the source buses and
-the bank switches' straps take about 1.0 mS of the pairs' 1.1 mS of negative conductance at vtune
-0.4 V, so the tank swings only 231 mVpp there and start-up is slow. Three layout attempts cut that
-loss by a third, and the item stays open in `signoff/pending` (design notes, Resistance-extracted
-core).
+Current density is not the whole story at 4.9 GHz. With the earlier pairs (plain pmos PCells at
+110/0.4 and 30/0.2 um) extracted with wire resistance as well (`make rc-run`, slow_cold), the core
+did not meet its rows: the gate lines, the source buses and the bank switches' straps took about
+1.0 mS of the pairs' 1.1 mS of negative conductance at vtune 0.4 V, so the tank swung only 231 mVpp
+there and start-up was slow. Three layout attempts cut that loss by a third, and the item stays
+open in `signoff/pending` (design notes, Resistance-extracted core). That run has not been repeated
+on the rfpmos pairs.
 
-The layout departs from the plan in three places:
+The layout departs from the plan in four places:
 - The tail source sits below the bank, not above the pairs. The ports must share one edge with
   the pairs, and the pairs sit between the ports and the bank, so the only free side was the far
   one. The tail risers run up the axis on Metal5.
@@ -141,6 +156,7 @@ The layout departs from the plan in three places:
   the kit deck's LU.b finds no error.
 - The tank nets are mirror images except for the bus heights (tank_p runs below tank_n over the
   pairs) and the centring cap.
+- The pairs have no dummies. The outer fingers of each unit face its own gate and guard rings.
 
 ## Sign-off
 

@@ -462,6 +462,70 @@ same places, and what is left to try is larger: the tank and source buses on Top
 contacts on both ends of each finger, and more tail current (power is 8.4 mW against 10 mW), each
 followed by a new centring. The item stays open in `signoff/pending`.
 
+## The pairs as rfpmos
+
+Both pairs are now drawn with the kit's rfpmos PCell, at the provisional sizes of the pair sizing:
+the feedback pair at 110/0.25 um (22 fingers of 5 um) and the direct pair at 60/0.13 um (12
+fingers). Each device is two units, one on each side of the axis, and the sizes sit in one table,
+`PAIRS` in `layout/vco_core.py`. The row keeps the old places: direct pair in the middle, feedback
+units outside it, tank buses above on TopMetal1 and source buses on Metal5.
+
+What the PCell needed:
+- `Met2Cont = No`. With it set, the PCell covers every source and drain strip with Metal2 along the
+  whole finger, which leaves no room to join the sources and the drains on Metal2. The strips stay
+  on Metal1, and the script puts Via1 only under each strip's own strap, sources in the lower half
+  and drains in the upper half, as the plain devices had.
+- A turn about the diagonal (M45), so that the fingers run along y like those of the old devices and
+  every line climbs straight to its bus.
+- Its geometry read back from its own shapes (channel, strips, gate ring, guard ring) rather than
+  from constants of its code, so that the straps and lines follow a new W, L or finger count. A
+  finger count that does not split evenly, or an odd number of units, stops the script.
+- The gate ring doubled on Metal2 with Via1 all round, and a Metal2 strap 1.5 um tall over its top
+  side where the gate lines land. Every finger is contacted at both ends through the ring.
+- The guard ring as the well tie. Neighbouring units overlap by 0.94 um so that they share one side
+  of their rings, and since the units are identical the shared contacts coincide. A Metal1 to Metal4
+  strip along the foot of each row of rings joins them to the tail bus below.
+
+The new row is 1 um narrower on each side than the old one, so the script now places
+the ports and bus ends from the row's width, and they moved in by 1 um. The PCell prints
+"Box.destroy: already destroyed!" for each instance, which is harmless.
+
+One DRC slip was met. The first build had 88 violations of the 5 nm grid on Metal3 to Metal5 (kit
+deck, metal3_drw_Offgrid to metal5_drw_Offgrid), because the line widths were scaled to the span of
+the strips. Each width is now rounded down to even hundredths of a micron, so that a line drawn
+about its centre stays on the grid. With the schematics at the new sizes, the next run was clean
+and matched (`signoff run signoff/kaogmtank_core.toml --only drc,lvs,pex`), and `make rule-check`
+printed no violation.
+
+The units cost tank capacitance. Magic on one unit cut out of the GDS, with the sign-off extraction
+settings, gives in fF (the rfpmos units from commit de3554e, the old halves from commit f2c33ba):
+
+| unit | drain to gate | drain to source | gate to source | gate to well tie |
+|---|---|---|---|---|
+| feedback rfpmos, 55/0.25 um, 11 fingers | 3.6 | 6.7 | 3.6 | 6.5 |
+| direct rfpmos, 30/0.13 um, 6 fingers | 1.6 | 5.3 | 3.2 | 3.9 |
+| old feedback half, pmos, 55/0.4 um | 2.2 | 4.6 | 1.4 | 2.5 |
+| old direct half, pmos, 15/0.2 um | 0.4 | 1.7 | 0.2 | 0.4 |
+
+The PCell's source and drain strips are 0.28 um wide and 0.35 um apart at L 0.25 um (0.24 um at
+0.13 um), and its gate ring runs 0.36 um inside the guard ring all round, so most of this is the
+cell's own. Two changes in the script took the tank-to-tank coupling of the whole core from 53 to
+37 fF (intermediate builds, `make layout` and the extracted netlist):
+- The straps stand 0.6 um off the gate ring instead of the 0.24 um that Mn.e asks: 4.6 to 3.6 fF
+  of drain to gate in a feedback unit, 53 to 47 fF in the core.
+- The feedback pair's source line runs between its gate and drain lines, and the direct pair's
+  drain and gate lines are 1 um apart instead of 0.4 um: 47 to 37 fF. Narrowing every line to open
+  the same gaps gave 38 fF, but with fewer vias in each climb's stack, which the resistance-extracted
+  runs found to be a large part of the gate path, so the widths were kept.
+
+The Metal2 sides and foot of the gate ring add about 0.8 fF of drain-to-gate coupling to a feedback
+unit (measured with the straps at 0.24 um). They were kept so that the far end of every finger is
+fed through Metal2 as well as through the kit's Metal1 ring.
+
+Each tank node now carries 161 and 179 fF of wiring (110 and 127 fF with the plain pairs), so code
+8 will sit lower than before, and the band is to be centred again from an extracted run at the final
+pair sizes. The resistance-extracted run (`make rc-run`) has not been repeated on these pairs.
+
 ## Fine Kvco sweep
 
 `make fine-sweep` ran the whole circuit at every 10 mV of vtune from 0.40 to 0.90 V, each point from
