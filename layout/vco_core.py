@@ -590,6 +590,8 @@ rect(top, "tm1", -(reach + 2.0), ABOVE["tank_n"][0], -PORT_X["tank_p"] + 3.0, AB
 
 def climb(box, x, width, net):
     """Metal3 from a terminal to a tank bus, then straight up to TopMetal1."""
+    if width < 1.26:
+        raise ValueError("a %.2f um climb is too narrow for TopVia1 and its enclosure; use fewer units" % width)
     low, high = x - width / 2, x + width / 2
     span = ABOVE[net]
     rect(top, "m3", low, box.bottom, high, span[1])
