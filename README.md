@@ -93,8 +93,9 @@ The floor plan, from the top edge down:
   of their guard rings. The direct pair sits in the middle (A B B A) with its wells and sources on
   tail_direct, and the feedback pair's units sit on either side of it (B A outwards), with their
   wells on tail_feedback. There are no dummies. The tank buses run above the row on TopMetal1, and
-  every drain and gate line climbs to its own bus. The feedback pair's lines are 2.2 um (gate) and
-  2.6 um (drain) wide, with the 1.6 um source line between them. The source buses, src_p and src_n,
+  every drain and gate line climbs to its own bus. The feedback pair's lines are 2.24 um (gate) and
+  2.66 um (drain) wide, with the 1.64 um source line between them, and the direct pair's 1.18 um
+  (gate) and 1.76 um (drain), 1 um apart. The source buses, src_p and src_n,
   run 4.4 um wide on Metal5 between the row and the tank buses.
 - The coarse bank, one row per bit with the MSB lowest. Each bit has its tank_p units left of the
   axis and its tank_n units right of it, with the switch, the plate-bias inverter and the plate
