@@ -458,7 +458,7 @@ rect(top, "tm1", CAP_START + 1.05, y0 + side_cap + 0.07, CAP_START + 2.95, y0 + 
 # One line a pair: W and L in um, fingers per device, rfpmos units per device.
 # The units split evenly about the axis, so their number must be even.
 PAIRS = {
-    "feedback": (110.0, 0.25, 22, 2),
+    "feedback": (140.0, 0.25, 28, 2),
     "direct": (60.0, 0.13, 12, 2),
 }
 PAIR_Y = 157.5  # foot of the pairs' wells

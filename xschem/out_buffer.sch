@@ -60,12 +60,12 @@ C {lab_pin.sym} 380 800 0 0 {name=l38 lab=en_b}
 C {lab_pin.sym} 420 830 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 420 800 0 1 {name=l40 lab=vss}
 T {PAIR} 1200 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MTAIL l=0.2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MTAIL l=0.2u w=130u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 1180 0 0 0 {name=l42 lab=pbias}
 C {lab_pin.sym} 1220 -30 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l44 lab=vdd}
-T {16 units, 1.0 mA: 0.4 Vpp into the divider, so the tank pairs can have the current} 1260 -20 0 0 0.3 0.3 {}
+T {13 units, 0.8 mA: about 0.3 Vpp into the divider, so that the tank pairs can have the current} 1260 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1200 300 0 0 {name=MINP l=0.13u w=30u ng=6 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l45 lab=out_n}
 C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=tank_p}

@@ -118,7 +118,7 @@ T {1.4 pF on about 2.5 pF of mirror gates} 1470 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=CKB w=30e-6 l=30e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1400 670 0 1 {name=l76 lab=en_b}
 C {lab_pin.sym} 1400 730 0 1 {name=l77 lab=in_b}
-T {FLOORS: 61 UA ON THE DIRECT SIDE, 12 UA ON THE FEEDBACK SIDE} 2100 -120 0 0 0.25 0.25 {}
+T {FLOORS: 76 UA ON THE DIRECT SIDE, 12 UA ON THE FEEDBACK SIDE} 2100 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M15 l=0.5u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l78 lab=in_a}
 C {lab_pin.sym} 2080 0 0 0 {name=l79 lab=vref}

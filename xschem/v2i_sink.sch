@@ -24,12 +24,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l13 lab=wb}
 C {lab_pin.sym} 20 230 0 1 {name=l14 lab=ns}
 C {lab_pin.sym} 20 200 0 1 {name=l15 lab=vss}
 T {72 units: 220 uA, Vdsat under 80 mV at ss -40 C; L = 0.5 um keeps the wb line near 2 pF} 70 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M16 l=0.5u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M16 l=0.5u w=125u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l16 lab=fa}
 C {lab_pin.sym} -20 400 0 0 {name=l17 lab=wb}
 C {lab_pin.sym} 20 430 0 1 {name=l18 lab=ns}
 C {lab_pin.sym} 20 400 0 1 {name=l19 lab=vss}
-T {20 units: 61 uA floor on the direct side, about 1.2 mA of direct tail at vtune 0.4 V} 70 380 0 0 0.25 0.25 {}
+T {25 units: 76 uA floor on the direct side, about 1.5 mA of direct tail at vtune 0.4 V} 70 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M18 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l20 lab=fb}
 C {lab_pin.sym} -20 600 0 0 {name=l21 lab=wb}
