@@ -108,7 +108,7 @@ blocks: all
 # short whole-circuit benches (schematic); device voltages at the three corners
 # (schematic); the 10 mV Kvco sweep at the three corners and 30 mismatch samples
 # of the tune bench at tt (extracted core); tune and startup at slow_cold on the
-# core extracted with wire resistance.
+# core extracted with wire resistance, and its small-signal loop gain.
 CROSSING_BENCHES := v2i_dc tail_dc bank_cap buffer_ac pair_cap loop startup core
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
 crossings: all
@@ -131,7 +131,7 @@ mismatch: all
 rc-run: all
 	signoff extract layout/extract_rc.toml vco_core --to build/extracted_rc --out build/signoff/extract_rc
 	cd layout && $(PYTHON_EXE) reduce_rc.py ../build/extracted_rc/vco_core.spice ../build/extracted_rc/vco_core_reduced.spice
-	signoff sim benches/blocks/extracted_rc.toml tune startup --corner slow_cold
+	signoff sim benches/blocks/extracted_rc.toml loop_gain tune startup --corner slow_cold
 
 clean:
 	rm -rf build

@@ -462,11 +462,96 @@ same places, and what is left to try is larger: the tank and source buses on Top
 contacts on both ends of each finger, and more tail current (power is 8.4 mW against 10 mW), each
 followed by a new centring. The item stays open in `signoff/pending`.
 
+## The pairs on the kit's RF model
+
+At 4.9 GHz the pairs are RF devices, so they now use the kit's `sg13_lv_rf_pmos` symbol
+(`rfmode=1`: the channel's non-quasi-static response, and gate and well resistance) in every bench,
+and the layout's `rfpmos` (above). The buffer's input pair, whose gates sit on the tank, is an RF
+device too. With the RF model on the first core's four pair devices (110/0.4 and 30/0.2 um) the
+tank does not start at all: the `loop_gain` bench gave 0.10 / 0.05 at tt, 0.16 / 0.09 at slow_cold
+and 0.06 / 0.04 at fast_hot at vtune 0.4 / 0.9 V (extracted core of commit f2c33ba). A feedback pair
+at L 0.4 um lags by more than 90 degrees at 4.9 GHz, so even its floor current adds loss.
+
+The `loop_gain` bench puts 1 A of AC current across the tank at the operating point, reads the
+tank's admittance, and takes the pairs' negative conductance at the resonance (susceptance rising
+through zero, pairs on) over the tank's loss at the same frequency (en low). It takes seconds, so
+every sizing step below was judged by it first and by the core bench's two transients second.
+
+### Sizing
+
+The sizing runs ("exploration") put new pair sizes into the extracted core of commit f2c33ba,
+scaled the bias currents through the bench's ibias, and centred the tank with an ideal capacitor
+so that each candidate was compared at the same frequency. The loss grows as the tank's frequency
+falls (the primary's series resistance over (w L)^2), so a comparison at different frequencies
+flatters the faster candidate.
+
+| candidate (feedback pair, direct pair, currents) | loop gain, worst, centred | fine range at fast_hot |
+|---|---|---|
+| 110/0.25, 30/0.13, as drawn (not centred) | 1.24 | not run |
+| 110/0.25, 60/0.13, currents x1.2 (not centred) | 1.48 | 4.24% (tt 5.09, slow_cold 6.13) |
+| 140/0.25, 60/0.13, x1.3 | 1.41 | not run |
+| 150/0.21, 60/0.13, x1.4 | 1.80 | 2.10% (tt 2.50, slow_cold 3.35) |
+| 140/0.25, 60/0.13, x1.3, direct floor x2.5 | 1.96 | 2.41% (tt 2.32) |
+| 140/0.25, 60/0.13, x1.22, direct floor x2.5, buffer 1 mA | 1.94 | 2.29% (tt 2.19) |
+| 140/0.28, 60/0.13, x1.22, direct floor x3.5 | 1.91 | 2.78% |
+| 120/0.25, 60/0.13, x1.1, direct floor x3 | 2.03 | 1.78% (tt 1.65) |
+
+Two levers raise the gain at the low end of control, where the slow feedback pair holds most of
+the current: a shorter feedback pair, and a larger floor of current in the fast direct pair. Both
+cost fine range, the floor about half as much for the same gain. Current raises both, but the
+power row (10 mW at tt, buffer included) caps it. The same 140/0.25 um design on the plain model
+gave 0.10% of range at tt against 2.19% on the RF model (exploration), so nearly all of the range
+is the feedback pair's channel delay.
+
+The design kept, on the extracted core of commit d5ff962 (capacitance only):
+
+| block | size | why |
+|---|---|---|
+| feedback pair | 140/0.25 um, 28 fingers of 5 um | y21 lags 29 to 34 degrees at 4.9 GHz (omega tau 0.55 to 0.67, tt): the lag tunes the tank |
+| direct pair | 60/0.13 um, 12 fingers | omega tau about 0.15: carries the gain at both ends of control |
+| V-to-I | every mirror on ibias at 1.22 times the pin current, direct floor 76 uA | about 6 mA of tail at trim 4, 1.5 mA of it in the direct pair at vtune 0.4 V |
+| buffer | 0.8 mA, 30/0.13 um RF input pair | pays for the tail current |
+| centring MIM | 9 um | code 8 at 4.90 GHz at tt |
+
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| loop gain, vtune 0.4 / 0.9 V | 1.84 / 2.09 | 1.83 / 2.05 | 1.88 / 2.16 | loop_gain, extracted core, capacitance only |
+| loop gain with wire resistance | 1.56 / 1.77 | 1.54 / 1.72 | 1.60 / 1.86 | loop_gain, core extracted with RC and reduced |
+| fine range | 2.57% | 3.04% | 2.39% | core |
+| frequency at vtune 0.4 / 0.9 V | 4.839 / 4.965 GHz | 4.784 / 4.931 | 4.884 / 5.002 | core |
+| power | 9.63 mW | | | power |
+| start-up | | 17.3 ns | | startup |
+| V-to-I loop phase margin | 56.8 deg | 61.4 deg | 60.4 deg | loop |
+
+The tank's loss at tt and vtune 0.4 V is 3.58 mS, of which the primary's series resistance takes
+2.74 mS, the MSB switch (on at code 8) 0.12 mS and the buffer's input 0.08 mS (the same `.ac` check
+with each of them made ideal in turn). The rest, about 0.6 mS, is spread over the off pairs, the
+other bank switches and the wiring.
+
+### Fine range out of reach
+
+The fine range (tuning_range, tuning_range_mismatch and core_fine_range, at least 4%) is not met on
+the RF model at a start-up loop gain of 1.8 within 10 mW. In steady state a current lag phi of the
+slow pair moves the frequency by about tan(phi)/(2 Q_L) and keeps only cos^2(phi) of its
+conductance, and the start-up gain at the low end of control has to come either from the slow pair
+(less lag, less range) or from current in the fast pair (more power, or less range). Three
+attempts, each recorded above:
+- Attempt 1: a shorter feedback pair (150/0.21 um) with 1.4 times the currents: gain 1.80 centred,
+  range 2.10% at fast_hot, and power over 10 mW (exploration).
+- Attempt 2: the feedback pair at 0.25 um with 1.2 times the currents: range 4.24% at fast_hot,
+  but gain 1.48 before centring and about 1.3 after (exploration).
+- Attempt 3: the feedback pair at 0.25 um with the gain carried by a floor of current in the direct
+  pair, drawn and extracted: gain 1.72 and range 3.20% at fast_hot with a 60 uA floor and 1.15
+  times the currents (8.89 mW), then gain 1.83 and range 2.39% with a 76 uA floor and 1.22 times
+  the currents (9.63 mW). The latter is kept.
+The best figure at a loop gain of at least 1.8 is 2.39% at fast_hot. The rows stay in
+`signoff/pending`.
+
 ## The pairs as rfpmos
 
-Both pairs are now drawn with the kit's rfpmos PCell, at the provisional sizes of the pair sizing:
-the feedback pair at 110/0.25 um (22 fingers of 5 um) and the direct pair at 60/0.13 um (12
-fingers). Each device is two units, one on each side of the axis, and the sizes sit in one table,
+Both pairs are drawn with the kit's rfpmos PCell. They were first drawn at 110/0.25 um (22
+fingers of 5 um) for the feedback pair and 60/0.13 um (12 fingers) for the direct pair, and the
+feedback pair then went to 140/0.25 um (28 fingers) with a one-line change. Each device is two units, one on each side of the axis, and the sizes sit in one table,
 `PAIRS` in `layout/vco_core.py`. The row keeps the old places: direct pair in the middle, feedback
 units outside it, tank buses above on TopMetal1 and source buses on Metal5.
 
@@ -522,9 +607,10 @@ The Metal2 sides and foot of the gate ring add about 0.8 fF of drain-to-gate cou
 unit (measured with the straps at 0.24 um). They were kept so that the far end of every finger is
 fed through Metal2 as well as through the kit's Metal1 ring.
 
-Each tank node now carries 161 and 179 fF of wiring (110 and 127 fF with the plain pairs), so code
-8 will sit lower than before, and the band is to be centred again from an extracted run at the final
-pair sizes. The resistance-extracted run (`make rc-run`) has not been repeated on these pairs.
+At 110/0.25 um each tank node carried 161 and 179 fF of wiring (110 and 127 fF with the plain
+pairs). Code 8 was centred again at the final sizes from the extracted core bench, with the
+centring MIM at 9 um (The pairs on the kit's RF model). Of `make rc-run` on these pairs only the
+loop gain has been run so far (same section).
 
 ## Fine Kvco sweep
 
