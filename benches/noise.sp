@@ -1,32 +1,36 @@
-* kaogmtank phase-noise estimate: Leeson from .noise and the loaded tank Q
+* kaogmtank phase-noise estimate: Leeson tank term and the tuning path's FM term
 .include spice/transformer.spice
 .include spice/vco_core.spice
 .include spice/v2i.spice
 .include spice/kaogmtank_vco.spice
 
 * SUPPLY AND BIAS
+* The pin resistors and the bias source's resistance stand for the synthesizer
+* and the reference, whose noise is not the macro's, so they are noiseless.
+* Rtune alone would add 4 nV/rtHz at vtune, near the whole FM budget.
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
-Rbias_source vdd ibias 10meg
+Rbias_source vdd ibias 10meg noisy=0
 
-* PINS: trim 4, bank 8; vtune moved between runs
-* vtune and en move between runs through alterparam and reset, so that each
-* run starts from its own operating point.
-.param vtune_level=0.65 en_on=1
+* PINS: trim 4, bank 8
+* vtune, en and the start swing move between runs through alterparam and reset,
+* so that each run starts from its own operating point. vtune carries an AC
+* value only in the tuning-path noise run, which needs one for its input.
+.param vtune_level=0.65 en_on=1 start_swing=1m tune_ac=0
 Ven en_drive 0 {vdd * en_on}
-Ren en_drive en 1k
-Vtune_source vtune_drive 0 {vtune_level}
-Rtune vtune_drive vtune 1k
+Ren en_drive en 1k noisy=0
+Vtune_source vtune_drive 0 dc {vtune_level} ac {tune_ac}
+Rtune vtune_drive vtune 1k noisy=0
 Vref_source vref_drive 0 0.65
-Rref vref_drive vref 1k
+Rref vref_drive vref 1k noisy=0
 Vhigh high 0 {vdd}
-Rtrim2 high trim2 1k
-Rtrim1 0 trim1 1k
-Rtrim0 0 trim0 1k
-Rbank3 high bank3 1k
-Rbank2 0 bank2 1k
-Rbank1 0 bank1 1k
-Rbank0 0 bank0 1k
+Rtrim2 high trim2 1k noisy=0
+Rtrim1 0 trim1 1k noisy=0
+Rtrim0 0 trim0 1k noisy=0
+Rbank3 high bank3 1k noisy=0
+Rbank2 0 bank2 1k noisy=0
+Rbank1 0 bank1 1k noisy=0
+Rbank0 0 bank0 1k noisy=0
 
 Xdut vdd 0 ibias en vtune vref trim0 trim1 trim2 bank0 bank1 bank2 bank3 out_p out_n kaogmtank_vco
 XCload_p out_p 0 cap_cmim w=8.165u l=8.165u
@@ -37,7 +41,7 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 * transfer; it carries no DC and no transient signal.
 Iprobe xdut.tank_n xdut.tank_p dc 0 ac 1
 
-.ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
+.ic v(xdut.tank_p)={start_swing / 2} v(xdut.tank_n)={-start_swing / 2}
 .tran 1p 40n 0 2p
 
 .control
@@ -45,6 +49,10 @@ Iprobe xdut.tank_n xdut.tank_p dc 0 ac 1
 run
 let vtank = v(xdut.tank_p) - v(xdut.tank_n)
 let supply = -i(vdd)
+meas tran mid_pp pp vtank from=25n to=40n
+if mid_pp < 0.4
+  echo "noise: the tank swings $&mid_pp Vpp at mid-scale, under 0.4 Vpp, so it is not oscillating"
+end
 meas tran first when vtank=0 rise=100
 meas tran last when vtank=0 rise=150
 let f0_hz = 50 / (last - first)
@@ -54,27 +62,103 @@ let amplitude = (tank_high - tank_low) / 2
 meas tran supply_avg avg supply from=25n to=40n
 * Ibias is drawn from vdd, so i(vdd) already carries it
 let power_mw = @vdd[dc] * supply_avg * 1e3
+let short_stop = 82 / f0_hz
 set f0_value = "$&f0_hz"
 set amplitude_value = "$&amplitude"
 set power_value = "$&power_mw"
+set short_stop_value = "$&short_stop"
 
-* FINE RANGE FROM TWO SHORT RUNS AT THE ENDS OF THE CONTROL RANGE
-alterparam vtune_level = 0.4
-reset
-run
-let vtank = v(xdut.tank_p) - v(xdut.tank_n)
-meas tran first_low when vtank=0 rise=100
-meas tran last_low when vtank=0 rise=150
-let f_low = 50 / (last_low - first_low)
-set f_low_value = "$&f_low"
-alterparam vtune_level = 0.9
-reset
-run
-let vtank = v(xdut.tank_p) - v(xdut.tank_n)
-meas tran first_high when vtank=0 rise=100
-meas tran last_high when vtank=0 rise=150
-let f_high = 50 / (last_high - first_high)
-let range_pct = 200 * abs(f_high - $f_low_value) / (f_high + $f_low_value)
+* TUNING CURVE FROM SHORT RUNS
+* Each point starts from a 0.5 V differential swing and is timed over cycles 25
+* to 75. Five points span the control range, then a 10 mV pair sits where a
+* parabola through the steepest secant and its neighbours peaks. Timed over
+* cycles 100 to 150 instead, the pair's slope moved by 0.1%, but the 0.9 V point
+* had not settled and the range read 0.04 points low (extracted core, tt).
+* Figures are kept in a plot of their own, since each run makes a new one.
+setplot new
+set curve = $curplot
+let point = vector(7)
+let vtune = 0 * point
+let frequency = 0 * point
+let swing = 0 * point
+let fine = 0 * point
+let index = 0
+alterparam start_swing = 0.5
+
+foreach level 0.4 0.525 0.65 0.775 0.9
+  alterparam vtune_level = $level
+  reset
+  tran 1p $short_stop_value 0 2p
+  let vtank = v(xdut.tank_p) - v(xdut.tank_n)
+  meas tran cycle_first when vtank=0 rise=25
+  meas tran cycle_last when vtank=0 rise=75
+  meas tran window_pp pp vtank from=$&cycle_first to=$&cycle_last
+  let {$curve}.vtune[{$curve}.index] = $level
+  let {$curve}.frequency[{$curve}.index] = 50 / (cycle_last - cycle_first)
+  let {$curve}.swing[{$curve}.index] = window_pp
+  let {$curve}.index = {$curve}.index + 1
+end
+
+setplot $curve
+let slope = (frequency[1,4] - frequency[0,3]) / (vtune[1,4] - vtune[0,3])
+let middle = (vtune[1,4] + vtune[0,3]) / 2
+let steepest = 0
+let step = 1
+while step < 4
+  if slope[step] > slope[steepest]
+    let steepest = step
+  end
+  let step = step + 1
+end
+let around = steepest
+if around < 1
+  let around = 1
+end
+if around > 2
+  let around = 2
+end
+let bend = slope[around - 1] - 2 * slope[around] + slope[around + 1]
+let centre = middle[steepest]
+if bend < 0
+  let centre = middle[around] + 0.0625 * (slope[around - 1] - slope[around + 1]) / bend
+end
+if centre < middle[steepest] - 0.0625
+  let centre = middle[steepest] - 0.0625
+end
+if centre > middle[steepest] + 0.0625
+  let centre = middle[steepest] + 0.0625
+end
+if centre < 0.405
+  let centre = 0.405
+end
+if centre > 0.895
+  let centre = 0.895
+end
+let fine_low = centre - 0.005
+let fine_high = centre + 0.005
+set centre_value = "$&centre"
+set fine_levels = ( "$&fine_low" "$&fine_high" )
+
+foreach level $fine_levels
+  alterparam vtune_level = $level
+  reset
+  tran 1p $short_stop_value 0 2p
+  let vtank = v(xdut.tank_p) - v(xdut.tank_n)
+  meas tran cycle_first when vtank=0 rise=25
+  meas tran cycle_last when vtank=0 rise=75
+  meas tran window_pp pp vtank from=$&cycle_first to=$&cycle_last
+  let {$curve}.vtune[{$curve}.index] = $level
+  let {$curve}.frequency[{$curve}.index] = 50 / (cycle_last - cycle_first)
+  let {$curve}.swing[{$curve}.index] = window_pp
+  let {$curve}.fine[{$curve}.index] = 1
+  let {$curve}.index = {$curve}.index + 1
+end
+
+setplot $curve
+set wr_singlescale
+set wr_vecnames
+wrdata kvco_points.dat vtune frequency swing fine
+let range_pct = 200 * abs(frequency[4] - frequency[0]) / (frequency[4] + frequency[0])
 set range_value = "$&range_pct"
 
 * LOADED TANK Q, PAIRS OFF
@@ -103,15 +187,32 @@ let noise_factor = onoise_spectrum^2 / tank_noise
 * SIGNAL POWER IN THE LOADED TANK: Rp = Q w L across the whole primary
 let rp = $q_value * 2 * pi * $f0_value * 1.18e-9
 let signal_w = $amplitude_value^2 / 2 / rp
+set noise_factor_value = "$&noise_factor"
+set signal_value = "$&signal_w"
 
-echo "noise_factor = $&noise_factor" > noise_values.txt
-echo "signal_w = $&signal_w" >> noise_values.txt
+* TUNING-PATH NOISE REFERRED TO VTUNE, AT THE FINE PAIR
+* The output is the difference of the two tail nets, which carries the split:
+* each side's mirror noise reaches it, and vtune moves both sides apart. The
+* kit's poly resistors make thermal noise here (rppd gives 4kTR, no flicker).
+alterparam vtune_level = $centre_value
+alterparam tune_ac = 1
+reset
+noise v(xdut.xcore.tail_direct, xdut.tail_feedback) vtune_source lin 1 1e6 1e6 1
+let vn_vtune = inoise_spectrum
+let gain = onoise_spectrum / inoise_spectrum
+let vn_degeneration = sqrt(onoise_n.xdut.xv2i.xpair.xr1.nr1^2 + onoise_n.xdut.xv2i.xpair.xr2.nr1^2) / gain
+
+echo "noise_factor = $noise_factor_value" > noise_values.txt
+echo "signal_w = $signal_value" >> noise_values.txt
 echo "f0_hz = $f0_value" >> noise_values.txt
 echo "q = $q_value" >> noise_values.txt
 echo "power_mw = $power_value" >> noise_values.txt
 echo "range_pct = $range_value" >> noise_values.txt
+echo "vn_vtune = $&vn_vtune" >> noise_values.txt
+echo "vn_vtune_at = $centre_value" >> noise_values.txt
+echo "vn_degeneration = $&vn_degeneration" >> noise_values.txt
 echo "q_loaded = $q_value"
-echo "noise_factor = $&noise_factor"
+echo "noise_factor = $noise_factor_value"
 echo "amplitude_v = $amplitude_value"
 .endc
 .end

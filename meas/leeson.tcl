@@ -1,7 +1,10 @@
-# Leeson estimate of phase noise, and the figures of merit built on it.
+# Leeson estimate of phase noise, the tuning path's FM term, and the figures of merit built on them.
+
+source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval leeson {
     variable boltzmann 1.380649e-23
+    variable least_swing_vpp 0.4
 }
 
 # L = 10 log[(2FkT/Psig)(1 + (f0/(2 Q df))^2)]
@@ -17,6 +20,85 @@ proc leeson::phase_noise {noise_factor signal_w f0_hz q offset_hz temperature_c}
     set kelvin [expr {$temperature_c + 273.15}]
     set resonator [expr {1.0 + pow($f0_hz / (2.0 * $q * $offset_hz), 2)}]
     return [expr {10.0 * log10(2.0 * $noise_factor * $boltzmann * $kelvin / $signal_w * $resonator)}]
+}
+
+# FM TERM OF THE TUNING PATH
+# L_FM = 10 log[(Kvco v_n)^2 / (2 df^2)], Kvco in Hz/V and v_n in V/rtHz
+proc leeson::fm_noise {kvco_hz_per_v noise_v offset_hz} {
+    foreach {name value} [list kvco $kvco_hz_per_v noise $noise_v offset_hz $offset_hz] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "leeson: $name must be a positive number, not '$value'"
+        }
+    }
+    return [expr {10.0 * log10(pow($kvco_hz_per_v * $noise_v, 2) / (2.0 * pow($offset_hz, 2)))}]
+}
+
+# Terms in dBc/Hz added in power
+proc leeson::power_sum {args} {
+    if {[llength $args] == 0} {
+        error "leeson: no terms to add"
+    }
+    set total 0.0
+    foreach term $args {
+        if {![string is double -strict $term]} {
+            error "leeson: term '$term' is not a number"
+        }
+        set total [expr {$total + pow(10.0, $term / 10.0)}]
+    }
+    return [expr {10.0 * log10($total)}]
+}
+
+# LARGEST LOCAL KVCO
+# Slopes between neighbouring coarse points and across the fine pair (column
+# fine = 1), from a table with columns vtune, frequency, swing and fine. Every
+# point must swing at least the specification's least swing, since a tank that
+# rings down still crosses zero. Returns the steepest magnitude in Hz/V and the
+# two control voltages that bound it.
+proc leeson::kvco_peak {columns} {
+    variable least_swing_vpp
+    set coarse {}
+    set fine {}
+    foreach vtune [waveform::column $columns vtune] frequency [waveform::column $columns frequency] \
+        swing [waveform::column $columns swing] flag [waveform::column $columns fine] {
+        if {$swing < $least_swing_vpp} {
+            error "leeson: the point at vtune [format %.4f $vtune] V swings [format %.3g $swing] Vpp, under $least_swing_vpp Vpp, so it is not oscillating"
+        }
+        if {$frequency <= 0.0} {
+            error "leeson: the point at vtune [format %.4f $vtune] V has no frequency"
+        }
+        if {$flag != 0} {
+            lappend fine [list $vtune $frequency]
+        } else {
+            lappend coarse [list $vtune $frequency]
+        }
+    }
+    if {[llength $coarse] < 2} {
+        error "leeson: [llength $coarse] coarse points, fewer than 2"
+    }
+    if {[llength $fine] != 2} {
+        error "leeson: [llength $fine] fine points, not a pair"
+    }
+
+    set pairs {}
+    set coarse [lsort -real -index 0 $coarse]
+    foreach low [lrange $coarse 0 end-1] high [lrange $coarse 1 end] {
+        lappend pairs $low $high
+    }
+    lappend pairs {*}[lsort -real -index 0 $fine]
+
+    set peak {}
+    foreach {low high} $pairs {
+        lassign $low v_low f_low
+        lassign $high v_high f_high
+        if {$v_high - $v_low < 1e-6} {
+            error "leeson: two points at vtune [format %.4f $v_low] V"
+        }
+        set kvco [expr {abs($f_high - $f_low) / ($v_high - $v_low)}]
+        if {$peak eq {} || $kvco > [dict get $peak kvco]} {
+            set peak [dict create kvco $kvco vtune_low $v_low vtune_high $v_high]
+        }
+    }
+    return $peak
 }
 
 # FoM = L - 20 log(f0/df) + 10 log(P/1 mW)
@@ -52,31 +134,47 @@ proc leeson::read_values {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: leeson.tcl VALUES"
+    if {[llength $argv] != 2} {
+        puts stderr "usage: leeson.tcl VALUES POINTS"
         exit 2
     }
-    set path [lindex $argv 0]
-    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
-        set path [file join $env(SIGNOFF_DIR) $path]
+    set paths {}
+    foreach path $argv {
+        if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
+            set path [file join $env(SIGNOFF_DIR) $path]
+        }
+        lappend paths $path
     }
-    set values [leeson::read_values $path]
+    lassign $paths values_path points_path
+    set values [leeson::read_values $values_path]
     if {![dict exists $values temperature_c] && [info exists env(SIGNOFF_TEMP)]} {
         dict set values temperature_c $env(SIGNOFF_TEMP)
     }
-    foreach name {noise_factor signal_w f0_hz q temperature_c power_mw range_pct} {
+    foreach name {noise_factor signal_w f0_hz q temperature_c power_mw range_pct vn_vtune} {
         if {![dict exists $values $name]} {
-            puts stderr "leeson: $path has no $name"
+            puts stderr "leeson: $values_path has no $name"
             exit 1
         }
     }
+    set peak [leeson::kvco_peak [waveform::read_table $points_path]]
     dict with values {
-        set pn [leeson::phase_noise $noise_factor $signal_w $f0_hz $q 1e6 $temperature_c]
+        set tank [leeson::phase_noise $noise_factor $signal_w $f0_hz $q 1e6 $temperature_c]
+        set fm [leeson::fm_noise [dict get $peak kvco] $vn_vtune 1e6]
+        set pn [leeson::power_sum $tank $fm]
         set figure [leeson::fom $pn $f0_hz 1e6 $power_mw]
         set figure_t [leeson::fom_t $figure $range_pct]
     }
-    puts "estimate: Leeson from .noise and the loaded tank Q, not a periodic noise analysis"
+    puts "estimate: Leeson tank term from .noise and the loaded tank Q, plus the FM term of the tuning path, not a periodic noise analysis"
+    puts [format "pn_tank_dbc = %.2f" $tank]
+    puts [format "pn_fm_dbc = %.2f" $fm]
     puts [format "pn_1mhz_dbc = %.2f" $pn]
+    puts [format "vn_vtune_nv = %.3f" [expr {[dict get $values vn_vtune] * 1e9}]]
+    if {[dict exists $values vn_degeneration]} {
+        puts [format "vn_degeneration_nv = %.3f" [expr {[dict get $values vn_degeneration] * 1e9}]]
+    }
+    puts [format "kvco_peak_mhz_per_v = %.1f" [expr {[dict get $peak kvco] / 1e6}]]
+    puts [format "kvco_peak_from_v = %.4f" [dict get $peak vtune_low]]
+    puts [format "kvco_peak_to_v = %.4f" [dict get $peak vtune_high]]
     puts [format "fom_db = %.2f" $figure]
     puts [format "fomt_db = %.2f" $figure_t]
 }

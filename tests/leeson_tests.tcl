@@ -24,9 +24,72 @@ check leeson_garbled_values {
 
 check leeson_missing_value {
     set script [file join $root meas leeson.tcl]
-    set values [file join $root tests cases leeson_missing_q.txt]
-    if {![catch {exec [info nameofexecutable] $script $values} message]} {
-        error "no error for a file without q"
+    set points [file join $root tests cases kvco_points.dat]
+    foreach {case name} {leeson_missing_q.txt q leeson_missing_vn.txt vn_vtune} {
+        set values [file join $root tests cases $case]
+        if {![catch {exec [info nameofexecutable] $script $values $points} message]} {
+            error "no error for a file without $name"
+        }
+        if {![string match "*has no $name*" $message]} {error "wrong error '$message'"}
     }
-    if {![string match "*has no q*" $message]} {error "wrong error '$message'"}
+}
+
+# FM TERM
+check fm_known_answer {
+    # 600 MHz/V x 29 nV/rtHz = 17.4 Hz/rtHz; 17.4^2 / (2 x 1e12) = 1.5138e-10
+    set term [leeson::fm_noise 600e6 29e-9 1e6]
+    near $term [expr {10.0 * log10(17.4 * 17.4 / 2e12)}] 1e-9 "formula"
+    near $term -98.20 0.01 "figure"
+}
+
+check fm_rejects_bad_input {
+    fails {leeson::fm_noise 600e6 0 1e6} "*noise must be a positive*" "zero noise"
+    fails {leeson::fm_noise abc 29e-9 1e6} "*kvco must be a positive*" "garbled Kvco"
+}
+
+check power_sum_known_answer {
+    near [leeson::power_sum -110 -110] -106.990 0.001 "equal terms"
+    near [leeson::power_sum -120.0 -95.0] -94.986 0.001 "unequal terms"
+    near [leeson::power_sum -114.5] -114.5 1e-9 "one term"
+    fails {leeson::power_sum -110 x} "*not a number*" "garbled term"
+}
+
+check kvco_peak_fine_pair {
+    # coarse secants 800, 640, 480, 400 MHz/V; fine pair 8.5 MHz over 10 mV
+    set peak [leeson::kvco_peak [waveform::read_table [file join $root tests cases kvco_points.dat]]]
+    near [dict get $peak kvco] 850e6 1e3 "peak"
+    near [dict get $peak vtune_low] 0.495 1e-9 "lower end"
+    near [dict get $peak vtune_high] 0.505 1e-9 "upper end"
+}
+
+check kvco_peak_rejects_ringing {
+    fails {leeson::kvco_peak [waveform::read_table [file join $root tests cases kvco_ringing.dat]]} \
+        "*not oscillating*" "ringing point"
+}
+
+check kvco_peak_garbled {
+    fails {waveform::read_table [file join $root tests cases kvco_garbled.dat]} "*where a number belongs*" "garbled frequency"
+}
+
+check kvco_peak_needs_pair {
+    set columns [waveform::read_table [file join $root tests cases kvco_points.dat]]
+    dict set columns fine [lreplace [dict get $columns fine] end end 0]
+    fails {leeson::kvco_peak $columns} "*1 fine points*" "one fine point"
+}
+
+check leeson_script_figures {
+    set script [file join $root meas leeson.tcl]
+    set output [exec [info nameofexecutable] $script \
+        [file join $root tests cases leeson_values.txt] [file join $root tests cases kvco_points.dat]]
+    set figures [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    # tank -120.02, FM at 850 MHz/V and 29 nV/rtHz -95.17, sum -95.16
+    near [dict get $figures pn_tank_dbc] -120.02 0.01 "tank term"
+    near [dict get $figures pn_fm_dbc] -95.17 0.01 "FM term"
+    near [dict get $figures pn_1mhz_dbc] -95.16 0.01 "sum"
+    near [dict get $figures kvco_peak_mhz_per_v] 850.0 0.1 "Kvco"
+    near [dict get $figures vn_vtune_nv] 29.0 0.001 "noise"
+    near [dict get $figures fomt_db] -155.72 0.01 "FoM_T from the sum"
 }
