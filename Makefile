@@ -105,18 +105,20 @@ blocks: all
 
 # RUNS OUTSIDE CI, RECORDED IN doc/design_notes.md
 # Crossings of the specification's ranges, each block's shortest bench and the
-# short whole-circuit benches (schematic); device voltages at the three corners
-# (schematic); the 10 mV Kvco sweep at the three corners and 30 mismatch samples
-# of the tune bench at tt (extracted core); tune and startup at slow_cold on the
-# core extracted with wire resistance.
+# short whole-circuit benches (schematic); device voltages and bias headroom at
+# the three corners, at trim 7 and at ff -40 C (schematic); the 10 mV Kvco sweep
+# at the three corners and 30 mismatch samples of the tune bench at tt
+# (extracted core); tune and startup at slow_cold on the core extracted with
+# wire resistance.
 CROSSING_BENCHES := v2i_dc tail_dc bank_cap buffer_ac pair_cap loop startup core
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
 crossings: all
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; done; done
 
+VOLTAGE_CORNERS := $(BLOCK_CORNERS) slow_cold_trim7 fast_hot_trim7 fast_cold fast_cold_trim7
 device-voltages: all
-	@for corner in $(BLOCK_CORNERS); do \
+	@for corner in $(VOLTAGE_CORNERS); do \
 	  signoff sim benches/blocks/blocks.toml device_voltages --corner $$corner || exit 1; done
 
 fine-sweep: all

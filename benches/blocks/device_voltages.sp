@@ -1,4 +1,4 @@
-* kaogmtank peak device voltages on the tank, plate and tail nets, vtune at both ends
+* kaogmtank device voltages: peaks on the tank, plate and tail nets, and bias-device saturation margins, vtune at both ends
 .include spice/transformer.spice
 .include spice/vco_core.spice
 .include spice/v2i.spice
@@ -9,8 +9,9 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
 Rbias_source vdd ibias 10meg
 
-* PINS: en high, trim 4, bank 8, vtune moved between runs
-.param vtune_level=0.4
+* PINS: en high, bank 8, trim code 4 unless the corner sets trim_code, vtune
+* moved between runs
+.param vtune_level=0.4 trim_code=4
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 Vtune_source vtune_drive 0 {vtune_level}
@@ -18,9 +19,12 @@ Rtune vtune_drive vtune 1k
 Vref_source vref_drive 0 0.65
 Rref vref_drive vref 1k
 Vhigh high 0 {vdd}
-Rtrim2 high trim2 1k
-Rtrim1 0 trim1 1k
-Rtrim0 0 trim0 1k
+Vtrim2 trim2_drive 0 {vdd * floor(trim_code / 4)}
+Rtrim2 trim2_drive trim2 1k
+Vtrim1 trim1_drive 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+Rtrim1 trim1_drive trim1 1k
+Vtrim0 trim0_drive 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+Rtrim0 trim0_drive trim0 1k
 Rbank3 high bank3 1k
 Rbank2 0 bank2 1k
 Rbank1 0 bank1 1k
@@ -34,10 +38,34 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 .tran 1p 40n 0 2p
 
 .control
+* BIAS DEVICES
+* Every tail, mirror and V-to-I device that carries bias current; the enable
+* and trim switches are left out, since they are meant to be in triode. The
+* margin is the model's own vsat = Vds - Vdsat (PSP vdss), between its internal
+* drain and source.
+set devices = ( n.xdut.xcore.xtail.xm1.nsg13_lv_pmos n.xdut.xcore.xtail.xm2.nsg13_lv_pmos n.xdut.xcore.xtail.xm3.nsg13_lv_pmos n.xdut.xcore.xtail.xm4.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xcore.xtail.xm5.nsg13_lv_pmos n.xdut.xcore.xtail.xm6.nsg13_lv_pmos n.xdut.xcore.xtail.xm7.nsg13_lv_pmos n.xdut.xcore.xtail.xm8.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xcore.xtail.xm9.nsg13_lv_pmos n.xdut.xcore.xtail.xm10.nsg13_lv_pmos n.xdut.xcore.xtail.xm11.nsg13_lv_pmos n.xdut.xcore.xtail.xm12.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xcore.xtail.xm13.nsg13_lv_pmos n.xdut.xcore.xtail.xm14.nsg13_lv_pmos n.xdut.xcore.xtail.xm15.nsg13_lv_pmos n.xdut.xcore.xtail.xm16.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xcore.xtail.xm17.nsg13_lv_pmos n.xdut.xcore.xtail.xm18.nsg13_lv_pmos n.xdut.xcore.xtail.xm19.nsg13_lv_pmos n.xdut.xcore.xtail.xm20.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xcore.xtail.xm23.nsg13_lv_pmos n.xdut.xv2i.xpair.xm1.nsg13_lv_nmos n.xdut.xv2i.xpair.xm5.nsg13_lv_nmos n.xdut.xv2i.xpair.xm6.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xv2i.xpair.xm8.nsg13_lv_pmos n.xdut.xv2i.xpair.xm9.nsg13_lv_nmos n.xdut.xv2i.xpair.xm11.nsg13_lv_nmos n.xdut.xv2i.xpair.xm12.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xv2i.xpair.xm15.nsg13_lv_nmos n.xdut.xv2i.xpair.xm17.nsg13_lv_nmos n.xdut.xv2i.xpair.xm20.nsg13_lv_nmos n.xdut.xv2i.xpair.xm21.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xv2i.xsink.xm10.nsg13_lv_nmos n.xdut.xv2i.xsink.xm19.nsg13_lv_nmos n.xdut.xv2i.xsink.xm16.nsg13_lv_nmos n.xdut.xv2i.xsink.xm18.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xbuffer.xmref.nsg13_lv_nmos n.xdut.xbuffer.xmdio.nsg13_lv_pmos n.xdut.xbuffer.xmtail.nsg13_lv_pmos )
+echo "* device vtune margin_v least_margin_v vdsat_v ids_a" > headroom.txt
+echo "* name vtune peak_v" > peaks.txt
+
 foreach level 0.4 0.9
   alterparam vtune_level = $level
   reset
   echo vtune_level = $level
+
+  * reset drops the saves, so they follow it
+  save all
+  foreach path $devices
+    save @{$path}[vsat] @{$path}[vdss] @{$path}[ids]
+  end
   run
 
   * FEEDBACK PAIR (d, g, s)
@@ -78,7 +106,7 @@ foreach level 0.4 0.9
   let cascode_direct_vgd = abs(v(xdut.xcore.xtail.vc) - v(xdut.xcore.tail_direct))
   let cascode_direct_vds = abs(v(xdut.xcore.tail_direct) - v(xdut.xcore.xtail.sb_16))
 
-  * TRIM CASCODES, on or off with their bits (trim 4: t2 on, t0 and t1 off)
+  * TRIM CASCODES, on or off with their bits
   let trim_feedback_t0_vgs = abs(v(xdut.xcore.xtail.vc1) - v(xdut.xcore.xtail.sa_t0))
   let trim_feedback_t0_vgd = abs(v(xdut.xcore.xtail.vc1) - v(xdut.tail_feedback))
   let trim_feedback_t0_vds = abs(v(xdut.tail_feedback) - v(xdut.xcore.xtail.sa_t0))
@@ -109,9 +137,19 @@ foreach level 0.4 0.9
   foreach name feedback_m1_vgs feedback_m1_vgd feedback_m1_vds feedback_m2_vgs feedback_m2_vgd feedback_m2_vds direct_m1_vgs direct_m1_vgd direct_m1_vds direct_m2_vgs direct_m2_vgd direct_m2_vds switch_bit0_vgd switch_bit0_vgs switch_bit0_vds switch_bit1_vgd switch_bit1_vgs switch_bit1_vds switch_bit2_vgd switch_bit2_vgs switch_bit2_vds switch_bit3_vgd switch_bit3_vgs switch_bit3_vds cascode_feedback_vgs cascode_feedback_vgd cascode_feedback_vds cascode_direct_vgs cascode_direct_vgd cascode_direct_vds trim_feedback_t0_vgs trim_feedback_t0_vgd trim_feedback_t0_vds trim_feedback_t1_vgs trim_feedback_t1_vgd trim_feedback_t1_vds trim_feedback_t2_vgs trim_feedback_t2_vgd trim_feedback_t2_vds trim_direct_t0_vgs trim_direct_t0_vgd trim_direct_t0_vds trim_direct_t1_vgs trim_direct_t1_vgd trim_direct_t1_vds trim_direct_t2_vgs trim_direct_t2_vgd trim_direct_t2_vds buffer_inp_vgs buffer_inp_vgd buffer_inp_vds buffer_inn_vgs buffer_inn_vgd buffer_inn_vds
     meas tran peak max $name from=25n to=40n
     echo $name = $&peak
+    echo "$name $level $&peak" >> peaks.txt
   end
   meas tran tank_low min v(xdut.tank_p) from=25n to=40n
   echo tank_low = $&tank_low
+
+  * SATURATION MARGINS, mean and least over the same window
+  foreach path $devices
+    meas tran margin avg @{$path}[vsat] from=25n to=40n
+    meas tran least min @{$path}[vsat] from=25n to=40n
+    meas tran vdsat avg @{$path}[vdss] from=25n to=40n
+    meas tran current avg @{$path}[ids] from=25n to=40n
+    echo "$path $level $&margin $&least $&vdsat $&current" >> headroom.txt
+  end
 end
 .endc
 .end

@@ -1,0 +1,147 @@
+# Saturation margins of the bias devices and peak voltages of the pairs and bank switches.
+
+namespace eval headroom {
+    variable least_current_a 1e-6
+    variable aim_v 0.05
+    variable rating_v 1.6
+}
+
+# READ
+# Rows of whitespace-separated fields, the first a name and the rest numbers;
+# lines starting with * are headers.
+proc headroom::read_rows {path fields} {
+    if {![file readable $path]} {
+        error "headroom: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set rows {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $fields} {
+            error "headroom: $path line $number has [llength $values] fields, not $fields"
+        }
+        foreach value [lrange $values 1 end] {
+            if {![string is double -strict $value]} {
+                error "headroom: $path line $number has '$value' where a number belongs"
+            }
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] == 0} {
+        error "headroom: $path holds no rows"
+    }
+    return $rows
+}
+
+# n.xdut.xcore.xtail.xm14.nsg13_lv_pmos -> tail_source/M14
+proc headroom::device_name {path} {
+    set blocks {xcore.xtail tail_source xv2i.xpair v2i_pair xv2i.xsink v2i_sink xbuffer out_buffer}
+    if {![regexp {^n\.xdut\.(.+)\.x(m\w+)\.nsg13_lv_[np]mos$} $path -> block device]} {
+        error "headroom: '$path' is not a device of the macro"
+    }
+    if {![dict exists $blocks $block]} {
+        error "headroom: '$path' lies in no known block"
+    }
+    return "[dict get $blocks $block]/[string toupper $device]"
+}
+
+# MARGINS
+# Rows of headroom.txt: path, vtune, mean margin, least margin, mean Vdsat and
+# mean drain current. A device under 1 uA is off (a trim unit whose bit is
+# clear) and is left out of the least. Returns the rows that count, each a dict,
+# and the least of them.
+proc headroom::margins {rows} {
+    variable least_current_a
+    set counted {}
+    set least {}
+    foreach row $rows {
+        lassign $row path vtune margin instant vdsat current
+        set entry [dict create device [device_name $path] vtune $vtune margin $margin \
+            instant $instant vdsat $vdsat current [expr {abs($current)}]]
+        if {abs($current) < $least_current_a} {
+            dict set entry off 1
+        } else {
+            dict set entry off 0
+            if {$least eq {} || $margin < [dict get $least margin]} {
+                set least $entry
+            }
+        }
+        lappend counted $entry
+    }
+    if {$least eq {}} {
+        error "headroom: every device is off"
+    }
+    return [list $counted $least]
+}
+
+# PEAK VOLTAGES
+# Rows of peaks.txt: name, vtune, peak. Only the pairs and the bank switches
+# are held to the rating here.
+proc headroom::rating_peak {rows} {
+    set peak {}
+    foreach row $rows {
+        lassign $row name vtune value
+        if {![regexp {^(feedback_m|direct_m|switch_bit)} $name]} continue
+        if {$peak eq {} || $value > [dict get $peak value]} {
+            set peak [dict create name $name vtune $vtune value $value]
+        }
+    }
+    if {$peak eq {}} {
+        error "headroom: no pair or bank-switch voltage"
+    }
+    return $peak
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: headroom.tcl MARGINS PEAKS"
+        exit 2
+    }
+    set paths {}
+    foreach path $argv {
+        if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
+            set path [file join $env(SIGNOFF_DIR) $path]
+        }
+        lappend paths $path
+    }
+    lassign $paths margin_path peak_path
+    lassign [headroom::margins [headroom::read_rows $margin_path 6]] entries least
+    set peak [headroom::rating_peak [headroom::read_rows $peak_path 3]]
+
+    # TABLE
+    puts [format "%-18s %6s %10s %10s %10s %10s" device vtune margin_mv least_mv vdsat_mv ids_ua]
+    set under 0
+    foreach entry $entries {
+        dict with entry {
+            if {$off} {
+                puts [format "%-18s %6.3f %10s" $device $vtune off]
+                continue
+            }
+            set flag [expr {$margin < $headroom::aim_v ? "  under 50 mV" : ""}]
+            if {$margin < $headroom::aim_v} {incr under}
+            puts [format "%-18s %6.3f %10.1f %10.1f %10.1f %10.1f%s" $device $vtune \
+                [expr {$margin * 1e3}] [expr {$instant * 1e3}] [expr {$vdsat * 1e3}] [expr {$current * 1e6}] $flag]
+        }
+    }
+
+    # FIGURES
+    set instant_least [lindex [lsort -real [lmap entry $entries {
+        if {[dict get $entry off]} continue
+        dict get $entry instant
+    }]] 0]
+    puts [format "headroom_min_mv = %.1f" [expr {[dict get $least margin] * 1e3}]]
+    puts [format "headroom_min_at: %s, vtune %.2f V" [dict get $least device] [dict get $least vtune]]
+    puts [format "headroom_instant_min_mv = %.1f" [expr {$instant_least * 1e3}]]
+    puts "headroom_under_50mv = $under"
+    puts [format "rating_peak_v = %.3f" [dict get $peak value]]
+    puts [format "rating_peak_at: %s, vtune %.2f V, against %.1f V in the model cards" \
+        [dict get $peak name] [dict get $peak vtune] $headroom::rating_v]
+    puts [format "rating_margin_mv = %.0f" [expr {($headroom::rating_v - [dict get $peak value]) * 1e3}]]
+}
