@@ -54,24 +54,36 @@ proc headroom::device_name {path} {
 
 # MARGINS
 # Rows of headroom.txt: path, vtune, mean margin, least margin, mean Vdsat and
-# mean drain current. A device under 1 uA is off (a trim unit whose bit is
-# clear) and is left out of the least. Returns the rows that count, each a dict,
-# and the least of them.
+# mean drain current. A device under 1 uA is off and is left out of the least.
+# So is a tail-source mirror unit whose cascode is off (a trim unit whose bit
+# is clear): in oscillation it still passes a few uA of its cascode's leakage.
+# Returns every row as a dict, and the least of those that count.
 proc headroom::margins {rows} {
     variable least_current_a
-    set counted {}
-    set least {}
+    set entries {}
+    set off_devices {}
     foreach row $rows {
         lassign $row path vtune margin instant vdsat current
-        set entry [dict create device [device_name $path] vtune $vtune margin $margin \
-            instant $instant vdsat $vdsat current [expr {abs($current)}]]
-        if {abs($current) < $least_current_a} {
+        set device [device_name $path]
+        set off [expr {abs($current) < $least_current_a}]
+        if {$off} {
+            lappend off_devices "$device $vtune"
+        }
+        lappend entries [dict create device $device vtune $vtune margin $margin \
+            instant $instant vdsat $vdsat current [expr {abs($current)}] off $off]
+    }
+
+    set least {}
+    set counted {}
+    foreach entry $entries {
+        if {[regexp {^tail_source/M(\d+)$} [dict get $entry device] -> number]
+            && $number % 2 == 1 && $number < 20
+            && "tail_source/M[expr {$number + 1}] [dict get $entry vtune]" in $off_devices} {
             dict set entry off 1
-        } else {
-            dict set entry off 0
-            if {$least eq {} || $margin < [dict get $least margin]} {
-                set least $entry
-            }
+        }
+        if {![dict get $entry off]
+            && ($least eq {} || [dict get $entry margin] < [dict get $least margin])} {
+            set least $entry
         }
         lappend counted $entry
     }

@@ -1,13 +1,14 @@
 # HEADROOM
 
 check headroom_least_device {
-    # the off trim unit (3 nA) at -250 mV is left out; the cascode at 33 mV is the least
+    # the off trim unit (cascode at 3 nA, mirror at 4 uA of leakage) at -250 mV
+    # is left out; the cascode at 33 mV is the least
     lassign [headroom::margins [headroom::read_rows [file join $root tests cases headroom_margins.txt] 6]] entries least
     if {[dict get $least device] ne "tail_source/M14"} {error "least at [dict get $least device]"}
     near [dict get $least margin] 0.033 1e-12 "least margin"
     near [dict get $least vtune] 0.9 1e-12 "its vtune"
     set off [lmap entry $entries {expr {[dict get $entry off] ? [dict get $entry device] : [continue]}}]
-    if {$off ne "tail_source/M5"} {error "off devices '$off'"}
+    if {$off ne "tail_source/M5 tail_source/M6"} {error "off devices '$off'"}
 }
 
 check headroom_device_names {
