@@ -50,8 +50,10 @@ run
 let vtank = v(xdut.tank_p) - v(xdut.tank_n)
 let supply = -i(vdd)
 meas tran mid_pp pp vtank from=25n to=40n
+echo "mid_swing_vpp = $&mid_pp" > noise_values.txt
 if mid_pp < 0.4
   echo "noise: the tank swings $&mid_pp Vpp at mid-scale, under 0.4 Vpp, so it is not oscillating"
+  quit
 end
 meas tran first when vtank=0 rise=100
 meas tran last when vtank=0 rise=150
@@ -70,76 +72,44 @@ set short_stop_value = "$&short_stop"
 
 * TUNING CURVE FROM SHORT RUNS
 * Each point starts from a 0.5 V differential swing and is timed over cycles 25
-* to 75. Five points span the control range, then a 10 mV pair sits where a
-* parabola through the steepest secant and its neighbours peaks. Timed over
-* cycles 100 to 150 instead, the pair's slope moved by 0.1%, but the 0.9 V point
-* had not settled and the range read 0.04 points low (extracted core, tt).
-* Figures are kept in a plot of their own, since each run makes a new one.
+* to 75. Five points span the control range, then four halvings of the steepest
+* secant close on the largest local Kvco over a 7.8 mV step. Timed over cycles
+* 100 to 150 instead, a 10 mV slope moved by 0.1%, but the 0.9 V point had not
+* settled and the range read 0.04 points low (extracted core, tt). Figures are
+* kept in a plot of their own, since each run makes a new one.
 setplot new
 set curve = $curplot
-let point = vector(7)
+let point = vector(9)
 let vtune = 0 * point
 let frequency = 0 * point
 let swing = 0 * point
-let fine = 0 * point
 let index = 0
 alterparam start_swing = 0.5
 
-foreach level 0.4 0.525 0.65 0.775 0.9
-  alterparam vtune_level = $level
-  reset
-  tran 1p $short_stop_value 0 2p
-  let vtank = v(xdut.tank_p) - v(xdut.tank_n)
-  meas tran cycle_first when vtank=0 rise=25
-  meas tran cycle_last when vtank=0 rise=75
-  meas tran window_pp pp vtank from=$&cycle_first to=$&cycle_last
-  let {$curve}.vtune[{$curve}.index] = $level
-  let {$curve}.frequency[{$curve}.index] = 50 / (cycle_last - cycle_first)
-  let {$curve}.swing[{$curve}.index] = window_pp
-  let {$curve}.index = {$curve}.index + 1
-end
-
-setplot $curve
-let slope = (frequency[1,4] - frequency[0,3]) / (vtune[1,4] - vtune[0,3])
-let middle = (vtune[1,4] + vtune[0,3]) / 2
-let steepest = 0
-let step = 1
-while step < 4
-  if slope[step] > slope[steepest]
-    let steepest = step
+foreach pass 1 2 3 4 5 6 7 8 9
+  setplot $curve
+  if index eq 5
+    let slope = (frequency[1,4] - frequency[0,3]) / (vtune[1,4] - vtune[0,3])
+    let steepest = 0
+    let step = 1
+    while step < 4
+      if slope[step] > slope[steepest]
+        let steepest = step
+      end
+      let step = step + 1
+    end
+    let low_v = vtune[steepest]
+    let low_hz = frequency[steepest]
+    let high_v = vtune[steepest + 1]
+    let high_hz = frequency[steepest + 1]
   end
-  let step = step + 1
-end
-let around = steepest
-if around < 1
-  let around = 1
-end
-if around > 2
-  let around = 2
-end
-let bend = slope[around - 1] - 2 * slope[around] + slope[around + 1]
-let centre = middle[steepest]
-if bend < 0
-  let centre = middle[around] + 0.0625 * (slope[around - 1] - slope[around + 1]) / bend
-end
-if centre < middle[steepest] - 0.0625
-  let centre = middle[steepest] - 0.0625
-end
-if centre > middle[steepest] + 0.0625
-  let centre = middle[steepest] + 0.0625
-end
-if centre < 0.405
-  let centre = 0.405
-end
-if centre > 0.895
-  let centre = 0.895
-end
-let fine_low = centre - 0.005
-let fine_high = centre + 0.005
-set centre_value = "$&centre"
-set fine_levels = ( "$&fine_low" "$&fine_high" )
+  if index < 5
+    let level_v = 0.4 + 0.125 * index
+  else
+    let level_v = (low_v + high_v) / 2
+  end
+  set level = "$&level_v"
 
-foreach level $fine_levels
   alterparam vtune_level = $level
   reset
   tran 1p $short_stop_value 0 2p
@@ -150,16 +120,31 @@ foreach level $fine_levels
   let {$curve}.vtune[{$curve}.index] = $level
   let {$curve}.frequency[{$curve}.index] = 50 / (cycle_last - cycle_first)
   let {$curve}.swing[{$curve}.index] = window_pp
-  let {$curve}.fine[{$curve}.index] = 1
   let {$curve}.index = {$curve}.index + 1
+
+  * keep the steeper half
+  setplot $curve
+  if index > 5
+    let level_v = vtune[index - 1]
+    let middle_hz = frequency[index - 1]
+    if (middle_hz - low_hz) / (level_v - low_v) >= (high_hz - middle_hz) / (high_v - level_v)
+      let high_v = level_v
+      let high_hz = middle_hz
+    else
+      let low_v = level_v
+      let low_hz = middle_hz
+    end
+  end
 end
 
 setplot $curve
 set wr_singlescale
 set wr_vecnames
-wrdata kvco_points.dat vtune frequency swing fine
+wrdata kvco_points.dat vtune frequency swing
 let range_pct = 200 * abs(frequency[4] - frequency[0]) / (frequency[4] + frequency[0])
+let centre = (low_v + high_v) / 2
 set range_value = "$&range_pct"
+set centre_value = "$&centre"
 
 * LOADED TANK Q, PAIRS OFF
 alterparam vtune_level = 0.65
@@ -190,7 +175,7 @@ let signal_w = $amplitude_value^2 / 2 / rp
 set noise_factor_value = "$&noise_factor"
 set signal_value = "$&signal_w"
 
-* TUNING-PATH NOISE REFERRED TO VTUNE, AT THE FINE PAIR
+* TUNING-PATH NOISE REFERRED TO VTUNE, AT THE STEEPEST STEP
 * The output is the difference of the two tail nets, which carries the split:
 * each side's mirror noise reaches it, and vtune moves both sides apart. The
 * kit's poly resistors make thermal noise here (rppd gives 4kTR, no flicker).
@@ -202,7 +187,7 @@ let vn_vtune = inoise_spectrum
 let gain = onoise_spectrum / inoise_spectrum
 let vn_degeneration = sqrt(onoise_n.xdut.xv2i.xpair.xr1.nr1^2 + onoise_n.xdut.xv2i.xpair.xr2.nr1^2) / gain
 
-echo "noise_factor = $noise_factor_value" > noise_values.txt
+echo "noise_factor = $noise_factor_value" >> noise_values.txt
 echo "signal_w = $signal_value" >> noise_values.txt
 echo "f0_hz = $f0_value" >> noise_values.txt
 echo "q = $q_value" >> noise_values.txt

@@ -49,49 +49,37 @@ proc leeson::power_sum {args} {
 }
 
 # LARGEST LOCAL KVCO
-# Slopes between neighbouring coarse points and across the fine pair (column
-# fine = 1), from a table with columns vtune, frequency, swing and fine. Every
-# point must swing at least the specification's least swing, since a tank that
-# rings down still crosses zero. Returns the steepest magnitude in Hz/V and the
-# two control voltages that bound it.
+# The steepest secant between neighbouring points of a table with columns
+# vtune, frequency and swing. The bench halves its steepest secant until the
+# step is under 10 mV, so the steepest neighbours are its last step. Every point
+# must swing at least the specification's least swing, since a tank that rings
+# down still crosses zero, and no two points may lie closer than 5 mV, where a
+# slope would read the measurement's own scatter. Returns the steepest magnitude
+# in Hz/V and the two control voltages that bound it.
 proc leeson::kvco_peak {columns} {
     variable least_swing_vpp
-    set coarse {}
-    set fine {}
+    set points {}
     foreach vtune [waveform::column $columns vtune] frequency [waveform::column $columns frequency] \
-        swing [waveform::column $columns swing] flag [waveform::column $columns fine] {
+        swing [waveform::column $columns swing] {
         if {$swing < $least_swing_vpp} {
             error "leeson: the point at vtune [format %.4f $vtune] V swings [format %.3g $swing] Vpp, under $least_swing_vpp Vpp, so it is not oscillating"
         }
         if {$frequency <= 0.0} {
             error "leeson: the point at vtune [format %.4f $vtune] V has no frequency"
         }
-        if {$flag != 0} {
-            lappend fine [list $vtune $frequency]
-        } else {
-            lappend coarse [list $vtune $frequency]
-        }
+        lappend points [list $vtune $frequency]
     }
-    if {[llength $coarse] < 2} {
-        error "leeson: [llength $coarse] coarse points, fewer than 2"
-    }
-    if {[llength $fine] != 2} {
-        error "leeson: [llength $fine] fine points, not a pair"
+    if {[llength $points] < 2} {
+        error "leeson: [llength $points] points, fewer than 2"
     }
 
-    set pairs {}
-    set coarse [lsort -real -index 0 $coarse]
-    foreach low [lrange $coarse 0 end-1] high [lrange $coarse 1 end] {
-        lappend pairs $low $high
-    }
-    lappend pairs {*}[lsort -real -index 0 $fine]
-
+    set points [lsort -real -index 0 $points]
     set peak {}
-    foreach {low high} $pairs {
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
         lassign $low v_low f_low
         lassign $high v_high f_high
-        if {$v_high - $v_low < 1e-6} {
-            error "leeson: two points at vtune [format %.4f $v_low] V"
+        if {$v_high - $v_low < 0.005 - 1e-9} {
+            error "leeson: points at vtune [format %.4f $v_low] and [format %.4f $v_high] V lie closer than 5 mV"
         }
         set kvco [expr {abs($f_high - $f_low) / ($v_high - $v_low)}]
         if {$peak eq {} || $kvco > [dict get $peak kvco]} {
@@ -147,6 +135,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $paths values_path points_path
     set values [leeson::read_values $values_path]
+    if {[dict exists $values mid_swing_vpp] && [dict get $values mid_swing_vpp] < $leeson::least_swing_vpp} {
+        puts stderr [format "leeson: the tank swings %.3g Vpp at mid-scale, under %s Vpp, so it is not oscillating" \
+            [dict get $values mid_swing_vpp] $leeson::least_swing_vpp]
+        exit 1
+    }
     if {![dict exists $values temperature_c] && [info exists env(SIGNOFF_TEMP)]} {
         dict set values temperature_c $env(SIGNOFF_TEMP)
     }

@@ -34,6 +34,15 @@ check leeson_missing_value {
     }
 }
 
+check leeson_not_oscillating {
+    set script [file join $root meas leeson.tcl]
+    set values [file join $root tests cases leeson_not_oscillating.txt]
+    if {![catch {exec [info nameofexecutable] $script $values [file join $root tests cases no_such_file.dat]} message]} {
+        error "no error for a tank that does not oscillate"
+    }
+    if {![string match "*1.26e-10 Vpp at mid-scale*not oscillating*" $message]} {error "wrong error '$message'"}
+}
+
 # FM TERM
 check fm_known_answer {
     # 600 MHz/V x 29 nV/rtHz = 17.4 Hz/rtHz; 17.4^2 / (2 x 1e12) = 1.5138e-10
@@ -54,12 +63,13 @@ check power_sum_known_answer {
     fails {leeson::power_sum -110 x} "*not a number*" "garbled term"
 }
 
-check kvco_peak_fine_pair {
-    # coarse secants 800, 640, 480, 400 MHz/V; fine pair 8.5 MHz over 10 mV
+check kvco_peak_steepest_step {
+    # coarse secants 647, 849, 379, 91 MHz/V; four halvings of the second end on
+    # 0.548438 to 0.55625 V at 932.8 MHz/V, against 933.3 at the curve's peak
     set peak [leeson::kvco_peak [waveform::read_table [file join $root tests cases kvco_points.dat]]]
-    near [dict get $peak kvco] 850e6 1e3 "peak"
-    near [dict get $peak vtune_low] 0.495 1e-9 "lower end"
-    near [dict get $peak vtune_high] 0.505 1e-9 "upper end"
+    near [dict get $peak kvco] 932.830e6 1e3 "peak"
+    near [dict get $peak vtune_low] 0.548438 1e-9 "lower end"
+    near [dict get $peak vtune_high] 0.55625 1e-9 "upper end"
 }
 
 check kvco_peak_rejects_ringing {
@@ -71,10 +81,16 @@ check kvco_peak_garbled {
     fails {waveform::read_table [file join $root tests cases kvco_garbled.dat]} "*where a number belongs*" "garbled frequency"
 }
 
-check kvco_peak_needs_pair {
+check kvco_peak_rejects_close_points {
     set columns [waveform::read_table [file join $root tests cases kvco_points.dat]]
-    dict set columns fine [lreplace [dict get $columns fine] end end 0]
-    fails {leeson::kvco_peak $columns} "*1 fine points*" "one fine point"
+    dict lappend columns vtune 0.552
+    dict lappend columns frequency 4.7473e9
+    dict lappend columns swing 1.1
+    fails {leeson::kvco_peak $columns} "*closer than 5 mV*" "point 2 mV from another"
+    dict set columns vtune {0.4}
+    dict set columns frequency {4.64e9}
+    dict set columns swing {1.1}
+    fails {leeson::kvco_peak $columns} "*fewer than 2*" "one point"
 }
 
 check leeson_script_figures {
@@ -85,11 +101,11 @@ check leeson_script_figures {
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
         dict set figures $name $value
     }
-    # tank -120.02, FM at 850 MHz/V and 29 nV/rtHz -95.17, sum -95.16
+    # tank -120.02, FM at 932.8 MHz/V and 29 nV/rtHz -94.37, sum -94.35
     near [dict get $figures pn_tank_dbc] -120.02 0.01 "tank term"
-    near [dict get $figures pn_fm_dbc] -95.17 0.01 "FM term"
-    near [dict get $figures pn_1mhz_dbc] -95.16 0.01 "sum"
-    near [dict get $figures kvco_peak_mhz_per_v] 850.0 0.1 "Kvco"
+    near [dict get $figures pn_fm_dbc] -94.37 0.01 "FM term"
+    near [dict get $figures pn_1mhz_dbc] -94.35 0.01 "sum"
+    near [dict get $figures kvco_peak_mhz_per_v] 932.8 0.1 "Kvco"
     near [dict get $figures vn_vtune_nv] 29.0 0.001 "noise"
-    near [dict get $figures fomt_db] -155.72 0.01 "FoM_T from the sum"
+    near [dict get $figures fomt_db] -154.91 0.01 "FoM_T from the sum"
 }
