@@ -116,10 +116,15 @@ crossings: all
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; done; done
 
+# Each signoff run empties its folder, so every corner's tables are kept apart.
 VOLTAGE_CORNERS := $(BLOCK_CORNERS) slow_cold_trim7 fast_hot_trim7 fast_cold fast_cold_trim7
+VOLTAGE_RUNS := build/signoff/blocks.sim.device_voltages/spec/device_voltages
 device-voltages: all
 	@for corner in $(VOLTAGE_CORNERS); do \
-	  signoff sim benches/blocks/blocks.toml device_voltages --corner $$corner || exit 1; done
+	  signoff sim benches/blocks/blocks.toml device_voltages --corner $$corner || exit 1; \
+	  mkdir -p build/device_voltages/$$corner; \
+	  cp $(VOLTAGE_RUNS)/$$corner/post.log $(VOLTAGE_RUNS)/$$corner/headroom.txt \
+	    $(VOLTAGE_RUNS)/$$corner/peaks.txt build/device_voltages/$$corner/ || exit 1; done
 
 fine-sweep: all
 	@for corner in $(BLOCK_CORNERS); do \

@@ -69,10 +69,13 @@ Code 8 sits at 4.901 GHz at mid-control at tt (4.912 at slow_cold, 4.876 at fast
 tune runs. The phase noise is an estimate: ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise bench takes the noise factor from `.noise` at the operating
 point, the loaded tank Q from an `.ac` run with the pairs off, and the signal power from a
-transient, and applies Leeson's formula. The model is fitted at each corner from runs of the whole
-circuit with the extracted core (doc/design_notes.md, The real-number model). `signoff/pending`
-lists what is still open: the core extracted with wire resistance as well, on which the tank
-oscillates only weakly (Drawn core, below).
+transient, and applies Leeson's formula. It adds in power the FM term of the tuning path: the
+noise of the V-to-I, bias and tail source referred to vtune by `.noise`, through the largest local
+Kvco of short transients (doc/design_notes.md, Tuning-path noise). The phase_noise row above
+predates that term. The model is fitted at each corner from runs of the whole circuit with the
+extracted core (doc/design_notes.md, The real-number model). `signoff/pending` lists what is still
+open: the core extracted with wire resistance as well, on which the tank oscillates only weakly
+(Drawn core, below).
 
 ## Drawn core
 
@@ -187,7 +190,7 @@ placement at 340 MHz (doc/design_notes.md, Band-select logic).
 | `make plot` | redraws doc/vco_core_layout.png from the GDS |
 | `make blocks` | the block characterisation runs behind the design review, at tt, slow_cold and fast_hot |
 | `make crossings` | each block's shortest bench and the short whole-circuit benches at the crossings of the ranges |
-| `make device-voltages` | peak device voltages on the tank, plate and tail nets at the three corners |
+| `make device-voltages` | peak device voltages on the tank, plate and tail nets, and the saturation margin of every bias device, at the three corners, at trim 7 and at ff -40 C; each corner's tables go to build/device_voltages/ |
 | `make fine-sweep` | the 10 mV sweep of vtune at the three corners, extracted core |
 | `make mismatch` | the tune bench over 30 fixed-seed mismatch samples at tt |
 | `make rc-run` | the core bench and startup at slow_cold on the core extracted with wire resistance |
