@@ -248,12 +248,154 @@ plate on its own divider at vdd/2 (commit 238c0a5):
 With the plates at vdd the off switches saw 1.52, 1.38 and 1.66 V. We aimed to keep every peak
 at or under 1.32 V, the top of the supply range. Only the direct pair is over that aim, by 10 mV at
 tt and 20 mV at fast_hot, at the top of the control range where it carries most of the tail
-current and the swing is largest. The kit's rating is wider: the SG13G2 process specification
-(Process Control Parameters, NMOS and PMOS) holds the low-voltage devices to VGS of at most 1.65 V at
-125 C, and gives a drain-source breakdown of at least 2.2 V for the PMOS (10 x 0.13 um). The direct
-pair's 1.34 V is 0.31 V inside the gate rating and far from breakdown, so it is recorded here and
-not listed as open. The direct-side tail cascode is near triode at vtune 0.9 V (47 mV of Vds at
-slow_cold), which the tune rows include.
+current and the swing is largest. The rating that holds is the kit's model cards, which bound
+VGS, VGD, VGB, VDS, VDB and VSB of the lv devices at 1.6 V (`VGS_MAX` and the rest in
+sg13g2_moslv_parm.lib). The 1.65 V quoted here before was the heading of a test table in the
+process specification. The direct pair's 1.34 V is 0.26 V inside the model bound, so it is recorded
+here and not listed as open. The direct-side tail cascode is near triode at vtune 0.9 V (47 mV of
+Vds at slow_cold), which the tune rows include. The bench now also covers trim 7 and ff at -40 C,
+and prints each bias device's saturation margin (Bias headroom, below).
+
+## Bias headroom
+
+The device-voltage bench (`make device-voltages`, block bench device_voltages, schematic, code 8)
+now prints, for every tail, mirror and V-to-I device that carries bias current, the model's own
+saturation margin at vtune 0.4 and 0.9 V. PSP gives it as the operating-point output `vsat` = Vds -
+Vdsat (`vdss`), between the internal drain and source, and the deck saves it with `@n...[vsat]`
+in the transient. `meas/headroom.tcl` prints its mean over the last 15 ns of the 40 ns run and its
+least value there, and the least mean over all devices as `headroom_min_mv`, with the device
+named. The devices are the tail source's reference, mirror and cascode units on both sides and
+its cascode-bias diode, the V-to-I's bias mirror, replica loop, follower, floors and steering pair,
+the sink family, and the buffer's reference, diode and tail. The enable and trim switches are left
+out, since they are meant to sit in triode, and so is a trim unit whose bit is clear. The same
+run prints the peak |Vgs|, |Vgd| and |Vds| of both pairs and the bank switches against the 1.6 V of
+the model cards (`rating_peak_v`). Note that `reset` drops a `save` made in the control block, so
+the deck saves the device outputs again after each `reset`.
+
+The target runs at tt, slow_cold and fast_hot at trim 4, at slow_cold and fast_hot at trim 7
+(corners slow_cold_trim7 and fast_hot_trim7), and at ff, 1.32 V, -40 C and bcs passives at trims
+4 and 7 (fast_cold, fast_cold_trim7). Each corner's tables go to build/device_voltages/.
+
+The circuit of this branch (commit f2c33ba, both pairs on the kit's RF model) does not oscillate
+in any of the seven cases (the pairs' Vgd peaks at 0.2 nV), so these figures are from its static
+operating point, schematic. The architecture asks for 50 mV
+at every corner over the whole control range, and every case misses it:
+
+| case | headroom_min_mv | device, vtune | entries under 50 mV | rating_peak_v |
+|---|---|---|---|---|
+| tt | -149.2 | tail_source/M14 (direct cascode), 0.9 V | 11 | 1.200 (on bank switch, gate to plate) |
+| slow_cold | -146.8 | tail_source/M14, 0.9 V | 9 | 1.080 |
+| fast_hot | -209.3 | tail_source/M12 (direct reference cascode), 0.4 V | 12 | 1.319 |
+| slow_cold_trim7 | -163.8 | tail_source/M14, 0.9 V | 17 | 1.080 |
+| fast_hot_trim7 | -209.3 | tail_source/M12, 0.4 V | 16 | 1.319 |
+| fast_cold | -73.6 | tail_source/M12, 0.4 V | 4 | 1.320 |
+| fast_cold_trim7 | -73.6 | tail_source/M12, 0.4 V | 6 | 1.320 |
+
+An entry is one device at one end of control. The devices under 50 mV fall into five groups:
+- The direct-side cascodes (M14, and the trim cascodes M16, M18 and M20 that are on) at vtune
+  0.9 V, at every case: -149, -147 and -114 mV at tt, slow_cold and fast_hot, -164 mV at
+  slow_cold_trim7 and -6.5 mV at fast_cold. Their mirror units (M13, M19) follow at slow_cold
+  (-25 mV). This is E3 of the design review, still open: the direct pair's common source sits too
+  close to vdd when it carries most of the tail current.
+- The feedback-side cascodes and mirror units (M3, M4, M9, M10) at vtune 0.4 V: -17 and 43 mV at
+  slow_cold, -40 and 39 mV at slow_cold_trim7, 2.6 mV (M4) at tt.
+- The reference cascodes M2 and M12, on whichever side carries least current: M12 at vtune 0.4 V
+  (-83 mV at tt, -209 mV at fast_hot, -74 mV at fast_cold) and M2 at 0.9 V (-44 mV at tt, -187 mV
+  at fast_hot). The cascode bias vc is fixed, so at a low reference current the diode's Vsg falls
+  below its own Vsd plus the cascode's Vdsat.
+- The V-to-I's vtune input device M20 at vtune 0.9 V: 8.8 mV at tt and -72 mV at slow_cold.
+- At fast_hot, the replica cascode M9 (-100 mV) and the follower's bias sink M12 (-98 mV) of
+  v2i_pair at both ends of control, and M12 at 33 mV at tt.
+
+The sink family has room (M19 at least 79 mV, slow_cold, vtune 0.4 V) and so has the buffer (at
+least 128 mV). With no swing, the rating figure here is only the on bank switch's gate at vdd.
+
+To see the margins in oscillation we ran the same bench on a scratch copy of the branch with the
+pairs back on the plain PSP model (gm_feedback and gm_direct as at commit 73e7743), schematic:
+
+| case | headroom_min_mv (least instantaneous) | device, vtune | entries under 50 mV | rating_peak_v |
+|---|---|---|---|---|
+| tt | -129.5 (-131.5) | tail_source/M20, 0.9 V | 7 | 1.333, direct pair Vgs, 0.9 V |
+| slow_cold | -120.8 (-125.0) | tail_source/M20, 0.9 V | 5 | 1.272, direct pair Vgs, 0.9 V |
+| slow_cold_trim7 | -141.3 (-145.2) | tail_source/M20, 0.9 V | 9 | 1.341, direct pair Vgs, 0.9 V |
+| fast_hot_trim7 | -209.3 (-214.5) | tail_source/M12, 0.4 V | 12 | 1.451, direct pair Vgs, 0.9 V |
+| fast_cold_trim7 | -73.6 (-80.7) | tail_source/M12, 0.4 V | 6 | 1.495, direct pair Vgs, 0.9 V |
+
+In oscillation the direct cascodes gain 3 to 26 mV, since the pair's common source rides lower,
+and the least instantaneous margin is within 8 mV of the mean. The same groups fall under
+50 mV. The direct pair's peak Vgs at fast_cold_trim7, 1.495 V, is the closest any pair or switch
+voltage comes to the 1.6 V bound (105 mV inside it).
+
+## Tuning-path noise
+
+The noise bench (`benches/noise.sp`, whole circuit, CI configuration) now prints three terms at
+1 MHz: `pn_tank_dbc`, the Leeson tank term computed as before; `pn_fm_dbc`, the FM term of the
+tuning path; and `pn_1mhz_dbc`, their sum in power, which the phase_noise row judges and from which
+`fomt_db` is computed. The FM term is L_FM = 10 log[(Kvco v_n)^2 / (2 df^2)] with df = 1 MHz
+(`meas/leeson.tcl`, with known-answer tests in tests/leeson_tests.tcl).
+
+v_n is the noise of the V-to-I, bias and tail source referred to vtune by `.noise` at 1 MHz, with
+the vtune source as input and the difference of the two tail nets (tail_direct - tail_feedback) as
+output, on the sparse solver. vtune moves the two tails apart, and each side's mirror noise reaches
+the difference, where a single tail net would miss the other side's. The bench's pin resistors and
+the bias source's 10 MOhm are noiseless (`noisy=0`), since they stand for the synthesizer and the
+reference: Rtune alone would add 4 nV/rtHz. The tank term did not move with them (noise factor
+5.72257 against 5.72247, tt). The kit's poly resistors make noise in `.noise`: driven through a
+noiseless 1 kOhm, an rppd of 1 by 4 um (1097.7 Ohm by DC) gave 3.8860 nV/rtHz referred to the
+source, which is its 4kTR at 27 C to five digits, with no flicker term. In the bench the two
+degeneration resistors give 6.1 nV/rtHz of the 27.7 at tt, summed in power.
+
+Kvco comes from short transients in the same deck. Each starts from a 0.5 V differential swing and
+is timed over cycles 25 to 75. Five points span 0.4 to 0.9 V, and the steepest secant between them
+is halved four times, keeping the steeper half each time, so the last step is 7.8 mV. The largest
+local Kvco is the steepest secant between neighbouring points, and v_n is taken at its centre.
+- Attempt 1 placed a 10 mV pair at the vertex of a parabola through the steepest coarse secant and
+  its neighbours. At slow_cold it landed at 0.598 V and read 1054 MHz/V, less than the 1068 MHz/V
+  secant from 0.525 to 0.65 V, while a 10 mV sweep of the same short runs from 0.48 to 0.64 V
+  peaked at 1184 MHz/V between 0.55 and 0.56 V (extracted core, plain-model pairs).
+- The halving, kept, finds 1182 MHz/V between 0.548 and 0.556 V at slow_cold.
+- Timed over cycles 100 to 150 in place of 25 to 75, a 10 mV slope at tt moved from 787.9 to 786.9
+  MHz/V. The 0.9 V point had not quite settled by cycle 75, so the bench's range, which now comes
+  from the same short runs, reads 6.04% against 6.08% settled and 6.10% from the former 40 ns runs.
+  It only enters fomt_db, by 0.08 dB.
+
+The circuit of this branch does not oscillate (tank swing 1.3e-10 Vpp at mid-scale after 40 ns,
+tt), so its noise run stops there with that reason and prints no figure. The figures below are
+from the scratch copy with the pairs on the plain PSP model, with the extracted core (capacitance
+only) and the V-to-I and buffer as schematics, `signoff sim signoff/kaogmtank.toml noise`:
+
+| corner | largest local Kvco | v_n at its centre | FM term | tank term | sum | fomt_db |
+|---|---|---|---|---|---|---|
+| tt | 799.2 MHz/V, 0.548 to 0.556 V | 27.7 nV/rtHz | -96.11 | -114.53 | -96.05 dBc/Hz | -156.24 |
+| slow_cold | 1182 MHz/V, 0.548 to 0.556 V | 26.5 nV/rtHz | -93.11 | -114.29 | -93.07 dBc/Hz | -156.93 |
+| fast_hot | 553.3 MHz/V, 0.548 to 0.556 V | 28.2 nV/rtHz | -99.14 | -114.70 | -99.02 dBc/Hz | -155.87 |
+
+The FM term misses the -110 dBc/Hz aim by 11 to 17 dB and dominates the sum, which misses the
+stretch row's -105 dBc/Hz at every corner. Meeting -110 at 1182 MHz/V needs v_n under 3.8
+nV/rtHz. At tt and 0.564 V the largest contributions, referred to vtune, are the flicker and
+channel noise of the two reference mirror units (tail_source M11 and M1: 18.1 and 14.8 nV/rtHz of
+27.5), then the direct floor's sink (5.5), the degeneration (4.9 and 3.6) and each device of the
+direct pair (4.9, plain model). This is E4 and E15 of the design review, and the fix they name
+(a V-to-I at about 1 mA with a mirror ratio of about 4) is circuit work outside these benches.
+
+v_n alone does not need an oscillating tank. On the circuit of this branch, from a scratch deck
+holding only the bench's `.noise` run at 11 control voltages (extracted core, static operating
+point), it is 27.4, 25.9 and 28.0 nV/rtHz at 0.6 V (tt, slow_cold, fast_hot), within 0.01 nV/rtHz
+of the plain-model copy, since the pairs' model hardly enters at 1 MHz. It rises towards both ends
+of control, where the steering pair's transconductance falls: 77 and 34 nV/rtHz at 0.4 and 0.9 V
+at tt, 217 and 73 nV/rtHz at slow_cold.
+
+The noise bench's cost at tt on the plain-model copy, ngspice alone on one thread, the two decks
+run one after the other on the shared machine: 187.6 s of CPU time before (three 40 ns transients,
+`.ac` and one `.noise`) and 275.8 s after (one 40 ns transient, nine short transients of about
+16.7 ns, `.ac` and two `.noise` runs), so 88 s more, or 47%. An earlier run of the same deck before
+took 169.6 s, so the machine's load moves these figures by about 10%. Scaled to the 76 s that the
+bench took at most in the clean-clone CI run of commit 6257327, the three corners would add about
+1.8 CPU-minutes to a run that was inside its 200 CPU-minute bound by half a minute. Two cuts were
+not taken: timing the tank term from the 0.65 V short run in place of its own 40 ns run would save
+about 55 s a corner but raises the amplitude it reads by 1.5% (tank term 0.13 dB lower, tt), and
+three coarse points with five halvings would save one short run but choose the first half from two
+250 mV secants. On the circuit of this branch the run stops after its first transient, in 63 s.
 
 ## CI cost
 
