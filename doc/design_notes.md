@@ -390,8 +390,8 @@ run one after the other on the shared machine: 187.6 s of CPU time before (three
 `.ac` and one `.noise`) and 275.8 s after (one 40 ns transient, nine short transients of about
 16.7 ns, `.ac` and two `.noise` runs), so 88 s more, or 47%. An earlier run of the same deck before
 took 169.6 s, so the machine's load moves these figures by about 10%. Scaled to the 76 s that the
-bench took at most in the clean-clone CI run of commit 6257327, the three corners would add about
-1.8 CPU-minutes to a run that was inside its 200 CPU-minute bound by half a minute. Two cuts were
+bench took at most in the clean-clone CI run of commit 6257327, the three corners would add up to
+about 1.8 CPU-minutes to a run that was inside its 200 CPU-minute bound by half a minute. Two cuts were
 not taken: timing the tank term from the 0.65 V short run in place of its own 40 ns run would save
 about 55 s a corner but raises the amplitude it reads by 1.5% (tank term 0.13 dB lower, tt), and
 three coarse points with five halvings would save one short run but choose the first half from two
