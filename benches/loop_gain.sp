@@ -12,8 +12,8 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
 Rbias_source vdd ibias 10meg
 
-* PINS: trim 4, bank 8; en and vtune set for each run
-.param vtune_level=0.4 en_on=1
+* PINS: bank 8; trim 4 unless trim_code is set; en and vtune set for each run
+.param vtune_level=0.4 en_on=1 trim_code=4
 Ven en_drive 0 {vdd * en_on}
 Ren en_drive en 1k
 Vtune_source vtune_drive 0 {vtune_level}
@@ -21,9 +21,12 @@ Rtune vtune_drive vtune 1k
 Vref_source vref_drive 0 0.65
 Rref vref_drive vref 1k
 Vhigh high 0 {vdd}
-Rtrim2 high trim2 1k
-Rtrim1 0 trim1 1k
-Rtrim0 0 trim0 1k
+Vtrim2 trim2_drive 0 {vdd * floor(trim_code / 4)}
+Rtrim2 trim2_drive trim2 1k
+Vtrim1 trim1_drive 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+Rtrim1 trim1_drive trim1 1k
+Vtrim0 trim0_drive 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+Rtrim0 trim0_drive trim0 1k
 Rbank3 high bank3 1k
 Rbank2 0 bank2 1k
 Rbank1 0 bank1 1k

@@ -90,7 +90,7 @@ resize is one line there and the same values in `xschem/gm_feedback.sch` or `xsc
 The floor plan, from the top edge down:
 - TopMetal1 ports at the top edge: src_p, tank_p, tank_n, src_n, and tail_feedback beside src_p.
 - The two pairs in one row on the symmetry axis, each device drawn as two units of the kit's
-  rfpmos with 5 um fingers: feedback 110/0.25 um in two units of 11 fingers, direct 60/0.13 um in
+  rfpmos with 5 um fingers: feedback 140/0.25 um in two units of 14 fingers, direct 60/0.13 um in
   two units of 6. Every finger is contacted at both ends through the unit's gate ring, which is
   doubled on Metal2, and the unit's guard ring is its n-well tie. Neighbouring units share one side
   of their guard rings. The direct pair sits in the middle (A B B A) with its wells and sources on
@@ -110,47 +110,53 @@ The floor plan, from the top edge down:
 
 | check or figure | result | run |
 |---|---|---|
-| DRC, kit deck, one thread | 0 errors | `signoff run signoff/kaogmtank_core.toml --only drc,lvs,pex` on commit de3554e |
-| LVS against build/spice/vco_core.spice | match, 97 devices and 17 ports | same run |
-| extraction (capacitance only) | done, 3298 fF of wiring in all | same run, and `signoff extract layout/extract.toml vco_core` (`make layout`) on the same commit |
+| DRC, kit deck, one thread | 0 errors | `signoff run signoff/kaogmtank_core.toml --only drc,lvs,pex` on commit d5ff962 |
+| LVS against build/spice/vco_core.spice | match | same run |
+| extraction (capacitance only) | done, 3328 fF of wiring in all | same run, and `signoff extract layout/extract.toml vco_core` (`make layout`) on the same commit |
 | area (bounding box) | 118,424 um2 (598 x 198 um) | same run |
-| own LU.b and wide-line spacing check | 0 violations of every rule | `make rule-check` on the same commit |
-| tank_p wiring, all capacitors on the node | 161 fF: 37 to tank_n, 28 to vss, 27 to tail_direct, 21 to src_p, 18 to tail_feedback, 16 to src_n, the rest to plate nets | build/extracted/vco_core.spice of the same commit |
-| tank_n wiring, all capacitors on the node | 179 fF: 39 to vss, 37 to tank_p, 28 to tail_direct, 22 to src_n, 18 to tail_feedback, 12 to src_p, the rest to plate nets | same netlist |
-| src_p, src_n wiring | 47 fF and 51 fF | same netlist |
-| tail_feedback, tail_direct wiring | 390 fF and 397 fF | same netlist |
+| own LU.b and wide-line spacing check | 0 violations of every rule | `make rule-check` on commit de3554e (the pairs at 110/0.25 um) |
+| tank_p wiring, all capacitors on the node | 175 fF: 37 to tank_n, 29 to vss, 27 to tail_direct, 26 to src_p, 21 to tail_feedback, 20 to src_n, the rest to plate nets | build/extracted/vco_core.spice of commit d5ff962 |
+| tank_n wiring, all capacitors on the node | 193 fF: 41 to vss, 37 to tank_p, 28 to tail_direct, 26 to src_n, 21 to tail_feedback, 15 to src_p, the rest to plate nets | same netlist |
+| src_p, src_n wiring | 56 fF and 60 fF | same netlist |
+| tail_feedback, tail_direct wiring | 399 fF and 397 fF | same netlist |
 
 The netlist that every bench simulates is Magic's extraction with its parallel fingers merged
 (`layout/merge_fingers.py`, built by `make layout`): Magic writes 1,824 finger devices, which the
 merge turns into 50, and the unmerged netlist made each time point six times as costly. The merge
 keeps every extracted capacitor, and the power bench at tt moved by 0.01% (design notes). Every
 pair finger carries rfmode=1 in Magic's netlist, and the four merged pair devices keep it, with
-ng=22 (feedback) and ng=12 (direct).
+ng=28 (feedback) and ng=12 (direct).
 
 The tank sides differ because the centring cap's bottom plate (tank_n) is carried across the bank
 on Metal4. Note that the 37 fF between the tank nodes counts twice for a differential swing, so those
-two terms alone load each side with about 28 + 2 x 37 = 102 fF, against the 100 fF of the old
+two terms alone load each side with about 29 + 2 x 37 = 103 fF, against the 100 fF of the old
 estimate, and the couplings to the source nets, which swing too, come on top. The tank nodes carry
-about 50 fF more each than with the plain-pmos pairs (110 and 127 fF), and most of it lies inside
+about 65 fF more each than with the plain-pmos pairs (110 and 127 fF), and most of it lies inside
 the units: there the coupling to the other tank node rose from about 10 to 21 fF and that to the
 tail nets from about 10 to 38 fF, mostly between the gate ring and the guard ring (the well tie) and
 between neighbouring drain and source strips, and the direct pair is twice as wide as before
-(design notes, The pairs as rfpmos). The band has not been centred again on these figures. The
+(design notes, The pairs as rfpmos). Code 8 was centred again on the extracted core, with a 9 um
+centring MIM in place of 7.5 um. The
 tail nets are far above the old 30 fF estimate: a third of each is the drain-to-source coupling of
 the cascode units' own fingers, and most of the rest is the 520 um of bus along the row.
 
 We size routes for current by the process specification's metal table: 2 mA/um on Metal2 to
 Metal5, 15 mA/um on TopMetal1 and 0.4 mA a via (1.4 mA a TopVia1). The tail risers are 3.2 um of
 Metal5 each and their buses 3 um of Metal4, for 5.1 mA, and the tank trunks are 2.4 um of
-TopMetal1, for 11 mA rms.
+TopMetal1, for 11 mA rms. The tail is now about 6.2 mA at trim 4 (the V-to-I's 308 uA times 20),
+and at vtune 0.9 V the direct side carries about 5.9 mA of it, just inside the 6 mA of its 3 um
+bus. Trim 7 would take that side to about 6.8 mA, which is one reason why trim 4 is the only code
+for use (Pins).
 
 Current density is not the whole story at 4.9 GHz. With the earlier pairs (plain pmos PCells at
 110/0.4 and 30/0.2 um) extracted with wire resistance as well (`make rc-run`, slow_cold), the core
 did not meet its rows: the gate lines, the source buses and the bank switches' straps took about
 1.0 mS of the pairs' 1.1 mS of negative conductance at vtune 0.4 V, so the tank swung only 231 mVpp
 there and start-up was slow. Three layout attempts cut that loss by a third, and the item stays
-open in `signoff/pending` (design notes, Resistance-extracted core). That run has not been repeated
-on the rfpmos pairs.
+open in `signoff/pending` (design notes, Resistance-extracted core). On the rfpmos pairs only the
+small-signal loop gain has been run on the resistance-extracted core so far: 1.54 at slow_cold,
+1.56 at tt and 1.60 at fast_hot at vtune 0.4 V, against 1.83 to 1.88 with capacitance only
+(`make rc-run`'s loop_gain, commit d5ff962).
 
 The layout departs from the plan in four places:
 - The tail source sits below the bank, not above the pairs. The ports must share one edge with
@@ -227,11 +233,18 @@ results are in doc/design_notes.md.
 | en | in | high to run; low turns every current off |
 | vtune | in | control, 0.4 to 0.9 V; frequency rises with vtune |
 | vref | in | the synthesizer's mid-scale, 0.65 V; the V-to-I is centred on it |
-| trim[2:0] | in | tail current 3.2 mA (code 0) to 4.6 mA (code 7), 4.0 mA at code 4 |
+| trim[2:0] | in | tail mirror ratio 16 (code 0) to 23 (code 7), 20 at code 4: about 4.9 to 7.1 mA of tail, 6.2 mA at code 4; use code 4 (below) |
 | out_p, out_n | out | buffered differential output, for 100 fF a side |
 | clk_ref, rst_n, cal_start, mid_ready, count_clk, target[11:0], window[1:0] | in | band search; see below |
 | bank_manual[3:0], manual | in | bank override for test |
 | cal_busy, cal_done, hold_mid | out | search state; the synthesizer holds vtune at vref while hold_mid is high |
+
+Trim code 4 is the only code for use at present. The start-up loop gain on the extracted core is
+1.78 to 1.81 at code 3 (under the 1.8 floor at tt and slow_cold), 1.83 to 1.88 at code 4 and 1.89
+to 1.93 at code 5 (`signoff sim signoff/kaogmtank_core.toml loop_gain --at trim_code=3,4,5`,
+commit d5ff962). Supply power is 9.63 mW at code 4 (power bench, same commit), and code 5 adds
+one mirror unit in 20 (about 0.3 mA by the ratio, not simulated), which leaves no margin under
+10 mW.
 
 The band search starts on a rising cal_start. It raises hold_mid and waits for mid_ready, which the
 synthesizer asserts once vtune has settled at vref and count_clk runs. Each trial code then settles for
