@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kaogmtank.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl flow test logic rule-check typical signoff blocks layout plot crossings device-voltages fine-sweep mismatch rc-run clean
+.PHONY: all netlists rtl flow test logic rule-check typical signoff blocks layout plot crossings device-voltages fine-sweep mismatch pair-budget rc-run clean
 
 all: netlists rtl layout
 
@@ -107,8 +107,9 @@ blocks: all
 # Crossings of the specification's ranges, each block's shortest bench and the
 # short whole-circuit benches (schematic); device voltages at the three corners
 # (schematic); the 10 mV Kvco sweep at the three corners and 30 mismatch samples
-# of the tune bench at tt (extracted core); tune and startup at slow_cold on the
-# core extracted with wire resistance.
+# of the tune bench at tt (extracted core); the fine range by mechanism at the
+# three corners (extracted core); tune and startup at slow_cold on the core
+# extracted with wire resistance.
 CROSSING_BENCHES := v2i_dc tail_dc bank_cap buffer_ac pair_cap loop startup core
 CROSSING_CORNERS := slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
 crossings: all
@@ -125,6 +126,11 @@ fine-sweep: all
 
 mismatch: all
 	signoff sim $(CONFIG) tune --corner tt --samples 30
+
+# Each corner runs the pairs on the RF and the plain model, each with the
+# transformer as drawn and with its secondary shorted, one simulation a corner.
+pair-budget: all
+	signoff sim benches/blocks/extracted.toml pair_budget --corner tt,slow_cold,fast_hot -j 3 --out build/runs/pair_budget
 
 # Magic's RC netlist gives every finger its own nodes; layout/reduce_rc.py ties
 # each device's fingers together at its terminals before the run.

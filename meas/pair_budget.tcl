@@ -240,7 +240,19 @@ proc pair_budget::small_signal {dir variant includes} {
     return $result
 }
 
-# A run that does not oscillate gives a message in place of its figures.
+# A run that does not oscillate gives a message and its last 2 ns of swing in
+# place of its figures.
+proc pair_budget::read_run {path} {
+    set columns [waveform::read_table $path]
+    set times [waveform::column $columns time]
+    set values [waveform::column $columns vtank]
+    if {[catch {cycles $times $values} figures]} {
+        set figures [dict create message $figures \
+            swing [waveform::peak_to_peak $times $values [expr {[lindex $times end] - 2e-9}] [lindex $times end]]]
+    }
+    return $figures
+}
+
 proc pair_budget::transients {dir variant includes} {
     variable levels
     set control {"set wr_singlescale" "set wr_vecnames"}
@@ -255,14 +267,7 @@ proc pair_budget::transients {dir variant includes} {
 
     set result [dict create cpu $cpu]
     foreach level $levels {
-        set columns [waveform::read_table [file join $dir tran_${variant}_$level.dat]]
-        set times [waveform::column $columns time]
-        set values [waveform::column $columns vtank]
-        if {[catch {cycles $times $values} figures]} {
-            set figures [dict create message $figures \
-                swing [waveform::peak_to_peak $times $values [expr {[lindex $times end] - 2e-9}] [lindex $times end]]]
-        }
-        dict set result $level $figures
+        dict set result $level [read_run [file join $dir tran_${variant}_$level.dat]]
     }
     return $result
 }

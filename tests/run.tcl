@@ -9,6 +9,7 @@ source [file join $root meas bandsel.tcl]
 source [file join $root meas loop.tcl]
 source [file join $root meas loop_gain.tcl]
 source [file join $root meas model.tcl]
+source [file join $root meas pair_budget.tcl]
 
 set passed 0
 set failed 0
@@ -70,6 +71,7 @@ source [file join $root tests merge_fingers_tests.tcl]
 source [file join $root tests reduce_rc_tests.tcl]
 source [file join $root tests logic_tests.tcl]
 source [file join $root tests model_tests.tcl]
+source [file join $root tests pair_budget_tests.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

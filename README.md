@@ -207,13 +207,14 @@ placement at 340 MHz (doc/design_notes.md, Band-select logic).
 | `make device-voltages` | peak device voltages on the tank, plate and tail nets at the three corners |
 | `make fine-sweep` | the 10 mV sweep of vtune at the three corners, extracted core |
 | `make mismatch` | the tune bench over 30 fixed-seed mismatch samples at tt |
+| `make pair-budget` | the fine range by mechanism (channel delay, transformer path, bias-dependent capacitances), the pairs' capacitance and the loop gain at vtune 0.4 and 0.9 V, at the three corners, extracted core |
 | `make rc-run` | the core bench and startup at slow_cold on the core extracted with wire resistance |
 | `make logic PARAMS=FILE` | the logic bench and reset test on a model parameter file |
 | `make flow` | the stock OpenROAD flow on band_select into build/flow |
 | `python3 doc/plots.py RUNS doc` | redraws the datasheet's curves from a run folder of `signoff run` (needs matplotlib) |
 
-`make crossings`, `device-voltages`, `fine-sweep`, `mismatch` and `rc-run` run outside CI; their
-results are in doc/design_notes.md.
+`make crossings`, `device-voltages`, `fine-sweep`, `mismatch`, `pair-budget` and `rc-run` run outside
+CI; their results are in doc/design_notes.md.
 
 ## Pins
 
