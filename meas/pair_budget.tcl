@@ -10,19 +10,21 @@ namespace eval pair_budget {
     variable last_cycle 150
     variable least_swing 0.4
 
-    # name, pairs' model, transformer
+    # name, pairs' model, transformer. The last, with the secondary kept in
+    # the sources but uncoupled, is a check and takes no part in the shares.
     variable variants {
         design             rf    drawn
         no_secondary       rf    shorted
         plain              plain drawn
         plain_no_secondary plain shorted
+        no_coupling        rf    uncoupled
     }
 
-    # enable states of the small-signal runs: name, en, the core's own en
+    # states of the small-signal runs: name, en, pairs' tail inputs free
     variable states {
         on        1 1
         pairs_off 1 0
-        off       0 0
+        off       0 1
     }
 }
 
@@ -50,6 +52,19 @@ proc pair_budget::plain_pairs {text} {
         error "pair_budget: no device with rfmode=1 in the core netlist"
     }
     return [list $plain $count]
+}
+
+# TRANSFORMER WITHOUT ITS COUPLING
+proc pair_budget::no_coupling {text} {
+    set lines [split [string trimright $text] "\n"]
+    set couplings [lsearch -all -nocase -regexp $lines {^K}]
+    if {[llength $couplings] == 0} {
+        error "pair_budget: no coupling in the transformer"
+    }
+    foreach index $couplings {
+        lset lines $index "* removed: [lindex $lines $index]"
+    }
+    return [join $lines "\n"]
 }
 
 # TRANSFORMER WITHOUT ITS SECONDARY
@@ -80,47 +95,6 @@ proc pair_budget::no_secondary {text} {
         lset lines $coil "Vshort_$side src_$side tail_feedback 0"
     }
     return [join $lines "\n"]
-}
-
-# TOP WITH THE CORE'S OWN ENABLE
-# A copy of kaogmtank_vco with the core's en on a port of its own, so that the
-# pairs can be turned off while the V-to-I and the buffer stay on. The V-to-I
-# must stay on, since with en low it pulls ibias down and the buffer's bias
-# with it.
-proc pair_budget::budget_top {text} {
-    set cards {}
-    foreach line [split [string trimright $text] "\n"] {
-        if {[string match "+*" $line] && [llength $cards] > 0} {
-            lset cards end "[lindex $cards end] [string trim [string range $line 1 end]]"
-        } else {
-            lappend cards $line
-        }
-    }
-    set subckts 0
-    set cores 0
-    set out {}
-    foreach card $cards {
-        set words [regexp -all -inline {\S+} $card]
-        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq "kaogmtank_vco"} {
-            set card ".subckt kaogmtank_vco_budget [join [lrange $words 2 end]] en_core"
-            incr subckts
-        } elseif {[string equal -nocase [lindex $words 0] .ends] && [lindex $words 1] eq "kaogmtank_vco"} {
-            set card ".ends kaogmtank_vco_budget"
-        } elseif {[string match -nocase x* [lindex $words 0]] && [lindex $words end] eq "vco_core"} {
-            set enables [lsearch -exact -all $words en]
-            if {[llength $enables] != 1} {
-                error "pair_budget: the core instance has [llength $enables] en nodes, not one"
-            }
-            lset words [lindex $enables 0] en_core
-            set card [join $words]
-            incr cores
-        }
-        lappend out $card
-    }
-    if {$subckts != 1 || $cores != 1} {
-        error "pair_budget: found $subckts kaogmtank_vco subcircuits and $cores vco_core instances, not one of each"
-    }
-    return [join $out "\n"]
 }
 
 # FREQUENCY AND SWING OVER CYCLES 100 TO 150
@@ -216,9 +190,9 @@ proc pair_budget::small_signal {dir variant includes} {
     variable states
     set control {"set wr_singlescale" "set wr_vecnames"}
     foreach level $levels {
-        foreach {state en core} $states {
+        foreach {state en free} $states {
             lappend control "alterparam vtune_level = $level" "alterparam en_on = $en" \
-                "alterparam core_on = $core" reset "ac lin 1601 3.5g 7.5g" \
+                "alterparam pairs_on = $free" reset "ac lin 1601 3.5g 7.5g" \
                 "let y = 1 / (v(xdut.tank_p) - v(xdut.tank_n))" "let g = real(y)" "let b = imag(y)" \
                 "wrdata [file join $dir ac_${variant}_${level}_$state.dat] g b"
         }
@@ -229,7 +203,7 @@ proc pair_budget::small_signal {dir variant includes} {
 
     set result [dict create cpu $cpu]
     foreach level $levels {
-        foreach {state en core} $states {
+        foreach {state en free} $states {
             set table($state) [waveform::read_table [file join $dir ac_${variant}_${level}_$state.dat]]
         }
         set figures [loop_gain::figures $table(on) $table(off)]
@@ -257,7 +231,7 @@ proc pair_budget::transients {dir variant includes} {
     variable levels
     set control {"set wr_singlescale" "set wr_vecnames"}
     foreach level $levels {
-        lappend control "alterparam vtune_level = $level" "alterparam en_on = 1" "alterparam core_on = 1" \
+        lappend control "alterparam vtune_level = $level" "alterparam en_on = 1" "alterparam pairs_on = 1" \
             reset "tran 1p 34n 0 2p" "let vtank = v(xdut.tank_p) - v(xdut.tank_n)" \
             "wrdata [file join $dir tran_${variant}_$level.dat] vtank"
     }
@@ -292,17 +266,13 @@ proc pair_budget::at_corner {dir} {
 
     set common {}
     foreach path {build/xschem/v2i_pair.spice build/xschem/v2i_sink.spice build/xschem/out_buffer.spice
-                  spice/v2i.spice} {
+                  spice/v2i.spice spice/kaogmtank_vco.spice} {
         set full [file join $root $path]
         if {![file readable $full]} {
             error "pair_budget: cannot read $full (run make first)"
         }
         lappend common $full
     }
-    set top [file join $dir kaogmtank_vco_budget.spice]
-    write_text $top [budget_top [read_text [file join $root spice kaogmtank_vco.spice]]]
-    lappend common $top
-
     lassign [plain_pairs [read_text $env(SIGNOFF_NETLIST)]] plain_text plain_count
     set netlist(rf) $env(SIGNOFF_NETLIST)
     set netlist(plain) [file join $dir vco_core_plain.spice]
@@ -310,10 +280,13 @@ proc pair_budget::at_corner {dir} {
     set transformer(drawn) [file join $root spice transformer.spice]
     set transformer(shorted) [file join $dir transformer_no_secondary.spice]
     write_text $transformer(shorted) [no_secondary [read_text $transformer(drawn)]]
+    set transformer(uncoupled) [file join $dir transformer_no_coupling.spice]
+    write_text $transformer(uncoupled) [no_coupling [read_text $transformer(drawn)]]
     set model_words(rf) "pairs on the RF model (rfmode=1, as extracted)"
     set model_words(plain) "pairs on the plain model (rfmode=0 on $plain_count devices)"
     set transformer_words(drawn) "transformer as drawn"
     set transformer_words(shorted) "secondary shorted (sources at tail_feedback, no coupling)"
+    set transformer_words(uncoupled) "secondary kept in the sources, no coupling (k = 0)"
     figure pair_devices $plain_count
 
     set ranges [dict create]

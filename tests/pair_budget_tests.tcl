@@ -122,18 +122,16 @@ check pair_budget_no_secondary_missing_fails {
     fails {pair_budget::no_secondary $text} "*0 coils from src_p*" "no secondary"
 }
 
-check pair_budget_top_with_core_enable {
-    set text [pair_budget::budget_top [pair_budget::read_text [file join $root spice kaogmtank_vco.spice]]]
-    if {![regexp -line {^\.subckt kaogmtank_vco_budget .* en_core$} $text]} {error "no port en_core"}
-    if {![regexp -line {^Xcore .* en_core vdd vss vco_core$} $text]} {error "core not on en_core"}
-    if {![regexp -line {^Xbuffer .* ibias en vdd vss out_buffer$} $text]} {error "buffer moved off en"}
-    if {![regexp -line {^Xv2i .* ibias en vdd vss v2i$} $text]} {error "V-to-I moved off en"}
-    if {![regexp -line {^\.ends kaogmtank_vco_budget$} $text]} {error "no .ends"}
+check pair_budget_no_coupling {
+    set text [pair_budget::no_coupling [pair_budget::read_text [file join $root spice transformer.spice]]]
+    if {[regexp -line -nocase {^K} $text]} {error "a coupling is left"}
+    foreach pattern {{^Lsp src_p } {^Rsp } {^Lsn src_n } {^Rsn } {^Ldp tank_p } {^Ldn tank_n }} {
+        if {![regexp -line $pattern $text]} {error "lost $pattern"}
+    }
 }
 
-check pair_budget_top_without_core_fails {
-    fails {pair_budget::budget_top ".subckt kaogmtank_vco a en\nXbuffer a en out_buffer\n.ends kaogmtank_vco"} \
-        "*0 vco_core instances*" "no core"
+check pair_budget_no_coupling_missing_fails {
+    fails {pair_budget::no_coupling "Ldp tank_p ldp 0.59n\nLsp src_p lsp 0.26n"} "*no coupling*" "no K"
 }
 
 check pair_budget_shares_sum {

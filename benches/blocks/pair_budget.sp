@@ -5,12 +5,10 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
 Rbias_source vdd ibias 10meg
 
-* PINS: trim 4, bank 8; vtune, en and the core's own enable set by each run
-.param vtune_level=0.4 en_on=1 core_on=1
+* PINS: trim 4, bank 8; vtune and en set by each run
+.param vtune_level=0.4 en_on=1 pairs_on=1
 Ven en_drive 0 {vdd * en_on}
 Ren en_drive en 1k
-Vcore_enable core_drive 0 {vdd * core_on}
-Rcore_enable core_drive en_core 1k
 Vtune_source vtune_drive 0 {vtune_level}
 Rtune vtune_drive vtune 1k
 Vref_source vref_drive 0 0.65
@@ -24,10 +22,16 @@ Rbank2 0 bank2 1k
 Rbank1 0 bank1 1k
 Rbank0 0 bank0 1k
 
-Xdut vdd 0 ibias en vtune vref trim0 trim1 trim2 bank0 bank1 bank2 bank3 out_p out_n en_core
-+ kaogmtank_vco_budget
+Xdut vdd 0 ibias en vtune vref trim0 trim1 trim2 bank0 bank1 bank2 bank3 out_p out_n kaogmtank_vco
 XCload_p out_p 0 cap_cmim w=8.165u l=8.165u
 XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
+
+* PAIRS OFF WITH THE REST ON
+* Holding both tail mirror inputs at vdd turns the pairs off while the V-to-I
+* and the buffer stay biased. The core's own en can't do it: its pull-ups lose
+* to the V-to-I, and the tails keep a few hundred mV.
+Rhold_feedback xdut.i_feedback vdd {1 + 1e12 * pairs_on}
+Rhold_direct xdut.i_direct vdd {1 + 1e12 * pairs_on}
 
 * TEST CURRENT ACROSS THE TANK
 * 1 A of AC current for the small-signal runs, none in the transients.
