@@ -526,6 +526,85 @@ Each tank node now carries 161 and 179 fF of wiring (110 and 127 fF with the pla
 8 will sit lower than before, and the band is to be centred again from an extracted run at the final
 pair sizes. The resistance-extracted run (`make rc-run`) has not been repeated on these pairs.
 
+## Where the fine range comes from
+
+`make pair-budget` budgets the fine range of the RF pairs by mechanism (command bench `pair_budget`
+in benches/blocks/extracted.toml, with meas/pair_budget.tcl and the deck benches/blocks/pair_budget.sp).
+The figures below are from that run on commit f6b0a92, whose circuit is the one of d5ff962: feedback
+pair 140/0.25 um in 28 fingers, direct pair 60/0.13 um in 12, both on the kit's RF model, in the
+extracted core (capacitance only), at code 8 and trim 4. At each corner the bench writes its
+variants of the circuit into the run folder and names each one in its printout:
+- design: the core as extracted, pairs on the RF model (rfmode=1);
+- no_secondary: each secondary coil and its series loss replaced by a short from the source to
+  tail_feedback, and both couplings removed;
+- plain: rfmode=0 on the four pair devices;
+- plain_no_secondary: both changes;
+- no_coupling: both couplings removed with the coils kept in the sources (k = 0), as a check only.
+
+Each variant gets the core bench's two transients (vtune 0.4 and 0.9 V, each from its own operating
+point with a 1 mV seed, timed over cycles 100 to 150 at full swing) and the loop_gain bench's
+small-signal runs. The pairs' capacitance per side is twice the susceptance across the tank at the
+resonance with the pairs on, less the same with them off, over omega. For the pairs-off run the deck
+holds both tail mirror inputs at vdd through 1 Ohm. The core's own en is not enough, since the
+V-to-I, which must stay on to bias the buffer, then keeps a few hundred mV on the tails, and the
+macro's en turns the buffer off too. The loop gain is the loop_gain bench's own. The design's figures agree to
+four digits with the core bench at tt (2.570%) and with the loop_gain bench at all three corners,
+both run again on the same commit.
+
+We take the secondary out rather than set its coupling to zero. With k = 0 the coil stays in each
+source, and Ld Ls - M² of Eq. (8) doubles instead of vanishing. The shares are signed, positive
+when frequency rises with vtune, and are taken in one order so that they sum to the design's range.
+
+| mechanism or figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bias-dependent capacitances (plain_no_secondary) | -0.04% | -0.02% | -0.03% |
+| delayed pairs' susceptance (no_secondary less plain_no_secondary) | 0.87% | 1.00% | 0.80% |
+| transformer path (design less no_secondary) | 1.74% | 2.06% | 1.62% |
+| fine range of the design, the sum | 2.57% | 3.04% | 2.39% |
+| transformer path without the delay (plain less plain_no_secondary) | 0.20% | 0.11% | 0.28% |
+| delay with the transformer in place (design less plain) | 2.42% | 2.95% | 2.14% |
+| check: coupling removed, coils kept (no_coupling) | 1.20% | 1.41% | 1.14% |
+| pairs' capacitance per side, vtune 0.4 / 0.9 V (design) | 455 / 374 fF | 451 / 374 fF | 463 / 380 fF |
+| loop gain, vtune 0.4 / 0.9 V (design) | 1.84 / 2.09 | 1.83 / 2.05 | 1.88 / 2.16 |
+
+The same figures for each variant show what the delay costs:
+
+| variant | range, tt / slow_cold / fast_hot | pairs' capacitance per side at tt, 0.4 / 0.9 V | loop gain, 0.4 / 0.9 V, worst corner | swing at tt, 0.4 / 0.9 V |
+|---|---|---|---|---|
+| design | 2.57 / 3.04 / 2.39% | 455 / 374 fF | 1.83 / 2.05 (slow_cold) | 1.19 / 1.76 Vpp |
+| no_secondary | 0.83 / 0.98 / 0.77% | 271 / 218 fF | 2.48 / 2.50 (slow_cold) | 1.75 / 1.92 Vpp |
+| plain | 0.15 / 0.09 / 0.25% | 425 / 362 fF | 2.71 / 2.97 (slow_cold) | 2.00 / 2.65 Vpp |
+| plain_no_secondary | -0.04 / -0.02 / -0.03% | 204 / 182 fF | 3.36 / 3.36 (slow_cold) | 2.58 / 2.79 Vpp |
+| no_coupling | 1.20 / 1.41 / 1.14% | 310 / 232 fF | 2.28 / 2.42 (slow_cold) | 1.62 / 1.88 Vpp |
+
+What the run shows:
+- The bias-dependent capacitances tune nothing at full swing, although the plain pairs' small-signal
+  capacitance moves by 63 fF per side at tt, enough for 1.7% of small-signal resonance. At 2 to
+  2.8 Vpp the plain pairs spend most of each cycle cut off or in triode, and the capacitance averaged
+  over a cycle hardly follows the split. The delay keeps its effect at full swing (2.57% against
+  2.14% between the small-signal resonances of the design).
+- The delay and the transformer path do not add. Without the delay the transformer path gives 0.11
+  to 0.28%, the 0.2 to 0.3% that Eq. (8) predicts, and without the secondary the delay gives 0.80 to
+  1.00%, but together they give 2.39 to 3.04%. We read this as the secondary driving each feedback
+  source in phase with its own drain node by about M/Ld (0.46) of the tank swing, so that the
+  feedback pair's gate-source swing, and the lagging current it carries, are about half as large
+  again. The no_coupling check points the same way: the coil alone in the source adds 0.37 to 0.44%
+  over no_secondary, and the coupling the rest.
+- The RF model less the plain model is more than the channel's delay. The RF card also adds gate
+  resistance, which lags the gate on its own, the well network and a 0.48 um wider charge width
+  (dwq). Splitting them would take an edited copy of the model card, which we have not made.
+
+In steady state the pairs' net conductance equals the tank's loss, so a current lag φ in a pair
+moves the frequency by about tan(φ)/(2 Q_L) and keeps cos²(φ) of that pair's conductance. With a
+loaded Q of about 8.6 the design's 2.57% at tt is a change of about 0.44 in tan(φ) between the ends
+of control, against the 0.69 that 4% needs. So the range and the start-up gain trade through the
+feedback pair's delay within the 10 mW budget: the same pairs tune 0.09 to 0.25% on the plain model
+with a loop gain of 2.71 to 3.30, and 2.39 to 3.04% on the RF model with 1.83 to 2.16.
+
+The run took 1257 s of ngspice CPU time at tt, 1476 s at slow_cold and 1074 s at fast_hot (each
+variant two transients of 95 to 160 s and a small-signal deck of about 5 s), 3829 s of user time
+in all and 25 minutes with the three corners side by side.
+
 ## Fine Kvco sweep
 
 `make fine-sweep` ran the whole circuit at every 10 mV of vtune from 0.40 to 0.90 V, each point from
