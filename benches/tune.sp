@@ -10,16 +10,16 @@ Ibias vdd ibias 50u
 Rbias_source vdd ibias 10meg
 
 * CONTROL
-* Staircase 0.40 to 0.90 V, 32 ns a step from 0 ns, 1 ns edges. Each point is
-* timed over its last 12 ns, after 20 ns: re-timing 36 ns steps after 20 ns instead of 24 ns
-* moved the Kvco ratio by at most 0.0037 and the range by 0.0024 points
-* (extracted core at tt, slow_cold and fast_hot). Points 10 mV
-* apart sit at 0.45, 0.55, 0.65, 0.75 and 0.85 V so that Kvco is also seen
+* Staircase 0.40 to 0.90 V, 28 ns a step from 0 ns, 1 ns edges. Each point is
+* timed over its last 12 ns, after 16 ns: re-timing 32 ns steps of the RF-model
+* core after 16 ns instead of 20 ns moved the Kvco ratio by -0.004 to -0.005 and
+* the range by 0.0001 points (extracted core at tt, slow_cold and fast_hot). Points
+* 10 mV apart sit at 0.45, 0.55, 0.65, 0.75 and 0.85 V so that Kvco is also seen
 * locally, where a 50 mV average would hide a sharp bend.
-Vtune_source vtune_drive 0 pwl(0 0.40 32n 0.40 33n 0.45 64n 0.45 65n 0.46 96n 0.46 97n 0.50 128n
-+ 0.50 129n 0.55 160n 0.55 161n 0.56 192n 0.56 193n 0.60 224n 0.60 225n 0.65 256n 0.65 257n 0.66
-+ 288n 0.66 289n 0.70 320n 0.70 321n 0.75 352n 0.75 353n 0.76 384n 0.76 385n 0.80 416n 0.80 417n
-+ 0.84 448n 0.84 449n 0.85 480n 0.85 481n 0.90 512n 0.90)
+Vtune_source vtune_drive 0 pwl(0 0.40 28n 0.40 29n 0.45 56n 0.45 57n 0.46 84n 0.46 85n 0.50 112n
++ 0.50 113n 0.55 140n 0.55 141n 0.56 168n 0.56 169n 0.60 196n 0.60 197n 0.65 224n 0.65 225n 0.66
++ 252n 0.66 253n 0.70 280n 0.70 281n 0.75 308n 0.75 309n 0.76 336n 0.76 337n 0.80 364n 0.80 365n
++ 0.84 392n 0.84 393n 0.85 420n 0.85 421n 0.90 448n 0.90)
 Rtune vtune_drive vtune 1k
 Vref_source vref_drive 0 0.65
 Rref vref_drive vref 1k
@@ -54,7 +54,7 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 * by up to 0.025% and the Kvco ratio by 0.05. A limit of 3 ps or more moves the
 * lower points and costs more CPU, not less, because more steps are rejected.
 .options klu trtol=8
-.tran 1p 512n 0 2p
+.tran 1p 448n 0 2p
 .save v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vtune)
 
 .control

@@ -326,6 +326,26 @@ and the least instantaneous margin is within 8 mV of the mean. The same groups f
 50 mV. The direct pair's peak Vgs at fast_cold_trim7, 1.495 V, is the closest any pair or switch
 voltage comes to the 1.6 V bound (105 mV inside it).
 
+On the resized circuit (commit 55b3f5d: feedback pair 140/0.25 um, direct pair 60/0.13 um, about
+6 mA of tail with a 76 uA direct floor; schematic, pairs on the RF model and oscillating), the same
+target gives:
+
+| case | headroom_min_mv | device, vtune | rating_peak_v |
+|---|---|---|---|
+| tt | -17.4 | v2i_pair/M20, 0.9 V | 1.208 |
+| slow_cold | -87.5 | v2i_pair/M20, 0.9 V | 1.090 |
+| fast_hot | -169.2 | tail_source/M2, 0.9 V | 1.327 |
+| slow_cold_trim7 | -87.5 | v2i_pair/M20, 0.9 V | 1.144 |
+| fast_hot_trim7 | -169.2 | tail_source/M2, 0.9 V | 1.327 |
+| fast_cold | -17.2 | tail_source/M2, 0.9 V | 1.327 |
+| fast_cold_trim7 | -17.2 | tail_source/M2, 0.9 V | 1.328 |
+
+The direct pair at twice the width sits lower, so the direct-side cascodes at 0.9 V are no longer
+the worst. What is left under 50 mV is the V-to-I's vtune input device at the top of control, the
+reference cascodes M2 and M12 on whichever side carries least current, and at slow_cold the
+feedback-side mirror and cascode units at 0.4 V (29 to 40 mV). The highest device voltage is 1.33 V,
+inside the 1.6 V of the model cards. The item stays in `signoff/pending` (bias_headroom).
+
 ## Tuning-path noise
 
 The noise bench (`benches/noise.sp`, whole circuit, CI configuration) now prints three terms at
