@@ -225,6 +225,84 @@ they come from the schematic or the extracted core.
      - ``make fine-sweep`` (extracted core): worst local ratio 1.78 at tt, 1.89 at slow_cold and
        1.52 at fast_hot, against 1.77, 1.87 and 1.48 from the CI staircase (design notes).
 
+The core at 4.9 GHz
+-------------------
+
+A third reading, of the macro as landed with the plan, worked the cases below by reading and by
+short single runs. The findings on the resistance-extracted layout (E2, E17), the model, the logic
+and the datasheet (E6 to E10, E12) are not covered here yet. Figures name their run, and every
+one of them is from the extracted core (capacitance only) with the pairs on the kit's RF model
+unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and state
+   * - E1
+     - With the kit's RF model on its four pair devices the first core does not start: small-signal
+       loop gain 0.04 to 0.16 at every corner.
+     - serious
+     - The pairs are the kit's RF PMOS in every bench and drawn as rfpmos, resized for the RF model:
+       feedback 140/0.25 um, direct 60/0.13 um, about 6 mA of tail with a 76 uA floor on the direct
+       side (design notes, The pairs on the kit's RF model).
+     - Project row ``loop_gain`` (at least 1.8, every corner): 1.83 at slow_cold, 1.84 at tt, 1.88
+       at fast_hot (commit d5ff962). Met.
+   * - E3
+     - The direct-side cascode has 33 mV of Vds against 179 mV of Vdsat at vtune 0.9 V, slow_cold.
+     - serious
+     - Not mended. The margin is now measured for every tail, mirror and V-to-I device.
+     - ``make device-voltages`` prints ``headroom_min_mv`` with the device named. Every case misses
+       the 50 mV bound (design notes, Bias headroom). Open in ``signoff/pending``.
+   * - E4
+     - The noise bench leaves out the tuning path's FM noise, about -98 dBc/Hz at 1 MHz.
+     - serious for the stretch row
+     - The noise bench prints ``pn_tank_dbc``, ``pn_fm_dbc`` and their sum ``pn_1mhz_dbc``.
+     - Row ``phase_noise`` (stretch): -98.8 dBc/Hz at tt (``signoff sim ... noise --corner tt``,
+       commit 55b3f5d). The FM term misses the -110 dBc/Hz aim; open in ``signoff/pending``.
+   * - E5
+     - The trim codes for use are not stated, and the rows were never run at their ends.
+     - moderate
+     - Trim code 4 is the only code for use: code 3 leaves a loop gain of 1.78 at slow_cold and code
+       5 leaves no power margin (README, Pins).
+     - ``loop_gain --at trim_code=3,4,5`` at three corners (commit d5ff962). The tune bench was not
+       run at other codes, since code 4 is both ends.
+   * - E11
+     - The device rating was quoted from a test table.
+     - minor
+     - The model cards' 1.6 V is quoted, and trim 7 and ff at -40 C are added to the device-voltage
+       run.
+     - ``make device-voltages`` (design notes, Device voltages).
+   * - E13
+     - Delay-based tuning and start-up gain pull against each other.
+     - serious
+     - A pair bench budgets the range by mechanism; the sizing sweep is recorded with the gain.
+     - ``make pair-budget``: the delay and the transformer path together give 2.39 to 3.04%, the
+       bias-dependent capacitances nothing. The fine range rows stay open with three recorded
+       attempts (design notes, Fine range out of reach).
+   * - E14
+     - A direct pair widened for gain breaks the Kvco ratio.
+     - serious
+     - The start-up gain at the low end comes from a current floor in the direct pair, not from its
+       width. The floor left the Kvco ratio at 3.31 (tt), 4.50 (slow_cold) and 2.75 (fast_hot), so
+       the V-to-I's balance moved further above vref (R1 four times R2; design notes, Kvco ratio
+       on the RF pairs).
+     - Rows ``kvco_ratio`` and ``loop_gain`` (state in the README's results).
+   * - E15
+     - A 0.4 mW V-to-I cannot meet the FM-noise budget.
+     - serious for the stretch row
+     - Not mended: the V-to-I and the tail mirror are unchanged in ratio (1:20).
+     - The noise bench's FM term; open in ``signoff/pending``.
+   * - E16
+     - The range is measured at code 8 whatever the corner.
+     - moderate
+     - The band search's final code is held to the tune bench's code.
+     - Project row ``tune_code_searched`` (bandsel's ``code_final`` equal to 8 at every corner).
+
 Recorded block runs
 -------------------
 

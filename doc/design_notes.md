@@ -521,6 +521,22 @@ hour could still pass the bound.
 A second clean-clone run, of commit e433fbe (netlist-script refactor, same netlists, GDS and
 figures), took 11,967 s (199.5 CPU-minutes) and 32 minutes, inside the bound by half a minute.
 
+### The RF pairs
+
+The pairs on the RF model cost more time points: the core bench at tt took 24,993 accepted points
+on the RF model against 18,054 with the same sizes on the plain model (34 ns, KLU, trtol 8), and
+about 1.9 to 2.0 ms a point either way with the machine otherwise idle. The tune staircase took
+427,000 accepted points at fast_hot (512 ns), against about 300,000 for the first core. Two cuts
+were measured:
+- Tune steps of 28 ns, each point timed over 12 ns after 16 ns: re-timing the 32 ns runs of
+  commit d5ff962 moved the Kvco ratio by -0.004 to -0.005 and the range by at most 0.0002 points
+  (tt, slow_cold, fast_hot), and the largest drift within a window from 0.0002% to 0.0006%. Kept:
+  12.5% fewer time points.
+- trtol 12 in place of 8 (core bench at tt): 10.6% fewer accepted points, the 0.4 V frequency
+  0.013% lower and the range 0.004 points higher. Not kept, since the same setting moved the first
+  core's Kvco ratio by 0.05.
+- chgtol of 1e-13 or 1e-12 in place of the default changed nothing.
+
 ## Margins on the extracted core
 
 We aimed for 20% of margin at the worst corner (start-up 40 ns, Kvco ratio 2.0, frequency error
@@ -708,6 +724,25 @@ attempts, each recorded above:
   the currents (9.63 mW). The latter is kept.
 The best figure at a loop gain of at least 1.8 is 2.39% at fast_hot. The rows stay in
 `signoff/pending`.
+
+## Kvco ratio on the RF pairs
+
+With the direct floor in place the tune bench gave a Kvco ratio of 3.31 at tt, 4.50 at slow_cold
+and 2.75 at fast_hot (commit d5ff962, 32 ns steps, extracted core). Kvco peaked near vtune 0.5 V
+(476 MHz/V at slow_cold) and fell to 106 MHz/V at 0.85 V: once the direct pair carries most of the
+tail, the frequency moves little against the split, and the V-to-I's split was steering fastest
+too low. Moving the V-to-I's balance further above vref with a larger R1 (vtune side) fixed it,
+at some cost in range (tune bench on scratch copies of the same runs with only R1 changed):
+
+| R1 (R2 = 2 um of rppd) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 4 um (as before) | 3.31, range 2.57% | 4.50, 3.04% | 2.75, 2.39% |
+| 5 um | | | 2.32, 2.30% |
+| 6 um | 2.39, 2.39% | 2.81, 2.82% | 2.08, 2.21% |
+| 8 um | | 2.18, 2.60% | |
+
+R1 is now 8 um, four times R2. The tune rows at every corner on the final circuit are in the
+README's results.
 
 ## The pairs as rfpmos
 
