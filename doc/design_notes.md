@@ -533,8 +533,8 @@ were measured:
   (tt, slow_cold, fast_hot), and the largest drift within a window from 0.0002% to 0.0006%. Kept:
   12.5% fewer time points.
 - trtol 12 in place of 8 (core bench at tt): 10.6% fewer accepted points, the 0.4 V frequency
-  0.013% lower and the range 0.004 points higher. Not kept, since the same setting moved the first
-  core's Kvco ratio by 0.05.
+  0.013% lower and the range 0.004 points higher. Not kept, since trtol 10 had moved the first
+  core's Kvco ratio by 0.046 (above).
 - chgtol of 1e-13 or 1e-12 in place of the default changed nothing.
 
 ## Margins on the extracted core
