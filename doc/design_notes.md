@@ -526,8 +526,8 @@ figures), took 11,967 s (199.5 CPU-minutes) and 32 minutes, inside the bound by 
 The pairs on the RF model cost more time points: the core bench at tt took 24,993 accepted points
 on the RF model against 18,054 with the same sizes on the plain model (34 ns, KLU, trtol 8), and
 about 1.9 to 2.0 ms a point either way with the machine otherwise idle. The tune staircase took
-427,000 accepted points at fast_hot (512 ns), against about 300,000 for the first core. Two cuts
-were measured:
+426,996 accepted points at fast_hot (512 ns, 1316 s with other runs sharing the machine), where
+the first core's tune runs took 411 to 478 s each in CI. These cuts were measured:
 - Tune steps of 28 ns, each point timed over 12 ns after 16 ns: re-timing the 32 ns runs of
   commit d5ff962 moved the Kvco ratio by -0.004 to -0.005 and the range by at most 0.0002 points
   (tt, slow_cold, fast_hot), and the largest drift within a window from 0.0002% to 0.0006%. Kept:
