@@ -1,5 +1,7 @@
 # Saturation margins of the bias devices and peak voltages of the pairs and bank switches.
 
+source [file join [file dirname [info script]] waveform.tcl]
+
 namespace eval headroom {
     variable least_current_a 1e-6
     variable aim_v 0.05
@@ -116,13 +118,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: headroom.tcl MARGINS PEAKS"
         exit 2
     }
-    set paths {}
-    foreach path $argv {
-        if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
-            set path [file join $env(SIGNOFF_DIR) $path]
-        }
-        lappend paths $path
-    }
+    set paths [waveform::run_paths $argv]
     lassign $paths margin_path peak_path
     lassign [headroom::margins [headroom::read_rows $margin_path 6]] entries least
     set peak [headroom::rating_peak [headroom::read_rows $peak_path 3]]

@@ -126,13 +126,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: leeson.tcl VALUES POINTS"
         exit 2
     }
-    set paths {}
-    foreach path $argv {
-        if {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
-            set path [file join $env(SIGNOFF_DIR) $path]
-        }
-        lappend paths $path
-    }
+    set paths [waveform::run_paths $argv]
     lassign $paths values_path points_path
     set values [leeson::read_values $values_path]
     if {[dict exists $values mid_swing_vpp] && [dict get $values mid_swing_vpp] < $leeson::least_swing_vpp} {

@@ -40,6 +40,15 @@ proc waveform::read_table {path} {
     return $columns
 }
 
+# A relative path given to a measurement script names a file in the bench's
+# run folder when signoff runs it.
+proc waveform::run_paths {paths} {
+    global env
+    lmap path $paths {
+        expr {[info exists env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative" ? [file join $env(SIGNOFF_DIR) $path] : $path}
+    }
+}
+
 proc waveform::column {columns name} {
     if {![dict exists $columns $name]} {
         error "waveform: no column '$name' (have [dict keys $columns])"
