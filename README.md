@@ -179,12 +179,20 @@ specification over the corners and mismatch. Only a last line of SIGNOFF PASS is
   a clean LVS), and the final comparison of the band search keeping the farther code
   (final_comparison, caught by logic_bench). Its verdict in the run above is SIGNOFF PASS.
 - `signoff/kaogmtank_core.toml` (kind analog): the drawn core alone, with zero DRC errors in the
-  kit's deck, an LVS match, its extraction, the row core_fine_range and two planted faults in three
-  entries (the transformer dot reversed, caught by core_fine_range; substrate ties left out of part
-  of the core, caught by drc and by our own LU.b check). Its verdict in the run above is SIGNOFF PASS.
+  kit's deck, an LVS match, its extraction, the row core_fine_range, the project row loop_gain
+  (at least 1.8 at every corner) and two planted faults in three entries (the transformer dot
+  reversed, aimed at core_fine_range; substrate ties left out of part of the core, caught by drc
+  and by our own LU.b check).
+
+The whole-macro configuration also holds project rows of its own: kvco_sign, tune_settled,
+count_known_answer, and tune_code_searched, which holds the band search's final code to the code 8
+that the tune and core benches use.
 
 `signoff/pending`, which `.ci/run` prints, lists what is not met or not done yet, each with its
-reason; no row of either configuration is on it.
+reason. With the pairs on the kit's RF model the fine range rows (tuning_range,
+tuning_range_mismatch and core_fine_range) are on it, and so is the transformer-dot fault, which
+signoff cannot judge while its row fails on the design itself. Nothing is signed off while they
+are open.
 
 Our own script `layout/rule_check.py` measures the kit's rule LU.b and the wide-line spacing rules
 on the built GDS (`make rule-check`, which `.ci/run` also runs) and prints a count for each; its
@@ -217,7 +225,7 @@ placement at 340 MHz (doc/design_notes.md, Band-select logic).
 | `make fine-sweep` | the 10 mV sweep of vtune at the three corners, extracted core |
 | `make mismatch` | the tune bench over 30 fixed-seed mismatch samples at tt |
 | `make pair-budget` | the fine range by mechanism (channel delay, transformer path, bias-dependent capacitances), the pairs' capacitance and the loop gain at vtune 0.4 and 0.9 V, at the three corners, extracted core |
-| `make rc-run` | the core bench and startup at slow_cold on the core extracted with wire resistance |
+| `make rc-run` | the loop gain, the tune staircase and startup at slow_cold on the core extracted with wire resistance |
 | `make logic PARAMS=FILE` | the logic bench and reset test on a model parameter file |
 | `make flow` | the stock OpenROAD flow on band_select into build/flow |
 | `python3 doc/plots.py RUNS doc` | redraws the datasheet's curves from a run folder of `signoff run` (needs matplotlib) |
