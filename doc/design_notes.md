@@ -696,6 +696,8 @@ The design kept, on the extracted core of commit d5ff962 (capacitance only):
 | loop gain, vtune 0.4 / 0.9 V | 1.84 / 2.09 | 1.83 / 2.05 | 1.88 / 2.16 | loop_gain, extracted core, capacitance only |
 | loop gain with wire resistance | 1.56 / 1.77 | 1.54 / 1.72 | 1.60 / 1.86 | loop_gain, core extracted with RC and reduced |
 | fine range | 2.57% | 3.04% | 2.39% | core |
+| fine range with R1 at 8 um (commit f5b8f81) | 2.22% | 2.60% | 2.04% | core |
+| Kvco ratio with R1 at 8 um (commit f5b8f81) | 2.02 | 2.19 | 1.79 | tune |
 | frequency at vtune 0.4 / 0.9 V | 4.839 / 4.965 GHz | 4.784 / 4.931 | 4.884 / 5.002 | core |
 | power | 9.63 mW | | | power |
 | start-up | | 17.3 ns | | startup |
@@ -722,8 +724,10 @@ attempts, each recorded above:
   pair, drawn and extracted: gain 1.72 and range 3.20% at fast_hot with a 60 uA floor and 1.15
   times the currents (8.89 mW), then gain 1.83 and range 2.39% with a 76 uA floor and 1.22 times
   the currents (9.63 mW). The latter is kept.
-The best figure at a loop gain of at least 1.8 is 2.39% at fast_hot. The rows stay in
-`signoff/pending`.
+The best figure at a loop gain of at least 1.8 is 2.39% at fast_hot. The Kvco ratio then needed the
+V-to-I's balance moved up (Kvco ratio on the RF pairs), which left 2.04% at fast_hot, 2.22% at tt
+and 2.60% at slow_cold (tune bench, commit f5b8f81) with the loop gain at 1.83 to 1.87. The rows
+stay in `signoff/pending`.
 
 ## Kvco ratio on the RF pairs
 
@@ -741,8 +745,9 @@ at some cost in range (tune bench on scratch copies of the same runs with only R
 | 6 um | 2.39, 2.39% | 2.81, 2.82% | 2.08, 2.21% |
 | 8 um | | 2.18, 2.60% | |
 
-R1 is now 8 um, four times R2. The tune rows at every corner on the final circuit are in the
-README's results.
+R1 is now 8 um, four times R2: Kvco ratio 2.02 at tt, 2.19 at slow_cold and 1.79 at fast_hot,
+range 2.22%, 2.60% and 2.04% (tune bench, commit f5b8f81, 28 ns steps). The loop gain moved by
+less than 0.01 (1.83 to 1.87, loop_gain bench, same commit).
 
 ## The pairs as rfpmos
 
