@@ -10,7 +10,12 @@ the divided VCO against a reference with the control held at mid-scale and picks
 Figures below name the run that made them and say whether it ran on the extracted core (both pairs,
 the tail source and the coarse bank drawn and extracted, capacitance only; the V-to-I and the buffer
 as schematics with estimated wire loads), on the schematic, or on the real-number model. The
-transformer is a lumped model in every run.
+transformer is a lumped model in every run. The pairs and the buffer's input pair use the kit's RF
+model (rfmode=1) in every run on the present design.
+
+Trim code 4 is the only code for use: at code 3 the start-up loop gain falls to 1.78 at slow_cold,
+under the 1.8 that the design keeps, and code 5 leaves no margin under the 10 mW of supply power
+(README, Pins).
 
 ## Pins
 
@@ -21,7 +26,7 @@ transformer is a lumped model in every run.
 | en | in | high to run; low turns every current off |
 | vtune | in | control, 0.4 to 0.9 V; frequency rises with vtune |
 | vref | in | the synthesizer's mid-scale, 0.65 V |
-| trim[2:0] | in | tail current 3.2 mA (code 0) to 4.6 mA (code 7), 4.0 mA at code 4 |
+| trim[2:0] | in | tail mirror ratio 16 (code 0) to 23 (code 7), 20 at code 4 (about 6.2 mA of tail); use code 4 |
 | out_p, out_n | out | buffered differential output, for 100 fF a side |
 | clk_ref | in | reference clock, 40 MHz |
 | rst_n | in | asynchronous reset of the band-select logic, active low |
