@@ -34,48 +34,59 @@ The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtun
 
 ## Results
 
-Every row of the whole macro below is from `.ci/run` on a clean clone of commit 6257327 (the same
-benches that `signoff run signoff/kaogmtank.toml` judges), with the drawn core extracted
-(capacitance only, its parallel fingers merged) and the V-to-I and the buffer as schematics with
-estimated wire loads. The worst corner is given, with the others in brackets. Power is judged at
-typical, as the specification asks. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the
-same figures at each corner with the main curves, and the figures a synthesizer needs.
+Every figure below is from single `signoff sim` runs of each bench on the circuit of commit f5b8f81
+(a few on commit d5ff962, whose circuit differs only in the V-to-I's R1, where a cell says so), with
+the drawn core extracted (capacitance only, its parallel fingers merged) and the V-to-I and the
+buffer as schematics with estimated wire loads. The four pair devices and the buffer's input pair
+use the kit's RF model (`sg13_lv_rf_pmos`, rfmode=1) in every bench; every other device uses the
+kit's plain model. The worst corner is given, with the others in brackets. Power is judged at
+typical, as the specification asks. Rows marked open are on `signoff/pending` with their reasons.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the figures a synthesizer needs.
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| function_tt: frequency error after the band search | at most 1% | 0.013% | tt | bandsel |
-| freq_error | at most 1% | 0.489% at fast_hot (tt 0.013%, slow_cold 0.244%) | all | bandsel |
-| tuning_range at bank code 8 | at least 4% | 4.62% at fast_hot (tt 6.06%, slow_cold 8.09%) | all | tune |
-| kvco_ratio over the central 80% | at most 2.5 | 1.89 at slow_cold (tt 1.75, fast_hot 1.46) | all | tune |
-| swing, least over the control range | at least 400 mVpp | 921 mVpp at slow_cold (tt 1098, fast_hot 1255) | all | tune |
-| tuning_range_mismatch, 8 samples | at least 4% | 5.38% (samples 5.38 to 6.53%) | tt | tune |
-| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.84 (samples 1.68 to 1.84) | tt | tune |
-| v2i_loop_stability, phase margin | at least 45 deg | 60.3 deg at tt (slow_cold 63.7, fast_hot 66.0); V-to-I and tail source as schematics | all | loop |
-| startup, enable to 90% of final amplitude | at most 50 ns | 23.0 ns | slow_cold | startup |
-| power, buffer included | at most 10 mW | 8.39 mW | tt | power |
-| phase_noise, Leeson estimate (stretch) | -105 dBc/Hz | -114.3 dBc/Hz at slow_cold (tt -114.5, fast_hot -114.7) | all | noise |
-| fom_t from the estimate (stretch) | none | -171.6 dBc/Hz at fast_hot (tt -174.8, slow_cold -178.2) | all | noise |
-| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.250% at slow_cold (tt 0.168%, fast_hot 0.097%) | all | model |
-| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.856% at slow_cold (tt 0.706%, fast_hot 0.564%) | all | model |
-| logic_bench, failures of the self-checking bench | 0 | 0 | once | logic |
-| logic_reset, outputs unknown after reset | 0 | 0 | once | logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 1.058 ns (slow, count_clk), 0.117 ns (fast, clk_ref) | once | flow |
+| function_tt: frequency error after the band search | at most 1% | not measured: the run timed out at 60 minutes with the machine loaded (below) | tt | bandsel |
+| freq_error | at most 1% | 0.047% at fast_hot (code 9); tt and slow_cold timed out as above | all | bandsel |
+| tuning_range at bank code 8 | at least 4% | 2.04% at fast_hot (tt 2.22%, slow_cold 2.60%); open | all | tune |
+| kvco_ratio over the central 80% | at most 2.5 | 2.19 at slow_cold (tt 2.02, fast_hot 1.79) | all | tune |
+| swing, least over the control range | at least 400 mVpp | 1074 mVpp at slow_cold (tt 1189, fast_hot 1229) | all | tune |
+| tuning_range_mismatch, 8 samples | at least 4% | 2.09% and 2.33% on samples 1 and 2 (the other six in the clean-clone run, below); open | tt | tune |
+| kvco_ratio_mismatch, 8 samples | at most 2.5 | 2.00 and 1.88 on samples 1 and 2 | tt | tune |
+| v2i_loop_stability, phase margin | at least 45 deg | 56.4 deg at tt (fast_hot 60.9); V-to-I and tail source as schematics | all | loop |
+| startup, enable to 90% of final amplitude | at most 50 ns | 17.3 ns (commit d5ff962) | slow_cold | startup |
+| power, buffer included | at most 10 mW | 9.63 mW (commit d5ff962) | tt | power |
+| phase_noise, Leeson tank term and tuning-path FM term (stretch) | -105 dBc/Hz | -98.8 dBc/Hz at tt, of which the FM term sets nearly all (commit 55b3f5d); slow_cold and fast_hot not run | all | noise |
+| fom_t from the estimate (stretch) | none | -151.0 dBc/Hz at tt (commit 55b3f5d) | all | noise |
+| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.075% at slow_cold (tt 0.055%, fast_hot 0.037%) | all | model |
+| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.77% at slow_cold (tt 0.67%, fast_hot 0.50%) | all | model |
+| logic_bench, logic_reset | 0, 0 | not run on this circuit; 0, 0 at commit 6257327 | once | logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | not run (band_select unchanged); 0, 1.058 ns, 0.117 ns at commit 6257327 | once | flow |
 | kvco_sign, slopes of the wrong sign | 0 | 0 | all | tune |
-| tune_settled, drift within a tune point | at most 0.05% | 0.0130% at slow_cold (tt 0.0113%, fast_hot 0.0066%) | all | tune |
-| count_known_answer, first window against f x window | at most 1 count | 0.28 at tt (slow_cold 0.27, fast_hot 0.13) | all | bandsel |
-| core_fine_range, drawn core extracted | at least 4% | 4.64% at fast_hot (tt 6.10%, slow_cold 8.17%); 0.34 to 1.48% with the transformer dot reversed | all | core |
+| tune_settled, drift within a tune point | at most 0.05% | 0.0007% at slow_cold | all | tune |
+| count_known_answer, first window against f x window | at most 1 count | 0.34 at fast_hot | all | bandsel |
+| tune_code_searched, the search's code against the tune bench's 8 | 8 | 9 at fast_hot; open | all | bandsel |
+| core_fine_range, drawn core extracted | at least 4% | 2.04% at fast_hot (tt 2.22%, slow_cold 2.60%); open | all | core |
+| loop_gain, start-up loop gain at vtune 0.4 and 0.9 V | at least 1.8 | 1.83 at slow_cold (tt 1.84, fast_hot 1.87); 1.54 to 1.60 with wire resistance too (commit d5ff962) | all | loop_gain |
 
-Code 8 sits at 4.901 GHz at mid-control at tt (4.912 at slow_cold, 4.876 at fast_hot), from the same
-tune runs. The phase noise is an estimate: ngspice has no periodic noise analysis and its devices
-are silent in transient, so the noise bench takes the noise factor from `.noise` at the operating
-point, the loaded tank Q from an `.ac` run with the pairs off, and the signal power from a
-transient, and applies Leeson's formula. It adds in power the FM term of the tuning path: the
-noise of the V-to-I, bias and tail source referred to vtune by `.noise`, through the largest local
-Kvco of short transients (doc/design_notes.md, Tuning-path noise). The phase_noise row above
-predates that term. The model is fitted at each corner from runs of the whole circuit with the
-extracted core (doc/design_notes.md, The real-number model). `signoff/pending` lists what is still
-open: the core extracted with wire resistance as well, on which the tank oscillates only weakly
-(Drawn core, below).
+Code 8 sits at 4.902 GHz at mid-control at tt (4.857 at slow_cold, 4.940 at fast_hot), from the
+same tune runs. The spread is wider than a bank step's half on the RF pairs, so at fast_hot the
+search picks code 9, and the tune and core benches, which run at code 8, measure fast_hot off the
+searched code (tune_code_searched, open). The fine range is short of the specification's 4% at
+every corner: on the kit's RF model the range comes from the feedback pair's channel delay and the
+transformer path, and the start-up gain that the pairs must keep within 10 mW caps it (design
+notes, The pairs on the kit's RF model, and Where the fine range comes from). The band search's
+runs at tt and slow_cold did not finish inside the 60 minutes they then had, with eight other
+simulations on the machine; the fast_hot run took 3330 s of ngspice time and 1.13 million time
+points, and the band search now has 100 minutes.
+
+The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent
+in transient, so the noise bench takes the noise factor from `.noise` at the operating point, the
+loaded tank Q from an `.ac` run with the pairs off, and the signal power from a transient, and
+applies Leeson's formula. It adds in power the FM term of the tuning path: the noise of the V-to-I,
+bias and tail source referred to vtune by `.noise`, through the largest local Kvco of short
+transients (doc/design_notes.md, Tuning-path noise). The model is fitted at each corner from runs
+of the whole circuit with the extracted core (doc/design_notes.md, The real-number model).
+`signoff/pending` lists what is still open, each with its reason and figure.
 
 ## Drawn core
 
@@ -279,28 +290,22 @@ than 128 cycles are for test only.
 
 ## Simulation cost
 
-ngspice runs single-threaded. The figures are from the clean-clone run of `.ci/run` at commit
-6257327 on 8 cores, eight jobs at a time.
+ngspice runs single-threaded. With the pairs on the kit's RF model every transient bench costs
+more than it did: the core bench at tt took 24,993 accepted time points against 18,054 with the
+same sizes on the plain model, at about 2 ms a point either way on an idle machine (design notes,
+CI cost). The figures below are ngspice's own analysis time, from runs of commit f5b8f81 made
+with eight or more other simulations sharing the 8 cores.
 
 | bench | simulated | CPU time a run | runs in CI |
 |---|---|---|---|
-| tune, extracted core, 32 ns steps from a 0.5 V start | 512 ns | 411 to 478 s | 3 corners and 8 mismatch samples |
-| bandsel, extracted core, 250 MHz reference, 32-cycle windows | 1.46 us | 1104 to 1375 s | 3 |
-| model: fit and comparison (9 transients, 5 small-signal runs) and the band search in Icarus | 9 x 18 ns | 164 s (at slow_cold, run alone outside CI) | 3, and 3 more for the msb_units fault |
-| logic: the fit at tt (7 transients) and both Icarus benches | 7 x 18 ns | 167 s (run outside CI, with the earlier 24 ns transients) | 1, and 1 more for the final_comparison fault |
-| flow: the stock OpenROAD flow and OpenSTA at two corners | | 202 s (run outside CI) | 1 |
-| noise, startup, power, loop | 40 to 200 ns | up to 76 s (startup) | 8 |
-| core configuration: DRC, LVS, extraction, core row, three faults | | about 200 s of wall time | 1 |
+| tune, extracted core, 28 ns steps from a 0.5 V start | 448 ns | 914 to 1146 s (349,000 to 429,000 accepted points) | 3 corners and 8 mismatch samples |
+| bandsel, extracted core, 250 MHz reference, 32-cycle windows | 1.46 us | 3330 s at fast_hot (1.13 million accepted points) | 3 |
+| model, logic, noise, startup, power, loop, loop_gain, flow, core | | not timed one by one in this round | |
 
-The whole of `.ci/run` took 11,503 s of user time (191.7 CPU-minutes) and 32 minutes on 8 cores,
-inside the bound of 200 CPU-minutes. A second clean-clone run, of commit e433fbe (a refactor of
-the netlist scripts that leaves every netlist and the GDS byte for byte the same, and the same
-figures to the last digit), took 11,967 s (199.5 CPU-minutes) and 32 minutes: inside the bound by
-half a minute. Halving the larger gives about 100 minutes for a 2-core machine, inside the
-120-minute limit; that is an estimate, and no 2-core run was made. The same machine's speed has
-varied by up to a third between runs of the same benches (183.2, 205.4 and 243.8 CPU-minutes for
-three runs with the band search at 125 MHz and the staircase at 532 ns), so a slow hour would
-take the run over the bound. The cuts behind these figures, and those tried and
-dropped, each with its measured effect, are in doc/design_notes.md (CI cost). The band-search deck
-sets `xtrtol=8`: any XSPICE device makes ngspice drop trtol to 1 for the whole deck, which gave
-3.3 million points for 2.1 us.
+The first core's clean-clone runs of `.ci/run` took 191.7 and 199.5 CPU-minutes (commits 6257327
+and e433fbe), with tune runs of 411 to 478 s and band searches of 1104 to 1375 s. Scaled by the
+runs above, the tune and band-search runs alone now come to about 350 CPU-minutes, so the whole of
+`.ci/run` is well over the bound of 200 CPU-minutes and would not end inside 120 minutes on a
+2-core machine. That is an estimate from the runs named; it is on `signoff/pending` (ci_cpu_bound)
+with what was run. The band-search deck sets `xtrtol=8`: any XSPICE device makes ngspice drop trtol
+to 1 for the whole deck, which gave 3.3 million points for 2.1 us.
