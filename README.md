@@ -298,13 +298,13 @@ with eight or more other simulations sharing the 8 cores.
 
 | bench | simulated | CPU time a run | runs in CI |
 |---|---|---|---|
-| tune, extracted core, 28 ns steps from a 0.5 V start | 448 ns | 914 to 1146 s (349,000 to 429,000 accepted points) | 3 corners and 8 mismatch samples |
+| tune, extracted core, 28 ns steps from a 0.5 V start | 448 ns | 914 to 1448 s (348,000 to 541,000 accepted points) | 3 corners and 8 mismatch samples |
 | bandsel, extracted core, 250 MHz reference, 32-cycle windows | 1.46 us | 3330 s at fast_hot (1.13 million accepted points) | 3 |
 | model, logic, noise, startup, power, loop, loop_gain, flow, core | | not timed one by one in this round | |
 
 The first core's clean-clone runs of `.ci/run` took 191.7 and 199.5 CPU-minutes (commits 6257327
 and e433fbe), with tune runs of 411 to 478 s and band searches of 1104 to 1375 s. Scaled by the
-runs above, the tune and band-search runs alone now come to about 350 CPU-minutes, so the whole of
+runs above, the tune and band-search runs alone now come to about 380 CPU-minutes, so the whole of
 `.ci/run` is well over the bound of 200 CPU-minutes and would not end inside 120 minutes on a
 2-core machine. That is an estimate from the runs named; it is on `signoff/pending` (ci_cpu_bound)
 with what was run. The band-search deck sets `xtrtol=8`: any XSPICE device makes ngspice drop trtol
