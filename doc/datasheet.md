@@ -62,35 +62,36 @@ If count_clk stops, each window reads zero and the search ends on code 0.
 
 ## Results
 
-The rows of the specification, from the clean-clone run of `.ci/run` at commit 6257327, which
-`signoff run signoff/kaogmtank.toml` judges. The tune, band-search, start-up, power and noise rows
-ran on the extracted core; the loop row on the V-to-I and the tail source as schematics; the model
-rows on the model fitted at that corner from runs of the extracted core.
+The rows of the specification on the circuit of commit f5b8f81, from single `signoff sim` runs of
+each bench (a few on commit d5ff962, whose circuit differs only in the V-to-I's R1, where a cell
+says so). The tune, band-search, start-up, power and noise rows ran on the extracted core with the
+pairs and the buffer's input pair on the kit's RF model; the loop row on the V-to-I and the tail
+source as schematics; the model rows on the model fitted at that corner from runs of the extracted
+core. The fine range is short of the specification at every corner and stays open (README,
+Results).
 
 | figure | limit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|
-| frequency error at mid-control after the band search | at most 1% | 0.013% | 0.244% | 0.489% | extracted core |
-| fine tuning range at bank code 8 | at least 4% | 6.06% | 8.09% | 4.62% | extracted core |
-| Kvco ratio over the central 80% | at most 2.5 | 1.75 | 1.89 | 1.46 | extracted core |
-| least differential tank swing | at least 400 mVpp | 1098 mVpp | 921 mVpp | 1255 mVpp | extracted core |
-| code 8 at mid-control | | 4.901 GHz | 4.912 GHz | 4.876 GHz | extracted core |
-| fine range and Kvco ratio over 8 mismatch samples | at least 4%, at most 2.5 | 5.38% to 6.53%, 1.68 to 1.84 | | | extracted core |
-| enable to 90% of final amplitude | at most 50 ns | | 23.0 ns | | extracted core |
-| supply power, buffer included | at most 10 mW | 8.39 mW | | | extracted core |
-| V-to-I replica loop, phase margin | at least 45 deg | 60.3 deg | 63.7 deg | 66.0 deg | schematic |
-| phase noise at 1 MHz, Leeson estimate (stretch) | -105 dBc/Hz | -114.5 dBc/Hz | -114.3 dBc/Hz | -114.7 dBc/Hz | extracted core, estimate |
-| tuning-range figure of merit from that estimate (stretch) | | -174.8 dBc/Hz | -178.2 dBc/Hz | -171.6 dBc/Hz | extracted core, estimate |
-| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.168% | 0.250% | 0.097% | model |
-| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.706% | 0.856% | 0.564% | model |
-| band-select logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model and RTL |
-| stock flow: routing violations, worst setup and hold slack | 0, at least 0 ns | 0, 1.058 ns, 0.117 ns | | | routed band_select |
+| frequency error at mid-control after the band search | at most 1% | not measured (time-out) | not measured (time-out) | 0.047% (code 9) | extracted core |
+| fine tuning range at bank code 8 | at least 4% | 2.22% | 2.60% | 2.04% | extracted core |
+| Kvco ratio over the central 80% | at most 2.5 | 2.02 | 2.19 | 1.79 | extracted core |
+| least differential tank swing | at least 400 mVpp | 1189 mVpp | 1074 mVpp | 1229 mVpp | extracted core |
+| code 8 at mid-control | | 4.902 GHz | 4.857 GHz | 4.940 GHz | extracted core |
+| start-up loop gain, vtune 0.4 / 0.9 V | at least 1.8 | 1.84 / 2.09 | 1.83 / 2.06 | 1.87 / 2.15 | extracted core |
+| enable to 90% of final amplitude | at most 50 ns | | 17.3 ns (d5ff962) | | extracted core |
+| supply power, buffer included | at most 10 mW | 9.63 mW (d5ff962) | | | extracted core |
+| V-to-I replica loop, phase margin | at least 45 deg | 56.4 deg | | 60.9 deg | schematic |
+| phase noise at 1 MHz, tank and FM terms (stretch) | -105 dBc/Hz | -98.8 dBc/Hz (55b3f5d) | | | extracted core, estimate |
+| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.055% | 0.075% | 0.037% | model |
+| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.67% | 0.77% | 0.50% | model |
 
-The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent
-in transient, so the noise factor comes from `.noise` at the operating point, the loaded tank Q from
-an `.ac` run, and the signal power from a transient, put into Leeson's formula. Over 30 mismatch
-samples at tt, run outside CI (`make mismatch`, on the layout before the tank wiring was widened,
-commit a4f1d8e), the fine range was 6.03% on average (standard deviation 0.39 points, least 5.20%)
-and the Kvco ratio 1.76 (0.055, worst 1.85).
+The logic bench and the flow were not run on this circuit (band_select is unchanged; both passed
+at commit 6257327). The phase noise is an estimate: ngspice has no periodic noise analysis and its
+devices are silent in transient, so the noise factor comes from `.noise` at the operating point,
+the loaded tank Q from an `.ac` run, and the signal power from a transient, put into Leeson's
+formula, and the tuning path's FM term is added in power. The plots below are from the clean-clone
+run of commit 6257327, with the first core on the plain device model, and have not been redrawn
+for the RF pairs.
 
 ![frequency against vtune](datasheet_frequency.png)
 
