@@ -183,7 +183,7 @@ The layout departs from the plan in four places:
 
 The project needs `signoff` (installed on the machine image), which judges every row of the
 specification over the corners and mismatch. Only a last line of SIGNOFF PASS is signed off.
-`.ci/run` runs it on both configurations in `signoff/`:
+`.ci/run` runs it on both configurations in `signoff/`, side by side, and prints each one's log whole when it ends:
 - `signoff/kaogmtank.toml` (kind models): every row of the whole macro, with the drawn core
   extracted, and two planted faults: the MSB given the LSB's unit count in the bank's size table
   (msb_units, caught by search_band_model, since the size table reaches the extracted core through
