@@ -276,7 +276,7 @@ The target runs at tt, slow_cold and fast_hot at trim 4, at slow_cold and fast_h
 (corners slow_cold_trim7 and fast_hot_trim7), and at ff, 1.32 V, -40 C and bcs passives at trims
 4 and 7 (fast_cold, fast_cold_trim7). Each corner's tables go to build/device_voltages/.
 
-The circuit of this branch (commit f2c33ba, both pairs on the kit's RF model) does not oscillate
+The circuit of commit f2c33ba (both pairs on the kit's RF model) does not oscillate
 in any of the seven cases (the pairs' Vgd peaks at 0.2 nV), so these figures are from its static
 operating point, schematic. The architecture asks for 50 mV
 at every corner over the whole control range, and every case misses it:
@@ -310,7 +310,7 @@ An entry is one device at one end of control. The devices under 50 mV fall into 
 The sink family has room (M19 at least 79 mV, slow_cold, vtune 0.4 V) and so has the buffer (at
 least 128 mV). With no swing, the rating figure here is only the on bank switch's gate at vdd.
 
-To see the margins in oscillation we ran the same bench on a scratch copy of the branch with the
+To see the margins in oscillation we ran the same bench on a scratch copy of commit f2c33ba with the
 pairs back on the plain PSP model (gm_feedback and gm_direct as at commit 73e7743), schematic:
 
 | case | headroom_min_mv (least instantaneous) | device, vtune | entries under 50 mV | rating_peak_v |
@@ -379,7 +379,7 @@ local Kvco is the steepest secant between neighbouring points, and v_n is taken 
   from the same short runs, reads 6.04% against 6.08% settled and 6.10% from the former 40 ns runs.
   It only enters fomt_db, by 0.08 dB.
 
-The circuit of this branch does not oscillate (tank swing 1.3e-10 Vpp at mid-scale after 40 ns,
+The circuit of commit f2c33ba does not oscillate (tank swing 1.3e-10 Vpp at mid-scale after 40 ns,
 tt), so its noise run stops there with that reason and prints no figure. The figures below are
 from the scratch copy with the pairs on the plain PSP model, with the extracted core (capacitance
 only) and the V-to-I and buffer as schematics, `signoff sim signoff/kaogmtank.toml noise`:
@@ -398,7 +398,7 @@ channel noise of the two reference mirror units (tail_source M11 and M1: 18.1 an
 direct pair (4.9, plain model). This is E4 and E15 of the design review, and the fix they name
 (a V-to-I at about 1 mA with a mirror ratio of about 4) is circuit work outside these benches.
 
-v_n alone does not need an oscillating tank. On the circuit of this branch, from a scratch deck
+v_n alone does not need an oscillating tank. On the circuit of commit f2c33ba, from a scratch deck
 holding only the bench's `.noise` run at 11 control voltages (extracted core, static operating
 point), it is 27.4, 25.9 and 28.0 nV/rtHz at 0.6 V (tt, slow_cold, fast_hot), within 0.01 nV/rtHz
 of the plain-model copy, since the pairs' model hardly enters at 1 MHz. It rises towards both ends
@@ -415,7 +415,11 @@ about 1.8 CPU-minutes to a run that was inside its 200 CPU-minute bound by half 
 not taken: timing the tank term from the 0.65 V short run in place of its own 40 ns run would save
 about 55 s a corner but raises the amplitude it reads by 1.5% (tank term 0.13 dB lower, tt), and
 three coarse points with five halvings would save one short run but choose the first half from two
-250 mV secants. On the circuit of this branch the run stops after its first transient, in 63 s.
+250 mV secants. On the circuit of commit f2c33ba the run stopped after its first transient, in 63 s.
+
+On the resized circuit, whose tank oscillates (commit 55b3f5d, extracted core, pairs on the RF
+model), the bench at tt gave pn_1mhz_dbc = -98.8 dBc/Hz and fomt_db = -151.0 dBc/Hz (`signoff sim
+signoff/kaogmtank.toml noise --corner tt`); slow_cold and fast_hot were not run there.
 
 ## CI cost
 
