@@ -50,8 +50,8 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the figures a synthes
 | tuning_range at bank code 8 | at least 4% | 2.04% at fast_hot (tt 2.22%, slow_cold 2.60%); open | all | tune |
 | kvco_ratio over the central 80% | at most 2.5 | 2.19 at slow_cold (tt 2.02, fast_hot 1.79) | all | tune |
 | swing, least over the control range | at least 400 mVpp | 1074 mVpp at slow_cold (tt 1189, fast_hot 1229) | all | tune |
-| tuning_range_mismatch, 8 samples | at least 4% | 2.09% and 2.33% on samples 1 and 2 (the other six in the clean-clone run, below); open | tt | tune |
-| kvco_ratio_mismatch, 8 samples | at most 2.5 | 2.00 and 1.88 on samples 1 and 2 | tt | tune |
+| tuning_range_mismatch, 8 samples | at least 4% | 2.04% to 2.41% over samples 1 to 6 (clean-clone rehearsal of commit e918fa9; samples 7 and 8 had not finished); open | tt | tune |
+| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.88 to 2.00 over samples 1 to 6 (same run) | tt | tune |
 | v2i_loop_stability, phase margin | at least 45 deg | 56.4 deg at tt (fast_hot 60.9); V-to-I and tail source as schematics | all | loop |
 | startup, enable to 90% of final amplitude | at most 50 ns | 17.3 ns (commit d5ff962) | slow_cold | startup |
 | power, buffer included | at most 10 mW | 9.63 mW (commit d5ff962) | tt | power |

@@ -77,6 +77,7 @@ Results).
 | Kvco ratio over the central 80% | at most 2.5 | 2.02 | 2.19 | 1.79 | extracted core |
 | least differential tank swing | at least 400 mVpp | 1189 mVpp | 1074 mVpp | 1229 mVpp | extracted core |
 | code 8 at mid-control | | 4.902 GHz | 4.857 GHz | 4.940 GHz | extracted core |
+| fine range and Kvco ratio over mismatch samples 1 to 6 of 8 | at least 4%, at most 2.5 | 2.04% to 2.41%, 1.88 to 2.00 | | | extracted core |
 | start-up loop gain, vtune 0.4 / 0.9 V | at least 1.8 | 1.84 / 2.09 | 1.83 / 2.06 | 1.87 / 2.15 | extracted core |
 | enable to 90% of final amplitude | at most 50 ns | | 17.3 ns (d5ff962) | | extracted core |
 | supply power, buffer included | at most 10 mW | 9.63 mW (d5ff962) | | | extracted core |
