@@ -50,12 +50,12 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the figures a synthes
 | tuning_range at bank code 8 | at least 4% | 2.04% at fast_hot (tt 2.22%, slow_cold 2.60%); open | all | tune |
 | kvco_ratio over the central 80% | at most 2.5 | 2.19 at slow_cold (tt 2.02, fast_hot 1.79) | all | tune |
 | swing, least over the control range | at least 400 mVpp | 1074 mVpp at slow_cold (tt 1189, fast_hot 1229) | all | tune |
-| tuning_range_mismatch, 8 samples | at least 4% | 2.04% to 2.41% over samples 1 to 6 (clean-clone rehearsal of commit e918fa9; samples 7 and 8 had not finished); open | tt | tune |
-| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.88 to 2.00 over samples 1 to 6 (same run) | tt | tune |
-| v2i_loop_stability, phase margin | at least 45 deg | 56.4 deg at tt (fast_hot 60.9); V-to-I and tail source as schematics | all | loop |
-| startup, enable to 90% of final amplitude | at most 50 ns | 17.3 ns (commit d5ff962) | slow_cold | startup |
+| tuning_range_mismatch, 8 samples | at least 4% | 2.04% to 2.41% over samples 1 to 7 (clean-clone rehearsal of commit e918fa9; sample 8 had not finished); open | tt | tune |
+| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.88 to 2.00 over samples 1 to 7 (same run) | tt | tune |
+| v2i_loop_stability, phase margin | at least 45 deg | 56.4 deg at tt (slow_cold 60.9, fast_hot 60.0); V-to-I and tail source as schematics | all | loop |
+| startup, enable to 90% of final amplitude | at most 50 ns | 17.5 ns (rehearsal of commit e918fa9) | slow_cold | startup |
 | power, buffer included | at most 10 mW | 9.63 mW (commit d5ff962) | tt | power |
-| phase_noise, Leeson tank term and tuning-path FM term (stretch) | -105 dBc/Hz | -98.8 dBc/Hz at tt, of which the FM term sets nearly all (commit 55b3f5d); slow_cold and fast_hot not run | all | noise |
+| phase_noise, Leeson tank term and tuning-path FM term (stretch) | -105 dBc/Hz | -98.7 dBc/Hz at tt (tank term -111.4, FM term -99.0; fast_hot -99.5), rehearsal of commit e918fa9; slow_cold had not finished | all | noise |
 | fom_t from the estimate (stretch) | none | -151.0 dBc/Hz at tt (commit 55b3f5d) | all | noise |
 | model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.075% at slow_cold (tt 0.055%, fast_hot 0.037%) | all | model |
 | search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.77% at slow_cold (tt 0.67%, fast_hot 0.50%) | all | model |
@@ -77,7 +77,7 @@ transformer path, and the start-up gain that the pairs must keep within 10 mW ca
 notes, The pairs on the kit's RF model, and Where the fine range comes from). The band search's
 runs at tt and slow_cold did not finish inside the 60 minutes they then had, with eight other
 simulations on the machine; the fast_hot run took 3330 s of ngspice time and 1.13 million time
-points, and the band search now has 100 minutes.
+points, and the band search now has 110 minutes.
 
 The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the noise bench takes the noise factor from `.noise` at the operating point, the

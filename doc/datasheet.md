@@ -63,8 +63,9 @@ If count_clk stops, each window reads zero and the search ends on code 0.
 ## Results
 
 The rows of the specification on the circuit of commit f5b8f81, from single `signoff sim` runs of
-each bench (a few on commit d5ff962, whose circuit differs only in the V-to-I's R1, where a cell
-says so). The tune, band-search, start-up, power and noise rows ran on the extracted core with the
+each bench and from a clean-clone rehearsal of `.ci/run` on commit e918fa9 (same circuit; its
+start-up, loop, noise and mismatch figures), with power on commit d5ff962, whose circuit differs
+only in the V-to-I's R1. The tune, band-search, start-up, power and noise rows ran on the extracted core with the
 pairs and the buffer's input pair on the kit's RF model; the loop row on the V-to-I and the tail
 source as schematics; the model rows on the model fitted at that corner from runs of the extracted
 core. The fine range is short of the specification at every corner and stays open (README,
@@ -77,12 +78,12 @@ Results).
 | Kvco ratio over the central 80% | at most 2.5 | 2.02 | 2.19 | 1.79 | extracted core |
 | least differential tank swing | at least 400 mVpp | 1189 mVpp | 1074 mVpp | 1229 mVpp | extracted core |
 | code 8 at mid-control | | 4.902 GHz | 4.857 GHz | 4.940 GHz | extracted core |
-| fine range and Kvco ratio over mismatch samples 1 to 6 of 8 | at least 4%, at most 2.5 | 2.04% to 2.41%, 1.88 to 2.00 | | | extracted core |
+| fine range and Kvco ratio over mismatch samples 1 to 7 of 8 | at least 4%, at most 2.5 | 2.04% to 2.41%, 1.88 to 2.00 | | | extracted core |
 | start-up loop gain, vtune 0.4 / 0.9 V | at least 1.8 | 1.84 / 2.09 | 1.83 / 2.06 | 1.87 / 2.15 | extracted core |
-| enable to 90% of final amplitude | at most 50 ns | | 17.3 ns (d5ff962) | | extracted core |
+| enable to 90% of final amplitude | at most 50 ns | | 17.5 ns | | extracted core |
 | supply power, buffer included | at most 10 mW | 9.63 mW (d5ff962) | | | extracted core |
-| V-to-I replica loop, phase margin | at least 45 deg | 56.4 deg | | 60.9 deg | schematic |
-| phase noise at 1 MHz, tank and FM terms (stretch) | -105 dBc/Hz | -98.8 dBc/Hz (55b3f5d) | | | extracted core, estimate |
+| V-to-I replica loop, phase margin | at least 45 deg | 56.4 deg | 60.9 deg | 60.0 deg | schematic |
+| phase noise at 1 MHz, tank and FM terms (stretch) | -105 dBc/Hz | -98.7 dBc/Hz | not run | -99.5 dBc/Hz | extracted core, estimate |
 | model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.055% | 0.075% | 0.037% | model |
 | band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.67% | 0.77% | 0.50% | model |
 
