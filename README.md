@@ -189,7 +189,7 @@ specification over the corners and mismatch. Only a last line of SIGNOFF PASS is
   (msb_units, caught by search_band_model, since the size table reaches the extracted core through
   a clean LVS), and the final comparison of the band search keeping the farther code
   (final_comparison, caught by logic_bench). With the fine range open its verdict can at best be
-  SIGNOFF OPEN. The core configuration's verdict on commit 4cfcd8b's circuit was SIGNOFF OPEN
+  SIGNOFF OPEN. The core configuration's verdict on the circuit of commit f5b8f81 was SIGNOFF OPEN
   (`signoff run signoff/kaogmtank_core.toml`: DRC, LVS, extraction and loop_gain passed, the
   substrate-tie faults caught, core_fine_range and the dot fault open).
 - `signoff/kaogmtank_core.toml` (kind analog): the drawn core alone, with zero DRC errors in the
