@@ -87,9 +87,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     lassign $argv data reference window target
-    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $data] eq "relative"} {
-        set data [file join $env(SIGNOFF_DIR) $data]
-    }
+    lassign [waveform::run_paths [list $data]] data
     dict for {name value} [bandsel::figures [waveform::read_table $data] $reference $window $target] {
         puts [format "%s = %.6g" $name $value]
     }

@@ -7,10 +7,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: fine_sweep.tcl DATA"
         exit 2
     }
-    set data [lindex $argv 0]
-    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $data] eq "relative"} {
-        set data [file join $env(SIGNOFF_DIR) $data]
-    }
+    lassign [waveform::run_paths [lindex $argv 0]] data
     set columns [waveform::read_table $data]
     set points [lmap vtune [waveform::column $columns vtune] frequency [waveform::column $columns frequency] \
         swing [waveform::column $columns swing] {

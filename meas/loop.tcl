@@ -65,10 +65,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: loop.tcl DATA"
         exit 2
     }
-    set data [lindex $argv 0]
-    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $data] eq "relative"} {
-        set data [file join $env(SIGNOFF_DIR) $data]
-    }
+    lassign [waveform::run_paths [lindex $argv 0]] data
     dict for {name value} [loop::figures [waveform::read_table $data]] {
         puts [format "%s = %.6g" $name $value]
     }

@@ -73,12 +73,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: startup.tcl DATA KICK_FILE"
         exit 2
     }
-    lassign $argv data kick_file
-    foreach name {data kick_file} {
-        if {[info exists env(SIGNOFF_DIR)] && [file pathtype [set $name]] eq "relative"} {
-            set $name [file join $env(SIGNOFF_DIR) [set $name]]
-        }
-    }
+    lassign [waveform::run_paths [lrange $argv 0 1]] data kick_file
     set handle [open $kick_file r]
     set kick [string trim [read $handle]]
     close $handle

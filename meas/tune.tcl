@@ -111,9 +111,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     lassign $argv data start step settle count
-    if {[info exists env(SIGNOFF_DIR)] && [file pathtype $data] eq "relative"} {
-        set data [file join $env(SIGNOFF_DIR) $data]
-    }
+    lassign [waveform::run_paths [list $data]] data
     set points [tune::staircase [waveform::read_table $data] $start $step $settle $count]
     foreach point $points {
         puts [format "point vtune %.4f V  f %.6f GHz  swing %.1f mVpp  drift %.4f %%" \
