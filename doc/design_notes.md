@@ -753,6 +753,18 @@ R1 is now 8 um, four times R2: Kvco ratio 2.02 at tt, 2.19 at slow_cold and 1.79
 range 2.22%, 2.60% and 2.04% (tune bench, commit f5b8f81, 28 ns steps). The loop gain moved by
 less than 0.01 (1.83 to 1.87, loop_gain bench, same commit).
 
+## Benches that timed out on the RF pairs
+
+With the pairs on the RF model and eight or more simulations sharing the 8 cores, three runs
+stopped at signoff's time-out before they ended:
+- tune at tt (commit d5ff962, 32 ns steps): not finished after 20 minutes;
+- bandsel at tt, slow_cold and fast_hot (same commit): not finished after 40 minutes;
+- bandsel at tt and slow_cold (commit f5b8f81, and the clean-clone rehearsal of commit e918fa9):
+  not finished after 60 minutes, while fast_hot ended in 3330 s and 3477 s of ngspice time.
+The cause is the cost of the RF pairs (README, Simulation cost), not a hung run. The fix is time:
+tune has 60 minutes, bandsel 110, and startup, noise, model and logic 40 each, and CI runs the two
+configurations side by side. Neither change has been through a whole `.ci/run` yet.
+
 ## The pairs as rfpmos
 
 Both pairs are drawn with the kit's rfpmos PCell. They were first drawn at 110/0.25 um (22
