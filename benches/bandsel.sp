@@ -87,8 +87,9 @@ astatus [cal_done c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 * takes a fixed number of clk_ref cycles. The final frequency is timed from
 * 70 ns after cal_done, once the bank has taken the final code and settled,
 * so the run ends 88 cycles after that.
-.options klu
-.tran 1p 1.46u 0 2p
+* trapezoidal rule at a fixed step, as in the tune bench
+.options klu method=trap reltol=1e-3
+.tran 1p 1.46u 0 2.5p
 .save v(out_p) v(out_n) v(bank3) v(bank2) v(bank1) v(bank0) v(done_v) v(n13) v(n12) v(n11) v(n10)
 + v(n9) v(n8) v(n7) v(n6) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
 

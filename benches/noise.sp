@@ -42,7 +42,9 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 Iprobe xdut.tank_n xdut.tank_p dc 0 ac 1
 
 .ic v(xdut.tank_p)={start_swing / 2} v(xdut.tank_n)={-start_swing / 2}
-.tran 1p 40n 0 2p
+* trapezoidal rule at a fixed step, as in the tune bench (no KLU, which breaks .noise)
+.options method=trap reltol=1e-3
+.tran 1p 40n 0 2.5p
 
 .control
 * OSCILLATION AT MID-SCALE: frequency, amplitude, power
@@ -112,7 +114,7 @@ foreach pass 1 2 3 4 5 6 7 8 9
 
   alterparam vtune_level = $level
   reset
-  tran 1p $short_stop_value 0 2p
+  tran 1p $short_stop_value 0 2.5p
   let vtank = v(xdut.tank_p) - v(xdut.tank_n)
   meas tran cycle_first when vtank=0 rise=25
   meas tran cycle_last when vtank=0 rise=75

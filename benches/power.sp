@@ -30,7 +30,9 @@ XCload_p out_p 0 cap_cmim w=8.165u l=8.165u
 XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 
 .ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
-.tran 1p 60n 0 2p
+* trapezoidal rule at a fixed step, as in the tune bench
+.options klu method=trap reltol=1e-3
+.tran 1p 60n 0 2.5p
 .save v(xdut.tank_p) v(xdut.tank_n) i(vdd) i(ibias)
 
 .control

@@ -45,7 +45,9 @@ Rkick_p kick_p xdut.tank_p 10k
 Vkick_n kick_n 0 pulse(0 -1 {kick_at} 2p 2p 10p 2u)
 Rkick_n kick_n xdut.tank_n 10k
 
-.tran 1p 100n 0 2p
+* trapezoidal rule at a fixed step, as in the tune bench
+.options klu method=trap reltol=1e-3
+.tran 1p 100n 0 2.5p
 .save v(xdut.tank_p) v(xdut.tank_n) v(en) i(vdd)
 
 .control

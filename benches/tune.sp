@@ -1,4 +1,4 @@
-* kaogmtank fine tuning: one staircase of vtune at bank code 8
+* kaogmtank fine tuning: one staircase of vtune at the searched bank code
 .include spice/transformer.spice
 .include spice/vco_core.spice
 .include spice/v2i.spice
@@ -24,17 +24,14 @@ Rtune vtune_drive vtune 1k
 Vref_source vref_drive 0 0.65
 Rref vref_drive vref 1k
 
-* STATIC PINS: en high, trim code 4, bank code 8
+* STATIC PINS: en high, trim code 4
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 Vhigh high 0 {vdd}
 Rtrim2 high trim2 1k
 Rtrim1 0 trim1 1k
 Rtrim0 0 trim0 1k
-Rbank3 high bank3 1k
-Rbank2 0 bank2 1k
-Rbank1 0 bank1 1k
-Rbank0 0 bank0 1k
+.include benches/bank_code.sp
 
 Xdut vdd 0 ibias en vtune vref trim0 trim1 trim2 bank0 bank1 bank2 bank3 out_p out_n kaogmtank_vco
 
@@ -48,18 +45,20 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 * and the Kvco ratio by 0.0024 (extracted core, tt, slow_cold and fast_hot).
 .ic v(xdut.tank_p)=0.25 v(xdut.tank_n)=-0.25
 
-* KLU changes only the roundoff. trtol 8 (default 7) cuts the steps that the
-* truncation test rejects near the top of the staircase, where the step stays
-* below the 2 ps limit. trtol 10 moves the upper points against the lower ones
-* by up to 0.025% and the Kvco ratio by 0.05. A limit of 3 ps or more moves the
-* lower points and costs more CPU, not less, because more steps are rejected.
-.options klu trtol=8
-.tran 1p 448n 0 2p
+* The trapezoidal rule at a fixed 2.5 ps step puts every point under the same
+* numerical frequency error, -(w h)^2 / 12 or -0.05%. Gear's error (about
+* -(w h)^2 / 3) moved with the step that the truncation test chose, so it
+* followed the amplitude and bent the Kvco curve by 1.5%. reltol 1e-3 keeps
+* the truncation test from cutting the step below the limit.
+.options klu method=trap reltol=1e-3
+.tran 1p 448n 0 2.5p
 .save v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n) v(vtune)
 
 .control
 run
 rusage trantime tranpoints traniter accept rejected
+let bank_code = (8 * @vbank3[dc] + 4 * @vbank2[dc] + 2 * @vbank1[dc] + @vbank0[dc]) / @vdd[dc]
+echo "bank_code = $&bank_code"
 let vout = v(out_p) - v(out_n)
 let vtank = v(xdut.tank_p) - v(xdut.tank_n)
 let vtune = v(vtune)

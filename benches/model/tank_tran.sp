@@ -33,7 +33,8 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 
 * A 0.5 V differential start near the final swing, so that the window can open early.
 .ic v(tank_p)=0.25 v(tank_n)=-0.25
-.tran 1p 18n 0 2p
+* trapezoidal rule at a fixed step, as in the tune bench
+.options klu method=trap reltol=1e-3
+.tran 1p 18n 0 2.5p
 .save v(tank_p) v(tank_n)
-.options klu trtol=8
 .end
