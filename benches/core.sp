@@ -1,4 +1,4 @@
-* kaogmtank fine range at bank code 8 with the drawn core: vtune 0.4 and 0.9 V
+* kaogmtank fine range at the searched bank code with the drawn core: vtune 0.4 and 0.9 V
 .include spice/transformer.spice
 .include spice/vco_core.spice
 .include build/xschem/v2i_pair.spice
@@ -12,7 +12,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
 Rbias_source vdd ibias 10meg
 
-* PINS: en high, trim 4, bank 8; vtune moved between the two runs
+* PINS: en high, trim 4; vtune moved between the two runs
 .param vtune_level=0.4
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
@@ -24,10 +24,7 @@ Vhigh high 0 {vdd}
 Rtrim2 high trim2 1k
 Rtrim1 0 trim1 1k
 Rtrim0 0 trim0 1k
-Rbank3 high bank3 1k
-Rbank2 0 bank2 1k
-Rbank1 0 bank1 1k
-Rbank0 0 bank0 1k
+.include benches/bank_code.sp
 
 Xdut vdd 0 ibias en vtune vref trim0 trim1 trim2 bank0 bank1 bank2 bank3 out_p out_n kaogmtank_vco
 XCload_p out_p 0 cap_cmim w=8.165u l=8.165u
@@ -36,7 +33,9 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 * Each run starts from its own operating point with a 1 mV differential seed,
 * and is timed over cycles 100 to 150, once the amplitude has settled.
 .ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
-.tran 1p 34n 0 2p
+* trapezoidal rule at a fixed step, as in the tune bench
+.options klu method=trap reltol=1e-3
+.tran 1p 34n 0 2.5p
 .save v(xdut.tank_p) v(xdut.tank_n)
 
 .control
@@ -61,6 +60,8 @@ let f_high = 50 / (last_high - first_high)
 let range_pct = 200 * abs(f_high - $f_low_value) / (f_high + $f_low_value)
 let f_low_ghz = $f_low_value / 1e9
 let f_high_ghz = f_high / 1e9
+let bank_code = (8 * @vbank3[dc] + 4 * @vbank2[dc] + 2 * @vbank1[dc] + @vbank0[dc]) / @vdd[dc]
+echo "bank_code = $&bank_code"
 echo "f_low_ghz = $&f_low_ghz"
 echo "f_high_ghz = $&f_high_ghz"
 echo "swing_low_vpp = $swing_low_value"
