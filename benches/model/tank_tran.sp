@@ -33,8 +33,10 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 
 * A 0.5 V differential start near the final swing, so that the window can open early.
 .ic v(tank_p)=0.25 v(tank_n)=-0.25
-* trapezoidal rule at a fixed step, as in the tune bench
-.options klu method=trap reltol=1e-3
-.tran 1p 18n 0 2.5p
+* Gear at a fixed 1.5 ps step: the trapezoidal rule of the other benches stopped
+* on a too-small step here, 0.2 ns after the start at a code of the msb_units
+* fault at slow_cold.
+.options klu method=gear reltol=1e-3
+.tran 1p 18n 0 1.5p
 .save v(tank_p) v(tank_n)
 .end
