@@ -86,10 +86,11 @@ rule-check:
 	$(PYTHON_EXE) layout/rule_check.py build/layout/vco_core.gds vco_core
 
 # WHOLE CIRCUIT AT ONE CORNER
+# The tune bench's mismatch samples stay with make mismatch and CI.
 typical: all
-	signoff sim $(CONFIG) bandsel --corner $(CORNER)
-	signoff sim $(CONFIG) tune --corner $(CORNER)
-	signoff sim $(CONFIG) power --corner $(CORNER)
+	signoff sim $(CONFIG) bandsel --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) tune --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) power --corner $(CORNER) --samples 0
 
 signoff: all
 	signoff run $(CONFIG)

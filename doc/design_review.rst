@@ -300,8 +300,10 @@ unless it says otherwise.
    * - E16
      - The range is measured at code 8 whatever the corner.
      - moderate
-     - The band search's final code is held to the tune bench's code.
-     - Project row ``tune_code_searched`` (bandsel's ``code_final`` equal to 8 at every corner).
+     - The tune and core benches take their code from one table a corner (7 at slow_cold, 8 at tt,
+       9 at fast_hot), the codes that the band search picks, and print it as ``bank_code``.
+     - Project rows ``tune_code_searched_tt``, ``_slow_cold`` and ``_fast_hot`` (bandsel's
+       ``code_final`` equal to the table's code at each corner).
 
 Recorded block runs
 -------------------

@@ -35,6 +35,14 @@ def tune_points(runs, corner):
     return sorted(points)
 
 
+def tune_label(runs, corner):
+    text = read_text(os.path.join(run_folder(runs, "tune", corner), "run.log"))
+    code = re.search(r"^bank_code = (\S+)", text, re.MULTILINE)
+    if not code:
+        sys.exit("plots: %s tune run prints no bank_code" % corner)
+    return "%s, code %d" % (corner, round(float(code.group(1))))
+
+
 def model_codes(runs, corner):
     text = read_text(os.path.join(run_folder(runs, "model", corner), "command.log"))
     codes = {int(c): float(f) for c, f in re.findall(r"^model code\s+(\d+)\s+(\S+) GHz", text, re.MULTILINE)}
@@ -59,10 +67,11 @@ def frequency_plot(runs, out):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for corner in CORNERS:
         points = tune_points(runs, corner)
-        axes.plot([v for v, _ in points], [f for _, f in points], "o-", ms=3, color=COLOURS[corner], label=corner)
+        axes.plot([v for v, _ in points], [f for _, f in points], "o-", ms=3, color=COLOURS[corner],
+                  label=tune_label(runs, corner))
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Frequency at bank code 8, extracted core")
+    axes.set_title("Frequency at the searched code, extracted core")
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -77,11 +86,11 @@ def kvco_plot(runs, out):
         for index, (left, right) in enumerate(zip(points, points[1:])):
             slope = 1000.0 * (right[1] - left[1]) / (right[0] - left[0])
             axes.hlines(slope, left[0], right[0], color=COLOURS[corner], lw=2,
-                        label=corner if index == 0 else None)
+                        label=tune_label(runs, corner) if index == 0 else None)
     axes.axvspan(0.45, 0.85, color="grey", alpha=0.1, label="central 80%")
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("Kvco (MHz/V)")
-    axes.set_title("Kvco between neighbouring tune points, code 8, extracted core")
+    axes.set_title("Kvco between neighbouring tune points, extracted core")
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()

@@ -34,50 +34,55 @@ The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtun
 
 ## Results
 
-Every figure below is from single `signoff sim` runs of each bench on the circuit of commit f5b8f81
-(a few on commit d5ff962, whose circuit differs only in the V-to-I's R1, where a cell says so), with
-the drawn core extracted (capacitance only, its parallel fingers merged) and the V-to-I and the
-buffer as schematics with estimated wire loads. The four pair devices and the buffer's input pair
-use the kit's RF model (`sg13_lv_rf_pmos`, rfmode=1) in every bench; every other device uses the
-kit's plain model. The worst corner is given, with the others in brackets. Power is judged at
-typical, as the specification asks. Rows marked open are on `signoff/pending` with their reasons.
-The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the figures a synthesizer needs.
+Every figure below is from the clean-clone rehearsal of `.ci/run` on commit 1245afc, except the
+model rows, which come from `signoff sim signoff/kaogmtank.toml model` on commit d429872 (the model
+fitted from gear runs; below). The drawn core is extracted (capacitance only, its parallel fingers
+merged) and the V-to-I and the buffer are schematics with estimated wire loads. The four pair
+devices and the buffer's input pair use the kit's RF model (`sg13_lv_rf_pmos`, rfmode=1) in every
+bench; every other device uses the kit's plain model. The tune and core benches run at the bank
+code that the band search picks at each corner (7 at slow_cold, 8 at tt, 9 at fast_hot). The worst
+corner is given, with the others in brackets. Power is judged at typical, as the specification
+asks. Rows marked open are on `signoff/pending` with their reasons. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), holds the figures a synthesizer needs.
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| function_tt: frequency error after the band search | at most 1% | not measured: the run timed out at 60 minutes with the machine loaded (below) | tt | bandsel |
-| freq_error | at most 1% | 0.047% at fast_hot (code 9); tt and slow_cold timed out as above | all | bandsel |
-| tuning_range at bank code 8 | at least 4% | 2.04% at fast_hot (tt 2.22%, slow_cold 2.60%); open | all | tune |
-| kvco_ratio over the central 80% | at most 2.5 | 2.19 at slow_cold (tt 2.02, fast_hot 1.79) | all | tune |
-| swing, least over the control range | at least 400 mVpp | 1074 mVpp at slow_cold (tt 1189, fast_hot 1229) | all | tune |
-| tuning_range_mismatch, 8 samples | at least 4% | 2.04% to 2.41% over samples 1 to 7 (clean-clone rehearsal of commit e918fa9; sample 8 had not finished); open | tt | tune |
-| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.88 to 2.00 over samples 1 to 7 (same run) | tt | tune |
+| function_tt: frequency error after the band search | at most 1% | 0.041% (code 8) | tt | bandsel |
+| freq_error | at most 1% | 0.785% at slow_cold, code 7 (tt 0.041%, fast_hot 0.026% at code 9) | all | bandsel |
+| tuning_range at the searched code | at least 4% | 1.97% at fast_hot (tt 2.19%, slow_cold 2.55%); open | all | tune |
+| kvco_ratio over the central 80% | at most 2.5 | 2.30 at slow_cold (tt 1.95, fast_hot 1.76) | all | tune |
+| swing, least over the control range | at least 400 mVpp | 1093 mVpp at slow_cold (tt 1190, fast_hot 1233) | all | tune |
+| tuning_range_mismatch, 8 samples | at least 4% | 2.01% to 2.40%; open | tt | tune |
+| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.88 to 1.99 | tt | tune |
 | v2i_loop_stability, phase margin | at least 45 deg | 56.4 deg at tt (slow_cold 60.9, fast_hot 60.0); V-to-I and tail source as schematics | all | loop |
-| startup, enable to 90% of final amplitude | at most 50 ns | 17.5 ns (rehearsal of commit e918fa9) | slow_cold | startup |
-| power, buffer included | at most 10 mW | 9.63 mW (commit d5ff962) | tt | power |
-| phase_noise, Leeson tank term and tuning-path FM term (stretch) | -105 dBc/Hz | -98.7 dBc/Hz at tt (tank term -111.4, FM term -99.0; fast_hot -99.5), rehearsal of commit e918fa9; slow_cold had not finished | all | noise |
-| fom_t from the estimate (stretch) | none | -151.0 dBc/Hz at tt (commit 55b3f5d) | all | noise |
-| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.075% at slow_cold (tt 0.055%, fast_hot 0.037%) | all | model |
-| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.77% at slow_cold (tt 0.67%, fast_hot 0.50%) | all | model |
-| logic_bench, logic_reset | 0, 0 | not run on this circuit; 0, 0 at commit 6257327 | once | logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | not run (band_select unchanged); 0, 1.058 ns, 0.117 ns at commit 6257327 | once | flow |
+| startup, enable to 90% of final amplitude | at most 50 ns | 17.5 ns | slow_cold | startup |
+| power, buffer included | at most 10 mW | 9.51 mW | tt | power |
+| phase_noise, Leeson tank term and tuning-path FM term (stretch) | -105 dBc/Hz | -97.6 dBc/Hz at slow_cold (tank term -112.1, FM term -97.8; tt -98.8, fast_hot -99.7) | all | noise |
+| fom_t from the estimate (stretch) | none | -149.0 dBc/Hz at fast_hot (tt -149.7, slow_cold -150.9) | all | noise |
+| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.079% at slow_cold (tt 0.056%, fast_hot 0.037%) | all | model |
+| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.80% at slow_cold (tt 0.69%, fast_hot 0.50%) | all | model |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | once | logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 1.058 ns, 0.117 ns | once | flow |
 | kvco_sign, slopes of the wrong sign | 0 | 0 | all | tune |
-| tune_settled, drift within a tune point | at most 0.05% | 0.0007% at slow_cold | all | tune |
-| count_known_answer, first window against f x window | at most 1 count | 0.34 at fast_hot | all | bandsel |
-| tune_code_searched, the search's code against the tune bench's 8 | 8 | 9 at fast_hot; open | all | bandsel |
-| core_fine_range, drawn core extracted | at least 4% | 2.04% at fast_hot (tt 2.22%, slow_cold 2.60%); open | all | core |
-| loop_gain, start-up loop gain at vtune 0.4 and 0.9 V | at least 1.8 | 1.83 at slow_cold (tt 1.84, fast_hot 1.87); 1.54 to 1.60 with wire resistance too (commit d5ff962) | all | loop_gain |
+| tune_settled, drift within a tune point | at most 0.05% | 0.0008% (tt sample 8) | all | tune |
+| count_known_answer, first window against f x window | at most 1 count | 0.63 at slow_cold (tt 0.45, fast_hot 0.46) | all | bandsel |
+| tune_code_searched_tt, _slow_cold, _fast_hot: the search's code against the table | 8, 7, 9 | 8, 7, 9 | one each | bandsel |
+| core_fine_range, drawn core extracted | at least 4% | 1.97% at fast_hot (tt 2.19%, slow_cold 2.56%); open | all | core |
+| loop_gain, start-up loop gain at vtune 0.4 and 0.9 V | at least 1.8 | 1.83 at slow_cold (tt 1.84, fast_hot 1.87); 1.54 at slow_cold with wire resistance too (`make rc-run`, commit 1245afc) | all | loop_gain |
 
-Code 8 sits at 4.902 GHz at mid-control at tt (4.857 at slow_cold, 4.940 at fast_hot), from the
-same tune runs. The spread is wider than a bank step's half on the RF pairs, so at fast_hot the
-search picks code 9, and the tune and core benches, which run at code 8, measure fast_hot off the
-searched code (tune_code_searched, open). The fine range is short of the specification's 4% at
-every corner: on the kit's RF model the range comes from the feedback pair's channel delay and the
-transformer path, and the start-up gain that the pairs must keep within 10 mW caps it (design
-notes, The pairs on the kit's RF model, and Where the fine range comes from). The band search's
-runs at tt and slow_cold did not finish inside the 60 minutes they then had, with eight other
-simulations on the machine; the fast_hot run took 3330 s of ngspice time and 1.13 million time
-points, and the band search now has 110 minutes.
+With the pairs on the RF model, code 8's mid-control frequency spreads from 4.857 GHz at slow_cold
+to 4.941 GHz at fast_hot, about a bank step, so the band search picks a different code at each
+corner. The tune and core benches take their code from `benches/bank_code.sp` and print it, and
+the tune_code_searched rows hold the search to that table. The fine range is short of the
+specification's 4% at every corner: on the kit's RF model the range comes from the feedback pair's
+channel delay and the transformer path, and the start-up gain that the pairs must keep within
+10 mW caps it (design notes, The pairs on the kit's RF model, and Where the fine range comes from).
+
+The oscillating benches integrate with the trapezoidal rule at a fixed 2.5 ps step, and the model's
+runs with gear at a fixed 1.5 ps step. Against a gear reference at 0.5 ps, the trapezoidal runs read
+every frequency 0.05% low and every Kvco step within 0.06%, where the former gear setting read the
+steps up to 1.8% steep, and they take half the Newton iterations (design notes, Trapezoidal rule at
+a fixed step). The Kvco ratio at tt fell from 2.02 to 1.95 with it.
 
 The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the noise bench takes the noise factor from `.noise` at the operating point, the
@@ -164,10 +169,10 @@ Current density is not the whole story at 4.9 GHz. With the earlier pairs (plain
 did not meet its rows: the gate lines, the source buses and the bank switches' straps took about
 1.0 mS of the pairs' 1.1 mS of negative conductance at vtune 0.4 V, so the tank swung only 231 mVpp
 there and start-up was slow. Three layout attempts cut that loss by a third, and the item stays
-open in `signoff/pending` (design notes, Resistance-extracted core). On the rfpmos pairs only the
-small-signal loop gain has been run on the resistance-extracted core so far: 1.54 at slow_cold,
-1.56 at tt and 1.60 at fast_hot at vtune 0.4 V, against 1.83 to 1.88 with capacitance only
-(`make rc-run`'s loop_gain, commit d5ff962).
+open in `signoff/pending` (design notes, Resistance-extracted core). On the rfpmos pairs, `make
+rc-run` at slow_cold (commit 1245afc, code 7) gives a loop gain of 1.54 at vtune 0.4 V against 1.83
+with capacitance only, a fine range of 3.64% with a Kvco ratio of 1.88, 889 mVpp of least swing and
+start-up in 18.6 ns; tt and fast_hot have not been run with wire resistance.
 
 The layout departs from the plan in four places:
 - The tail source sits below the bank, not above the pairs. The ports must share one edge with
@@ -199,8 +204,9 @@ specification over the corners and mismatch. Only a last line of SIGNOFF PASS is
   and by our own LU.b check).
 
 The whole-macro configuration also holds project rows of its own: kvco_sign, tune_settled,
-count_known_answer, and tune_code_searched, which holds the band search's final code to the code 8
-that the tune and core benches use.
+count_known_answer, and tune_code_searched_tt, _slow_cold and _fast_hot, which hold the band
+search's final code at each corner to the code that the tune and core benches take from
+`benches/bank_code.sp` (7 at slow_cold, 8 at tt, 9 at fast_hot).
 
 `signoff/pending`, which `.ci/run` prints, lists what is not met or not done yet, each with its
 reason. With the pairs on the kit's RF model the fine range rows (tuning_range,
@@ -230,7 +236,7 @@ placement at 340 MHz (doc/design_notes.md, Band-select logic).
 | `make` | builds the leaf netlists, the RTL, the core's GDS, its LVS schematic and the merged extracted netlist |
 | `make test` | runs the tests of the measurement, model and layout scripts; this is what `.ci/run` calls |
 | `make signoff` | `signoff run signoff/kaogmtank.toml`, every bench at every corner |
-| `make typical` | the band search, the tune staircase and supply power at the typical corner (`CORNER=slow_cold` for another) |
+| `make typical` | the band search, the tune staircase and supply power at the typical corner, without mismatch samples (`CORNER=slow_cold` for another) |
 | `make rule-check` | our own LU.b and wide-line spacing check on build/layout/vco_core.gds |
 | `make plot` | redraws doc/vco_core_layout.png from the GDS |
 | `make blocks` | the block characterisation runs behind the design review, at tt, slow_cold and fast_hot |
@@ -293,22 +299,16 @@ than 128 cycles are for test only.
 
 ## Simulation cost
 
-ngspice runs single-threaded. With the pairs on the kit's RF model every transient bench costs
-more than it did: the core bench at tt took 24,993 accepted time points against 18,054 with the
-same sizes on the plain model, at about 2 ms a point either way on an idle machine (design notes,
-CI cost). The figures below are ngspice's own analysis time, from runs of commit f5b8f81 made
-with eight or more other simulations sharing the 8 cores.
+ngspice runs single-threaded, and nearly all of CI's time is ngspice evaluating the kit's PSP
+devices. The oscillating benches integrate with the trapezoidal rule at a fixed 2.5 ps step (the
+model's runs with gear at 1.5 ps), which takes half the Newton iterations of the former gear setting
+and reads every Kvco step closer to a fine reference (design notes, Trapezoidal rule at a fixed
+step). The iteration counts below are from the clean-clone rehearsal of commit 1245afc.
 
-| bench | simulated | CPU time a run | runs in CI |
+| bench | simulated | transient iterations a run | runs in CI |
 |---|---|---|---|
-| tune, extracted core, 28 ns steps from a 0.5 V start | 448 ns | 914 to 1448 s (348,000 to 541,000 accepted points) | 3 corners and 8 mismatch samples |
-| bandsel, extracted core, 250 MHz reference, 32-cycle windows | 1.46 us | 3330 s at fast_hot (1.13 million accepted points) | 3 |
-| model, logic, noise, startup, power, loop, loop_gain, flow, core | | not timed one by one in this round | |
+| tune, extracted core, 28 ns steps from a 0.5 V start | 448 ns | 570,523 to 741,808 | 3 corners and 8 mismatch samples |
+| bandsel, extracted core, 250 MHz reference, 32-cycle windows | 1.46 us | 1.83 to 2.36 million | 3 |
+| model, nine 18 ns runs a corner (gear, 1.5 ps) | 162 ns | about 433,000 (msb_units fault at slow_cold, scratch copy) | 3, and 3 more for the msb_units fault |
 
-The first core's clean-clone runs of `.ci/run` took 191.7 and 199.5 CPU-minutes (commits 6257327
-and e433fbe), with tune runs of 411 to 478 s and band searches of 1104 to 1375 s. Scaled by the
-runs above, the tune and band-search runs alone now come to about 380 CPU-minutes, so the whole of
-`.ci/run` is well over the bound of 200 CPU-minutes and would not end inside 120 minutes on a
-2-core machine. That is an estimate from the runs named; it is on `signoff/pending` (ci_cpu_bound)
-with what was run. The band-search deck sets `xtrtol=8`: any XSPICE device makes ngspice drop trtol
-to 1 for the whole deck, which gave 3.3 million points for 2.1 us.
+CPU_SUMMARY

@@ -62,38 +62,39 @@ If count_clk stops, each window reads zero and the search ends on code 0.
 
 ## Results
 
-The rows of the specification on the circuit of commit f5b8f81, from single `signoff sim` runs of
-each bench and from a clean-clone rehearsal of `.ci/run` on commit e918fa9 (same circuit; its
-start-up, loop, noise and mismatch figures), with power on commit d5ff962, whose circuit differs
-only in the V-to-I's R1. The tune, band-search, start-up, power and noise rows ran on the extracted core with the
-pairs and the buffer's input pair on the kit's RF model; the loop row on the V-to-I and the tail
-source as schematics; the model rows on the model fitted at that corner from runs of the extracted
-core. The fine range is short of the specification at every corner and stays open (README,
-Results).
+The rows of the specification from the clean-clone rehearsal of `.ci/run` on commit 1245afc, with
+the model rows from `signoff sim signoff/kaogmtank.toml model` on commit d429872. The tune,
+band-search, start-up, power and noise rows ran on the extracted core with the pairs and the
+buffer's input pair on the kit's RF model; the loop row on the V-to-I and the tail source as
+schematics; the model rows on the model fitted at that corner from runs of the extracted core. The
+tune bench runs at the code that the band search picks at each corner. The fine range is short of
+the specification at every corner and stays open (README, Results).
 
 | figure | limit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|
-| frequency error at mid-control after the band search | at most 1% | not measured (time-out) | not measured (time-out) | 0.047% (code 9) | extracted core |
-| fine tuning range at bank code 8 | at least 4% | 2.22% | 2.60% | 2.04% | extracted core |
-| Kvco ratio over the central 80% | at most 2.5 | 2.02 | 2.19 | 1.79 | extracted core |
-| least differential tank swing | at least 400 mVpp | 1189 mVpp | 1074 mVpp | 1229 mVpp | extracted core |
-| code 8 at mid-control | | 4.902 GHz | 4.857 GHz | 4.940 GHz | extracted core |
-| fine range and Kvco ratio over mismatch samples 1 to 7 of 8 | at least 4%, at most 2.5 | 2.04% to 2.41%, 1.88 to 2.00 | | | extracted core |
-| start-up loop gain, vtune 0.4 / 0.9 V | at least 1.8 | 1.84 / 2.09 | 1.83 / 2.06 | 1.87 / 2.15 | extracted core |
+| bank code that the search picks for 4.9 GHz | | 8 | 7 | 9 | extracted core |
+| frequency error at mid-control after the band search | at most 1% | 0.041% | 0.785% | 0.026% | extracted core |
+| fine tuning range at that code | at least 4% | 2.19% | 2.55% | 1.97% | extracted core |
+| Kvco ratio over the central 80% | at most 2.5 | 1.95 | 2.30 | 1.76 | extracted core |
+| least and largest Kvco over the central 80% | | 142 to 277 MHz/V | 151 to 346 MHz/V | 136 to 239 MHz/V | extracted core |
+| least differential tank swing | at least 400 mVpp | 1190 mVpp | 1093 mVpp | 1233 mVpp | extracted core |
+| mid-control frequency at that code | | 4.902 GHz | 4.939 GHz | 4.899 GHz | extracted core |
+| fine range and Kvco ratio over 8 mismatch samples | at least 4%, at most 2.5 | 2.01% to 2.40%, 1.88 to 1.99 | | | extracted core |
+| start-up loop gain, vtune 0.4 / 0.9 V | at least 1.8 | 1.84 / 2.09 | 1.83 / 2.06 | 1.87 / 2.15 | extracted core, at code 8 |
 | enable to 90% of final amplitude | at most 50 ns | | 17.5 ns | | extracted core |
-| supply power, buffer included | at most 10 mW | 9.63 mW (d5ff962) | | | extracted core |
+| supply power, buffer included | at most 10 mW | 9.51 mW | | | extracted core |
 | V-to-I replica loop, phase margin | at least 45 deg | 56.4 deg | 60.9 deg | 60.0 deg | schematic |
-| phase noise at 1 MHz, tank and FM terms (stretch) | -105 dBc/Hz | -98.7 dBc/Hz | not run | -99.5 dBc/Hz | extracted core, estimate |
-| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.055% | 0.075% | 0.037% | model |
-| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.67% | 0.77% | 0.50% | model |
+| phase noise at 1 MHz, tank and FM terms (stretch) | -105 dBc/Hz | -98.8 dBc/Hz | -97.6 dBc/Hz | -99.7 dBc/Hz | extracted core, estimate |
+| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.056% | 0.079% | 0.037% | model |
+| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.69% | 0.80% | 0.50% | model |
 
-The logic bench and the flow were not run on this circuit (band_select is unchanged; both passed
-at commit 6257327). The phase noise is an estimate: ngspice has no periodic noise analysis and its
-devices are silent in transient, so the noise factor comes from `.noise` at the operating point,
-the loaded tank Q from an `.ac` run, and the signal power from a transient, put into Leeson's
-formula, and the tuning path's FM term is added in power. The plots below are from the clean-clone
-run of commit 6257327, with the first core on the plain device model, and have not been redrawn
-for the RF pairs.
+The logic bench and the reset test passed with no failure and no unknown output, and the flow gave
+no violation, 1.058 ns of setup slack and 0.117 ns of hold slack (same rehearsal). The phase noise
+is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so
+the noise factor comes from `.noise` at the operating point, the loaded tank Q from an `.ac` run,
+and the signal power from a transient, put into Leeson's formula, and the tuning path's FM term is
+added in power. The FM term (-97.8 dBc/Hz at slow_cold) dominates. The plots below are from the
+same rehearsal.
 
 ![frequency against vtune](datasheet_frequency.png)
 
@@ -103,8 +104,9 @@ The band at every code, from the model of each corner, with the transistor runs 
 
 ![band at every code](datasheet_band.png)
 
-Within the channel range the largest step lies between codes 7 and 8 (90 MHz at slow_cold, against
-59 MHz between codes 8 and 9), which sets the worst channel of the model's band search.
+Within the channel range the largest step lies between codes 7 and 8 (80 MHz at slow_cold, against
+54 MHz between codes 8 and 9, model of the rehearsal of commit 1245afc), which sets the worst channel
+of the model's band search.
 
 ![start-up at slow_cold](datasheet_startup.png)
 
@@ -139,6 +141,7 @@ bank below them with each bit split about the axis, and the tail source at the b
 DRC errors in the kit's deck and matches its schematic in LVS.
 
 Every figure above is from the core extracted with capacitance only. Extracted with wire
-resistance too, at slow_cold, the tank oscillates only weakly at the low end of the control range
-(231 mVpp at vtune 0.4 V) and start-up is slow, because the wiring takes most of the pairs'
-negative conductance there. This is open (README, Drawn core).
+resistance too (`make rc-run`, slow_cold, commit 1245afc, code 7), the loop gain falls to 1.54 at
+vtune 0.4 V, the least swing to 889 mVpp and the mid-control frequency by 0.5%, while the fine range
+reads 3.64% with a Kvco ratio of 1.88, and start-up takes 18.6 ns. tt and fast_hot have not been run
+with wire resistance (README, Drawn core).

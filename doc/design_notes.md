@@ -201,6 +201,33 @@ at mid-control at tt (scratch deck, extracted core). The fixed centring MIM acro
 from 6.2 to 8.1 um a side (59 to 101 fF across the tank, about 84 fF a side), which the size table
 carries to the schematic and the layout alike.
 
+## The searched code at each corner
+
+With the pairs on the RF model, code 8's mid-control frequency spreads from 4.857 GHz at slow_cold
+to 4.941 GHz at fast_hot (tune bench), about as wide as a bank step. The band search therefore
+picks a different code at each corner: 7 at slow_cold (4.9385 GHz, freq_error 0.785%), 8 at tt
+(4.902 GHz, 0.041%) and 9 at fast_hot (4.8987 GHz, 0.026%), from the band-search runs in CI cost
+(Trapezoidal rule at a fixed step). Measured at code 8, the range at slow_cold and fast_hot would
+belong to a centre that the synthesizer never uses there.
+
+The tune and core benches now take their code from one table, `benches/bank_code.sp`, and print it
+as `bank_code`. The table tells the three sign-off corners apart by their supplies (1.08, 1.20 and
+1.32 V). A run at any other supply takes the entry of the nearest of the three, which need not be
+the code that the search picks there. Three project rows, tune_code_searched_tt, _slow_cold and
+_fast_hot, hold the band search's code_final to the table at each corner, so a change that moves
+the band fails there and the table is updated with it.
+
+At the searched codes (`signoff sim signoff/kaogmtank.toml tune --samples 0` and the core
+configuration's core bench, extracted core, commit 1245afc):
+
+| corner | code | range_pct | kvco_ratio | f_mid_ghz | swing_min_mvpp | core bench range_pct |
+|---|---|---|---|---|---|---|
+| slow_cold | 7 | 2.552 (2.571 at code 8) | 2.299 (2.164) | 4.9386 | 1093 | 2.557 |
+| fast_hot | 9 | 1.966 (2.004) | 1.757 (1.778) | 4.8987 | 1233 | 1.966 |
+
+At tt the code is 8 as before. At slow_cold the Kvco ratio is 0.14 higher at code 7 than at code 8,
+still inside the specification's 2.5.
+
 ## Crossings of the specification's ranges
 
 `make crossings` ran each block's shortest bench and the short whole-circuit benches once at four
@@ -541,6 +568,74 @@ the first core's tune runs took 411 to 478 s each in CI. These cuts were measure
   core's Kvco ratio by 0.046 (above).
 - chgtol of 1e-13 or 1e-12 in place of the default changed nothing.
 
+### Trapezoidal rule at a fixed step
+
+The oscillating transients (tune, band search, start-up, power, noise, the core bench and the
+model's tank runs) now use the trapezoidal rule with reltol 1e-3 and a largest step of 2.5 ps,
+which then sets nearly every step. Under gear with reltol 1e-4 and 2 ps, the truncation test chose
+steps near 1 ps. Gear's numerical frequency error, about -(w h)^2 / 3, followed that step, and the
+step followed the amplitude along the staircase, so the error bent the tuning curve. The
+trapezoidal rule's error is -(w h)^2 / 12, -0.05% at 2.5 ps, and the same at every point.
+
+First 84 ns of the tune staircase (0.40, 0.45 and 0.46 V), extracted core at tt, scratch copies of
+the tune deck of commit 0edea3f, several runs sharing the machine:
+
+| integration | transient iterations | f at 0.40 V | step 0.40 to 0.45 V | step 0.45 to 0.46 V |
+|---|---|---|---|---|
+| gear, reltol 1e-4, 0.5 ps (reference) | 505,833 | 4.840817 GHz | 10.730 MHz | 2.541 MHz |
+| gear, reltol 1e-4, 2 ps (before) | 218,925 | 4.837517 GHz | 10.893 MHz | 2.586 MHz |
+| gear, reltol 1e-3, 2 ps | 130,148 | 4.834562 GHz | 10.800 MHz | 2.559 MHz |
+| gear, reltol 1e-3, 1.5 ps | 168,760 | 4.837482 GHz | 10.731 MHz | 2.541 MHz |
+| trapezoidal, reltol 1e-4, 2 ps | 176,710 | 4.839910 GHz | 10.776 MHz | 2.554 MHz |
+| trapezoidal, reltol 1e-3, 2 ps | 128,525 | 4.839582 GHz | 10.728 MHz | 2.542 MHz |
+| trapezoidal, reltol 1e-3, 2.5 ps (kept) | 106,594 | 4.838657 GHz | 10.724 MHz | 2.542 MHz |
+| trapezoidal, reltol 1e-3, 3 ps | 96,177 | 4.837585 GHz | 10.786 MHz | 2.548 MHz |
+
+The trapezoidal runs fall by -(w h)^2 / 12 from the reference as the step grows (0.92 MHz from 2 to
+2.5 ps against 0.86 predicted), and at 2.5 ps their steps match the reference to 0.06%, where the
+former setting read 1.5% and 1.8% steep. At 3 ps a step reads 0.5% steep. A step of 4 ps under gear
+read 6.5% steep. abstol, vntol and chgtol changed the iterations by under 1%.
+
+The whole tune bench with this change alone (code 8 at every corner, before the bank-code table
+below), `signoff sim signoff/kaogmtank.toml tune --samples 0`, against the runs of commit f5b8f81
+(gear) in brackets, with six to nine simulations sharing the 8 cores:
+
+| corner | range_pct | kvco_ratio | f_mid_ghz | swing_min_mvpp | transient iterations | ngspice time |
+|---|---|---|---|---|---|---|
+| tt | 2.186 (2.216) | 1.948 (2.025) | 4.9020 (4.9019) | 1190 (1189) | 631,567 (1,445,598) | 491 s (1146 s) |
+| slow_cold | 2.571 (2.595) | 2.164 (2.187) | 4.8565 (4.8572) | 1075 (1074) | 720,343 (1,782,628) | 541 s (1448 s) |
+| fast_hot | 2.004 (2.043) | 1.778 (1.786) | 4.9411 (4.9401) | 1231 (1229) | 569,767 (1,177,841) | 458 s (914 s) |
+
+The same deck at tt with a 1.5 ps limit gave a range of 2.177% and a Kvco ratio of 1.945 (scratch
+copy, 896,293 iterations), so the 2.5 ps figures are within 0.01 points and 0.004 of a finer step.
+The Kvco ratio at tt fell by 0.077 from the gear runs, which is the former setting's own error. The
+band search with the same change (`signoff sim signoff/kaogmtank.toml bandsel`) took 1.83 to 2.36 million iterations (1374 to 1765 s with the machine loaded), and
+chose code 8 at tt (freq_error 0.041%), 7 at slow_cold (0.785%) and 9 at fast_hot (0.026%). Start-up
+at slow_cold read 17.5 ns, power at tt 9.51 mW (9.63 mW before), the noise estimate at tt -98.83
+dBc/Hz, and the model at slow_cold 0.077% and 0.775% (search), as before.
+
+The clean-clone rehearsal of `.ci/run` on commit 1245afc (trapezoidal benches, searched codes) took
+12,842 s of user time (214.0 CPU-minutes) and 40 minutes on 8 cores, with a resistance-extracted
+tune run and two other simulations sharing the machine. Its tune runs took 570,523 to 741,808
+transient iterations each and its band searches 1.83 to 2.36 million, 13.25 million together, so
+those fourteen runs are about three quarters of the whole. It failed one fault entry: in the
+msb_units fault's model runs at slow_cold the trapezoidal rule stopped on a too-small step 0.2 ns
+after the start (node bank0). Copies of those nine runs (scratch decks) passed with the trapezoidal rule at a 2 ps
+step, and, cut to their first nanosecond, at reltol 1e-4, with trtol 1, and with gear at reltol 1e-3
+and 1.5 ps. They failed again with xmu 0.45, and in eight of nine runs at reltol 2e-3 and 3 ps.
+The 2.5 ps step failed where 2 ps passed, which leaves little room, so the model now runs gear at reltol 1e-3 and 1.5 ps, which
+passed all nine runs of the fault at slow_cold with 432,867 iterations, about twice the trapezoidal
+figure.
+
+Two more cuts were measured on copies of the rehearsal's tune decks and not kept:
+- Tune steps of 25 ns, each point timed over 11 ns after 14 ns: 10.7% fewer iterations and the same
+  figures at tt (range 2.1858%, Kvco ratio 1.9483), but the Kvco ratio at slow_cold rose from 2.300
+  to 2.352 with the points less settled.
+- A 3 ps step limit at reltol 1e-3 with those steps: the truncation test then sets some of the steps,
+  and the Kvco ratio at tt read 1.892 against 1.948. At reltol 2e-3 the step stays at the limit
+  (84 ns scratch run: every Kvco step within 0.05% of the 0.5 ps reference, 16% fewer iterations),
+  but the model's runs then stopped on a too-small step in eight of nine runs.
+
 ## Margins on the extracted core
 
 We aimed for 20% of margin at the worst corner (start-up 40 ns, Kvco ratio 2.0, frequency error
@@ -827,8 +922,25 @@ fed through Metal2 as well as through the kit's Metal1 ring.
 
 At 110/0.25 um each tank node carried 161 and 179 fF of wiring (110 and 127 fF with the plain
 pairs). Code 8 was centred again at the final sizes from the extracted core bench, with the
-centring MIM at 9 um (The pairs on the kit's RF model). Of `make rc-run` on these pairs only the
-loop gain has been run so far (same section).
+centring MIM at 9 um (The pairs on the kit's RF model).
+
+`make rc-run` on these pairs (slow_cold, commit 1245afc, trapezoidal benches, code 7 from the bank
+code table) gave, on the reduced resistance-extracted core, against the capacitance-only core of
+the same commit:
+
+| figure | wire resistance too | capacitance only |
+|---|---|---|
+| loop_gain at vtune 0.4 / 0.9 V (code 8) | 1.538 / 1.740 | 1.833 / 2.06 |
+| tune range_pct | 3.639% | 2.552% |
+| tune kvco_ratio | 1.881 | 2.299 |
+| tune swing_min_mvpp | 889 | 1093 |
+| tune f_mid_ghz | 4.9136 | 4.9386 |
+| startup settle_ns | 18.6 | 17.5 |
+
+With the wiring's resistance in, the fine range is wider and the Kvco ratio lower, the swing falls
+by a fifth and code 7 sits 0.5% lower. Which path's resistance widens the range has not been
+separated. tt and fast_hot were not run on the
+resistance-extracted core, and neither was its core bench.
 
 ## Where the fine range comes from
 
