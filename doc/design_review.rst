@@ -255,15 +255,18 @@ unless it says otherwise.
    * - E3
      - The direct-side cascode has 33 mV of Vds against 179 mV of Vdsat at vtune 0.9 V, slow_cold.
      - serious
-     - Not mended. The margin is now measured for every tail, mirror and V-to-I device.
+     - Not mended. The margin is now measured for every tail, mirror and V-to-I device. A first
+       cut on scratch schematics (1:10 mirror, per-side cascode dividers) met 50 mV at tt only and
+       is not adopted (design notes, A first cut at the tail source and V-to-I).
      - ``make device-voltages`` prints ``headroom_min_mv`` with the device named. Every case misses
        the 50 mV bound (design notes, Bias headroom). Open in ``signoff/pending``.
    * - E4
      - The noise bench leaves out the tuning path's FM noise, about -98 dBc/Hz at 1 MHz.
      - serious for the stretch row
      - The noise bench prints ``pn_tank_dbc``, ``pn_fm_dbc`` and their sum ``pn_1mhz_dbc``.
-     - Row ``phase_noise`` (stretch): -98.8 dBc/Hz at tt (``signoff sim ... noise --corner tt``,
-       commit 55b3f5d). The FM term misses the -110 dBc/Hz aim; open in ``signoff/pending``.
+     - Row ``phase_noise`` (stretch): -97.6 dBc/Hz at slow_cold, -98.8 at tt (clean-clone
+       rehearsal of commit 1245afc). The FM term misses the -110 dBc/Hz aim; open in
+       ``signoff/pending``.
    * - E5
      - The trim codes for use are not stated, and the rows were never run at their ends.
      - moderate

@@ -34,9 +34,9 @@ The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtun
 
 ## Results
 
-Every figure below is from the clean-clone rehearsal of `.ci/run` on commit 1245afc, except the
-model rows, which come from `signoff sim signoff/kaogmtank.toml model` on commit d429872 (the model
-fitted from gear runs; below). The drawn core is extracted (capacitance only, its parallel fingers
+Every figure below is from the clean-clone rehearsal of `.ci/run` on commit 507316d, whose figures
+are those of the rehearsal of commit 1245afc except the model rows (the model is now fitted from
+gear runs; below). The drawn core is extracted (capacitance only, its parallel fingers
 merged) and the V-to-I and the buffer are schematics with estimated wire loads. The four pair
 devices and the buffer's input pair use the kit's RF model (`sg13_lv_rf_pmos`, rfmode=1) in every
 bench; every other device uses the kit's plain model. The tune and core benches run at the bank
@@ -194,14 +194,14 @@ specification over the corners and mismatch. Only a last line of SIGNOFF PASS is
   (msb_units, caught by search_band_model, since the size table reaches the extracted core through
   a clean LVS), and the final comparison of the band search keeping the farther code
   (final_comparison, caught by logic_bench). With the fine range open its verdict can at best be
-  SIGNOFF OPEN. The core configuration's verdict on the circuit of commit f5b8f81 was SIGNOFF OPEN
-  (`signoff run signoff/kaogmtank_core.toml`: DRC, LVS, extraction and loop_gain passed, the
-  substrate-tie faults caught, core_fine_range and the dot fault open).
+  SIGNOFF OPEN, as it was in the rehearsal of commit 507316d, where both planted faults were caught.
 - `signoff/kaogmtank_core.toml` (kind analog): the drawn core alone, with zero DRC errors in the
   kit's deck, an LVS match, its extraction, the row core_fine_range, the project row loop_gain
   (at least 1.8 at every corner) and two planted faults in three entries (the transformer dot
   reversed, aimed at core_fine_range; substrate ties left out of part of the core, caught by drc
-  and by our own LU.b check).
+  and by our own LU.b check). In the same rehearsal its verdict was SIGNOFF OPEN: DRC, LVS,
+  extraction and loop_gain passed and both substrate-tie entries caught their fault, with
+  core_fine_range and the dot fault open.
 
 The whole-macro configuration also holds project rows of its own: kvco_sign, tune_settled,
 count_known_answer, and tune_code_searched_tt, _slow_cold and _fast_hot, which hold the band
@@ -311,4 +311,11 @@ step). The iteration counts below are from the clean-clone rehearsal of commit 1
 | bandsel, extracted core, 250 MHz reference, 32-cycle windows | 1.46 us | 1.83 to 2.36 million | 3 |
 | model, nine 18 ns runs a corner (gear, 1.5 ps) | 162 ns | about 433,000 (msb_units fault at slow_cold, scratch copy) | 3, and 3 more for the msb_units fault |
 
-CPU_SUMMARY
+The clean-clone rehearsal of `.ci/run` on commit 507316d, green on both configurations (SIGNOFF
+OPEN, everything that failed on `signoff/pending`), took 14,970 s of user time (249.5 CPU-minutes)
+and 46 minutes on 8 cores, with two other simulations sharing the machine. That is over the bound
+of 200 CPU-minutes, which a 2-core machine needs to end inside 120 minutes, and it stays on
+`signoff/pending` (ci_cpu_bound). The rehearsal of commit 1245afc, whose model still ran the
+trapezoidal rule and stopped in the msb_units fault, took 214.0 CPU-minutes. Shorter tune steps and
+a longer step limit were measured and not kept, since they moved the Kvco ratio (design notes, CI
+cost).

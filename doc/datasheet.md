@@ -62,8 +62,8 @@ If count_clk stops, each window reads zero and the search ends on code 0.
 
 ## Results
 
-The rows of the specification from the clean-clone rehearsal of `.ci/run` on commit 1245afc, with
-the model rows from `signoff sim signoff/kaogmtank.toml model` on commit d429872. The tune,
+The rows of the specification from the clean-clone rehearsal of `.ci/run` on commit 507316d. The
+tune,
 band-search, start-up, power and noise rows ran on the extracted core with the pairs and the
 buffer's input pair on the kit's RF model; the loop row on the V-to-I and the tail source as
 schematics; the model rows on the model fitted at that corner from runs of the extracted core. The
@@ -94,7 +94,8 @@ is an estimate: ngspice has no periodic noise analysis and its devices are silen
 the noise factor comes from `.noise` at the operating point, the loaded tank Q from an `.ac` run,
 and the signal power from a transient, put into Leeson's formula, and the tuning path's FM term is
 added in power. The FM term (-97.8 dBc/Hz at slow_cold) dominates. The plots below are from the
-same rehearsal.
+rehearsal of commit 1245afc, whose tune and start-up runs gave the same figures, and whose model
+was still fitted from trapezoidal runs (0.02 points of search_band_model apart).
 
 ![frequency against vtune](datasheet_frequency.png)
 
@@ -105,7 +106,7 @@ The band at every code, from the model of each corner, with the transistor runs 
 ![band at every code](datasheet_band.png)
 
 Within the channel range the largest step lies between codes 7 and 8 (80 MHz at slow_cold, against
-54 MHz between codes 8 and 9, model of the rehearsal of commit 1245afc), which sets the worst channel
+54 MHz between codes 8 and 9, model of the rehearsal of commit 507316d), which sets the worst channel
 of the model's band search.
 
 ![start-up at slow_cold](datasheet_startup.png)

@@ -373,6 +373,54 @@ reference cascodes M2 and M12 on whichever side carries least current, and at sl
 feedback-side mirror and cascode units at 0.4 V (29 to 40 mV). The highest device voltage is 1.33 V,
 inside the 1.6 V of the model cards. The item stays in `signoff/pending` (bias_headroom).
 
+## A first cut at the tail source and V-to-I for headroom and FM noise
+
+We tried a tail source and V-to-I for the headroom and FM-noise items on scratch copies of the
+schematics of commit 0edea3f. They are not adopted: the drawn core still holds the 1:20 tail source,
+so the cut needs the layout to follow before any extracted run, and it nearly doubles start-up at
+slow_cold. The figures are from the schematic core (`signoff sim ... --schematic`, and the loop of
+`make device-voltages`), before and after.
+- The mirror runs 1:10 at trim 4 in place of 1:20, with units of 192/0.3 um (ng 32) in place of
+  64/0.2 um to cut the reference units' flicker, and cascodes of 96/0.2 um.
+- Each side biases its own cascodes from a divider of three rppd resistors on its own mirror gate
+  (about 20 uA, switched off with en), with an upper tap for the reference cascode and a lower one
+  for the output and trim cascodes. The fixed cascode bias, its diode and its enable inverter go.
+- The V-to-I runs at twice its current with about half the degeneration (R1 3.75 times R2), so the
+  split against vtune stays within 0.12 mA of the former one at tt. The vtune input M20 is half of
+  M21's width, and the replica loop's follower has an rppd load in place of its sink.
+
+| figure | before | after |
+|---|---|---|
+| headroom_min_mv, tt | -6.6 (v2i_pair/M20, 0.9 V) | 53.1 (tail_source/M12, 0.4 V) |
+| headroom_min_mv, slow_cold | -78.9 (v2i_pair/M20, 0.9 V) | -11.5 (v2i_pair/M20, 0.9 V) |
+| headroom_min_mv, fast_hot | -156.0 (tail_source/M12, 0.4 V) | -100.9 (tail_source/M12, 0.4 V) |
+| headroom_min_mv, fast_cold | 5.3 | 36.1 |
+| FM term at tt (v_n at the steepest point) | -91.9 dBc/Hz (55.1 nV/rtHz) | -96.3 dBc/Hz (32.3 nV/rtHz) |
+| Kvco ratio and fine range, slow_cold | 1.96, 5.61% | 2.03, 5.97% |
+| V-to-I loop phase margin, tt / slow_cold / fast_hot | 56.4 / 60.9 / 60.0 deg | 52.5 / 55.8 / 52.3 deg |
+| power at tt | 9.49 mW | 9.63 mW |
+| start-up at slow_cold | 24.3 ns | 45.6 ns |
+
+The FM, power and start-up figures of the after column come from one step earlier (M20 a quarter
+of M21, R1 at 6.5 um), which gave a Kvco ratio of 2.82 at slow_cold and so was widened.
+
+What is left, from those runs:
+- The reference cascodes M2 and M12 on the side with least current at fast_hot. A diode-connected
+  reference holds its mirror unit and cascode in one Vsg, which at ff 85 C exceeds the two Vdsat by
+  only 20 to 50 mV (static operating point), so no divider ratio helps. It needs an amplifier on the
+  mirror gate, a second loop.
+- M20 at vtune 0.9 V at slow_cold (-11.5 mV): its drain sits one Vsg of the direct mirror below vdd.
+- The replica loop's M8 (34 mV, slow_cold) and M9 (-33 mV, fast_hot) want its top node at opposite
+  ends as the thresholds move.
+- Start-up: the cascode gates sit at vdd while off and settle through the divider when en rises.
+- FM floor: 18 nV/rtHz of the tail-net difference that the noise bench reads is the pairs' own
+  flicker noise, which alone gives -101.3 dBc/Hz at 673 MHz/V, so -110 dBc/Hz needs the pairs'
+  share lower too, or a measure of the split that leaves them out.
+
+Note also that the schematic core gives a fine range of 5.2 to 5.6% at tt and slow_cold in these
+runs (tune bench, code 8), where the extracted core gives 2.19 to 2.55% at the searched codes. That
+gap has not been explained yet, and the drawn core is the first place to look for the fine range.
+
 ## Tuning-path noise
 
 The noise bench (`benches/noise.sp`, whole circuit, CI configuration) now prints three terms at
@@ -570,8 +618,8 @@ the first core's tune runs took 411 to 478 s each in CI. These cuts were measure
 
 ### Trapezoidal rule at a fixed step
 
-The oscillating transients (tune, band search, start-up, power, noise, the core bench and the
-model's tank runs) now use the trapezoidal rule with reltol 1e-3 and a largest step of 2.5 ps,
+The oscillating transients (tune, band search, start-up, power, noise and the core bench) now use
+the trapezoidal rule with reltol 1e-3 and a largest step of 2.5 ps,
 which then sets nearly every step. Under gear with reltol 1e-4 and 2 ps, the truncation test chose
 steps near 1 ps. Gear's numerical frequency error, about -(w h)^2 / 3, followed that step, and the
 step followed the amplitude along the staircase, so the error bent the tuning curve. The
@@ -593,8 +641,8 @@ the tune deck of commit 0edea3f, several runs sharing the machine:
 
 The trapezoidal runs fall by -(w h)^2 / 12 from the reference as the step grows (0.92 MHz from 2 to
 2.5 ps against 0.86 predicted), and at 2.5 ps their steps match the reference to 0.06%, where the
-former setting read 1.5% and 1.8% steep. At 3 ps a step reads 0.5% steep. A step of 4 ps under gear
-read 6.5% steep. abstol, vntol and chgtol changed the iterations by under 1%.
+former setting read 1.5% and 1.8% steep. At 3 ps a step reads 0.5% steep. Gear at reltol 1e-3 and
+4 ps read 6.5% steep. abstol, vntol and chgtol changed the iterations by under 1%.
 
 The whole tune bench with this change alone (code 8 at every corner, before the bank-code table
 below), `signoff sim signoff/kaogmtank.toml tune --samples 0`, against the runs of commit f5b8f81
@@ -609,23 +657,33 @@ below), `signoff sim signoff/kaogmtank.toml tune --samples 0`, against the runs 
 The same deck at tt with a 1.5 ps limit gave a range of 2.177% and a Kvco ratio of 1.945 (scratch
 copy, 896,293 iterations), so the 2.5 ps figures are within 0.01 points and 0.004 of a finer step.
 The Kvco ratio at tt fell by 0.077 from the gear runs, which is the former setting's own error. The
-band search with the same change (`signoff sim signoff/kaogmtank.toml bandsel`) took 1.83 to 2.36 million iterations (1374 to 1765 s with the machine loaded), and
-chose code 8 at tt (freq_error 0.041%), 7 at slow_cold (0.785%) and 9 at fast_hot (0.026%). Start-up
-at slow_cold read 17.5 ns, power at tt 9.51 mW (9.63 mW before), the noise estimate at tt -98.83
-dBc/Hz, and the model at slow_cold 0.077% and 0.775% (search), as before.
+band search with the same change (`signoff sim signoff/kaogmtank.toml bandsel`) took 1.83 to 2.36
+million iterations (1374 to 1765 s with the machine loaded), and chose code 8 at tt (freq_error
+0.041%), 7 at slow_cold (0.785%) and 9 at fast_hot (0.026%). Start-up at slow_cold read 17.5 ns,
+power at tt 9.51 mW (9.63 mW before), the noise estimate at tt -98.83 dBc/Hz, and the model at
+slow_cold 0.077% and 0.775% (search), as before.
 
 The clean-clone rehearsal of `.ci/run` on commit 1245afc (trapezoidal benches, searched codes) took
 12,842 s of user time (214.0 CPU-minutes) and 40 minutes on 8 cores, with a resistance-extracted
 tune run and two other simulations sharing the machine. Its tune runs took 570,523 to 741,808
-transient iterations each and its band searches 1.83 to 2.36 million, 13.25 million together, so
-those fourteen runs are about three quarters of the whole. It failed one fault entry: in the
+transient iterations each and its band searches 1.83 to 2.36 million, 13.25 million together. A 10 ns
+scratch run of the tune deck took 0.65 ms an iteration with the machine half loaded, and at about
+that rate those fourteen runs are about three quarters of the whole (an estimate). It failed one fault entry: in the
 msb_units fault's model runs at slow_cold the trapezoidal rule stopped on a too-small step 0.2 ns
-after the start (node bank0). Copies of those nine runs (scratch decks) passed with the trapezoidal rule at a 2 ps
-step, and, cut to their first nanosecond, at reltol 1e-4, with trtol 1, and with gear at reltol 1e-3
-and 1.5 ps. They failed again with xmu 0.45, and in eight of nine runs at reltol 2e-3 and 3 ps.
-The 2.5 ps step failed where 2 ps passed, which leaves little room, so the model now runs gear at reltol 1e-3 and 1.5 ps, which
-passed all nine runs of the fault at slow_cold with 432,867 iterations, about twice the trapezoidal
-figure.
+after the start (node bank0). Copies of those nine runs (scratch decks) passed with the trapezoidal
+rule at a 2 ps step, and, cut to their first nanosecond, at reltol 1e-4, with trtol 1, and with gear
+at reltol 1e-3 and 1.5 ps. They failed again with xmu 0.45, and in eight of nine runs at reltol 2e-3
+and 3 ps. The 2.5 ps step failed where 2 ps passed, which leaves little room, so the model now runs
+gear at reltol 1e-3 and 1.5 ps, which passed all nine runs of the fault at slow_cold (432,867
+iterations). Its fit and checks moved little: model_agreement 0.079% at slow_cold against 0.077%,
+and search_band_model 0.80% against 0.78% (`signoff sim signoff/kaogmtank.toml model`, commit
+d429872).
+
+The clean-clone rehearsal of commit 507316d, with the model on gear, was green on both
+configurations (both faults of the whole macro caught) and took 14,970 s of user time (249.5
+CPU-minutes) and 46 minutes, with two other simulations sharing the machine. Every figure but the
+model's was the same as in the rehearsal of commit 1245afc. The bound of 200 CPU-minutes is missed
+and stays on `signoff/pending`.
 
 Two more cuts were measured on copies of the rehearsal's tune decks and not kept:
 - Tune steps of 25 ns, each point timed over 11 ns after 14 ns: 10.7% fewer iterations and the same
