@@ -311,9 +311,10 @@ step). The iteration counts below are from the clean-clone rehearsal of commit 1
 | bandsel, extracted core, 250 MHz reference, 32-cycle windows | 1.46 us | 1.83 to 2.36 million | 3 |
 | model, nine 18 ns runs a corner (gear, 1.5 ps) | 162 ns | about 433,000 (msb_units fault at slow_cold, scratch copy) | 3, and 3 more for the msb_units fault |
 
-The clean-clone rehearsal of `.ci/run` on commit 507316d, green on both configurations (SIGNOFF
-OPEN, everything that failed on `signoff/pending`), took 14,970 s of user time (249.5 CPU-minutes)
-and 46 minutes on 8 cores, with two other simulations sharing the machine. That is over the bound
+The clean-clone rehearsal of `.ci/run` on commit 93bdcec, green on both configurations (SIGNOFF
+OPEN, everything that failed on `signoff/pending`), took 14,805 s of user time (246.7 CPU-minutes)
+and 39 minutes on 8 cores with nothing else running; that of commit 507316d, the same circuit and
+benches, took 249.5 CPU-minutes with two other simulations sharing the machine. That is over the bound
 of 200 CPU-minutes, which a 2-core machine needs to end inside 120 minutes, and it stays on
 `signoff/pending` (ci_cpu_bound). The rehearsal of commit 1245afc, whose model still ran the
 trapezoidal rule and stopped in the msb_units fault, took 214.0 CPU-minutes. Shorter tune steps and

@@ -682,8 +682,9 @@ d429872).
 The clean-clone rehearsal of commit 507316d, with the model on gear, was green on both
 configurations (both faults of the whole macro caught) and took 14,970 s of user time (249.5
 CPU-minutes) and 46 minutes, with two other simulations sharing the machine. Every figure but the
-model's was the same as in the rehearsal of commit 1245afc. The bound of 200 CPU-minutes is missed
-and stays on `signoff/pending`.
+model's was the same as in the rehearsal of commit 1245afc. A rehearsal of commit 93bdcec (the same
+circuit and benches) with nothing else running took 14,805 s (246.7 CPU-minutes) and 39 minutes, so
+the sharing cost little. The bound of 200 CPU-minutes is missed and stays on `signoff/pending`.
 
 Two more cuts were measured on copies of the rehearsal's tune decks and not kept:
 - Tune steps of 25 ns, each point timed over 11 ns after 14 ns: 10.7% fewer iterations and the same
