@@ -418,8 +418,20 @@ What is left, from those runs:
   share lower too, or a measure of the split that leaves them out.
 
 Note also that the schematic core gives a fine range of 5.2 to 5.6% at tt and slow_cold in these
-runs (tune bench, code 8), where the extracted core gives 2.19 to 2.55% at the searched codes. That
-gap has not been explained yet, and the drawn core is the first place to look for the fine range.
+runs (tune bench, code 8), where the extracted core gives 2.19 to 2.55% at the searched codes. The
+core configuration's benches on the schematic core of commit 4034539 (`signoff sim
+signoff/kaogmtank_core.toml core,loop_gain --schematic`, searched codes for core, code 8 for
+loop_gain) show the same trade as the pair bench, one step further along it:
+
+| corner | core range_pct, schematic | extracted | loop_gain_min, schematic | extracted |
+|---|---|---|---|---|
+| tt | 5.15% | 2.19% | 1.39 | 1.84 |
+| slow_cold | 5.65% | 2.56% | 1.42 | 1.83 |
+| fast_hot | 4.44% | 1.97% | 1.38 | 1.87 |
+
+The schematic meets the 4% with a loop gain under the 1.8 floor, and the drawn core keeps the gain
+and loses the range. Where the schematic's estimated wiring and the extracted wiring differ enough
+to move the pairs along that trade has not been traced yet.
 
 ## Tuning-path noise
 
