@@ -420,8 +420,8 @@ What is left, from those runs:
 Note also that the schematic core gives a fine range of 5.2 to 5.6% at tt and slow_cold in these
 runs (tune bench, code 8), where the extracted core gives 2.19 to 2.55% at the searched codes. The
 core configuration's benches on the schematic core of commit 4034539 (`signoff sim
-signoff/kaogmtank_core.toml core,loop_gain --schematic`, searched codes for core, code 8 for
-loop_gain) show the same trade as the pair bench, one step further along it:
+signoff/kaogmtank_core.toml core --schematic`, and the same for loop_gain; searched codes for core,
+code 8 for loop_gain) show the same trade as the pair bench, one step further along it:
 
 | corner | core range_pct, schematic | extracted | loop_gain_min, schematic | extracted |
 |---|---|---|---|---|
