@@ -95,7 +95,7 @@ astatus [cal_done c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 
 .control
 * With any XSPICE device ngspice drops trtol from 7 to 1 for the whole deck,
-* which trebles the time points. xtrtol sets it back, to 8 as in the tune bench.
+* which trebles the time points. xtrtol sets it back, to 8.
 set xtrtol=8
 run
 rusage trantime tranpoints traniter accept rejected
