@@ -33,10 +33,12 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 
 * A 0.5 V differential start near the final swing, so that the window can open early.
 .ic v(tank_p)=0.25 v(tank_n)=-0.25
-* Gear at a fixed 1.5 ps step: the trapezoidal rule of the other benches stopped
-* on a too-small step here, 0.2 ns after the start at a code of the msb_units
-* fault at slow_cold.
-.options klu method=gear reltol=1e-3
-.tran 1p 18n 0 1.5p
+* The trapezoidal rule at a fixed 2 ps step. At the 2.5 ps of the other benches
+* it stopped on a too-small step 0.2 ns after the start at a code of the
+* msb_units fault at slow_cold; at 2 ps that fault's nine runs complete, with 22%
+* fewer iterations than gear at 1.5 ps and frequencies 0.03 to 0.05% higher, as
+* the two rules' step errors predict (scratch copies, extracted core).
+.options klu method=trap reltol=1e-3
+.tran 1p 18n 0 2p
 .save v(tank_p) v(tank_n)
 .end
