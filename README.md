@@ -79,7 +79,7 @@ channel delay and the transformer path, and the start-up gain that the pairs mus
 10 mW caps it (design notes, The pairs on the kit's RF model, and Where the fine range comes from).
 
 The oscillating benches integrate with the trapezoidal rule at a fixed 2.5 ps step, and the model's
-runs with gear at a fixed 1.5 ps step. Against a gear reference at 0.5 ps, the trapezoidal runs read
+runs with the same rule at a fixed 2 ps step. Against a gear reference at 0.5 ps, the trapezoidal runs read
 every frequency 0.05% low and every Kvco step within 0.06%, where the former gear setting read the
 steps up to 1.8% steep, and they take half the Newton iterations (design notes, Trapezoidal rule at
 a fixed step). The Kvco ratio at tt fell from 2.02 to 1.95 with it.

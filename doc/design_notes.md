@@ -707,6 +707,69 @@ Two more cuts were measured on copies of the rehearsal's tune decks and not kept
   (84 ns scratch run: every Kvco step within 0.05% of the 0.5 ps reference, 16% fewer iterations),
   but the model's runs then stopped on a too-small step in eight of nine runs.
 
+### User time under load, the model's step, and the settle of the tune points
+
+**User time and how many runs share the machine.** The same 20 ns copy of the tune deck
+(extracted core, tt, 26,444 iterations) took 16.6 s of ngspice time with two other runs on the
+8 cores, and 19.8 to 27.9 s for each of five copies started together with three other runs
+(eight at once). The tt tune run of the rehearsal of commit 93bdcec took 585.7 s for 631,630
+iterations; a run of the same deck (`signoff sim ... tune --corner tt`, build/runs/t_base) took
+448.5 s for the same iterations with up to seven other runs on the machine. Whether a 2-core
+machine would charge less was then measured with the whole of `.ci/run` held to two cores (below):
+its band searches took 1685.6 s at tt and 1968.1 s at slow_cold, against 1771.9 s and 1930.2 s in
+the 8-core rehearsal of commit 93bdcec, so the bound is not met by running fewer simulations at
+once.
+
+**Solver settings.** On the first 84 ns of the tune deck (extracted core, tt, trapezoidal rule at
+2.5 ps; scratch copies), reltol 2e-3 took 104,254 iterations against 106,930 and trtol 20 took
+106,061: about three Newton iterations a time point whatever the tolerance, so neither was kept.
+The frequency at 0.40 V and the first two steps moved by under 0.0005%.
+
+**The model on the trapezoidal rule at 2 ps.** The nine runs of the msb_units fault at slow_cold,
+where the trapezoidal rule at 2.5 ps had stopped, took 339,721 iterations at 2 ps against 432,867
+under gear at 1.5 ps (scratch copies of the fault's model deck, commit 507316d's netlists), and
+every run completed. Their frequencies read 0.030 to 0.053% higher than gear's, as the two rules'
+step errors predict (-(w h)^2/12 = -0.032% at 2 ps against about -(w h)^2/3 = -0.071% at 1.5 ps).
+Kept: the model runs on the trapezoidal rule at 2 ps. The 2.5 ps step stopped in one run of that fault in a
+rehearsal, and 2 ps passed it, so the margin is one step size; a run that stops shows as a failed
+model check, never as a pass.
+
+**The tuning port and the tune steps.** After a vtune step the frequency settles in two parts
+(scratch decks of the tune bench, extracted core, build/explore/port):
+- The tail mirror's gate lines: 0.40 to 0.45 V at tt, the frequency within 11 ppm of its final
+  value 16 ns after the step, with a time constant of about 2.7 ns, set by the direct-side
+  reference's small current on about 2.5 pF of mirror gates and the V-to-I's 1.4 pF start-up kick
+  on each line.
+- A slower part at the top of control at slow_cold: after 0.80 to 0.84 V the frequency overshoots
+  by about 25 ppm (0.12 MHz, 2% of the step) 10 ns after the step and takes some 15 ns more to
+  settle. The off MSB plates move by 20 to 40 mV with the step and settle over the same time, so
+  the plate bias network is the likely cause; it was not changed.
+
+Two changes to the first part were measured:
+- Without the start-up kicks (CKA and CKB of v2i_pair removed): the first part's time constant
+  fell to about 1.7 ns, with the same frequencies (4.838565 against 4.838572 GHz at 0.40 V), and
+  start-up at slow_cold rose from 17.5 ns to 23.7 ns (23.0 ns with kicks of 15 um).
+- The V-to-I's current doubled (every device but the bias input diode and the enable switches twice
+  as wide, its resistors half, the kicks kept) with two reference units a side in the tail mirror
+  (1:10): about 1.4 ns, but 0.61 mA more supply current at the operating point, which would take
+  the power at tt over 10 mW.
+
+The tune bench without the kicks, at step lengths T (each point timed over its last 12 ns), against
+T = 40 ns as the settled reference (scratch decks from build/runs/nk28):
+
+| T | Kvco ratio tt | slow_cold | fast_hot | range slow_cold |
+|---|---|---|---|---|
+| 40 ns | 1.9491 | 2.3026 | 1.7544 | 2.5520% |
+| 28 ns | 1.9473 | 2.3010 | 1.7571 | 2.5520% |
+| 26 ns | | 2.3222 | | 2.5516% |
+| 24 ns | 1.9497 | 2.3275 | 1.7545 | 2.5517% |
+| 22 ns | 1.9509 | 2.3339 | 1.7526 | 2.5516% |
+| 20 ns | 1.9472 | 2.3442 | 1.7446 | 2.5516% |
+
+The slower part sets the step at slow_cold: below 28 ns the ratio there reads 0.9 to 1.8% high,
+with or without the kicks. So the tune steps stay at 28 ns, and the kicks stay, since without them
+the tune bench gains nothing and start-up is slower.
+
 ## Margins on the extracted core
 
 We aimed for 20% of margin at the worst corner (start-up 40 ns, Kvco ratio 2.0, frequency error
