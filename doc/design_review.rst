@@ -189,6 +189,10 @@ they come from the schematic or the extracted core.
        A 200 MHz reference with 16-cycle windows took 180.6 CPU-minutes (commit b25577a) but left
        392 counts a window and was dropped. Earlier runs with the 125 MHz band search took 183.2
        to 243.8 CPU-minutes as the machine's speed changed (README, design notes, CI cost).
+       With the pairs on the RF model the cost rose to 246.7 CPU-minutes on 8 cores (commit
+       93bdcec). Held to two cores with taskset, the rehearsal of commit 2f37805 took 201.8
+       CPU-minutes and 1 h 47 min; with the configurations one after the other, the rehearsal of
+       commit d25ed6a took 177.4 CPU-minutes and 1 h 36 min.
    * - D6
      - The off bank switches see about 1.63 V from gate to plate at fast_hot.
      - serious

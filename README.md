@@ -34,9 +34,9 @@ The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtun
 
 ## Results
 
-Every figure below is from the clean-clone rehearsal of `.ci/run` on commit 507316d, whose figures
-are those of the rehearsal of commit 1245afc except the model rows (the model is now fitted from
-gear runs; below). The drawn core is extracted (capacitance only, its parallel fingers
+Every figure below is from the clean-clone rehearsal of `.ci/run` on commit 2f37805, held to two
+cores, whose figures are those of the rehearsals of commits 507316d and 1245afc except the model
+rows (the model's runs now use the trapezoidal rule at 2 ps; below). The drawn core is extracted (capacitance only, its parallel fingers
 merged) and the V-to-I and the buffer are schematics with estimated wire loads. The four pair
 devices and the buffer's input pair use the kit's RF model (`sg13_lv_rf_pmos`, rfmode=1) in every
 bench; every other device uses the kit's plain model. The tune and core benches run at the bank
@@ -59,8 +59,8 @@ asks. Rows marked open are on `signoff/pending` with their reasons. The datashee
 | power, buffer included | at most 10 mW | 9.51 mW | tt | power |
 | phase_noise, Leeson tank term and tuning-path FM term (stretch) | -105 dBc/Hz | -97.6 dBc/Hz at slow_cold (tank term -112.1, FM term -97.8; tt -98.8, fast_hot -99.7) | all | noise |
 | fom_t from the estimate (stretch) | none | -149.0 dBc/Hz at fast_hot (tt -149.7, slow_cold -150.9) | all | noise |
-| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.079% at slow_cold (tt 0.056%, fast_hot 0.037%) | all | model |
-| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.80% at slow_cold (tt 0.69%, fast_hot 0.50%) | all | model |
+| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.077% at slow_cold (tt 0.055%, fast_hot 0.037%) | all | model |
+| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.76% at slow_cold (tt 0.65%, fast_hot 0.46%) | all | model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | once | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 1.058 ns, 0.117 ns | once | flow |
 | kvco_sign, slopes of the wrong sign | 0 | 0 | all | tune |
@@ -188,13 +188,13 @@ The layout departs from the plan in four places:
 
 The project needs `signoff` (installed on the machine image), which judges every row of the
 specification over the corners and mismatch. Only a last line of SIGNOFF PASS is signed off.
-`.ci/run` runs it on both configurations in `signoff/`, side by side, and prints each one's log whole when it ends:
+`.ci/run` runs it on both configurations in `signoff/`, one after the other, and prints each one's log whole when it ends:
 - `signoff/kaogmtank.toml` (kind models): every row of the whole macro, with the drawn core
   extracted, and two planted faults: the MSB given the LSB's unit count in the bank's size table
   (msb_units, caught by search_band_model, since the size table reaches the extracted core through
   a clean LVS), and the final comparison of the band search keeping the farther code
   (final_comparison, caught by logic_bench). With the fine range open its verdict can at best be
-  SIGNOFF OPEN, as it was in the rehearsal of commit 507316d, where both planted faults were caught.
+  SIGNOFF OPEN, as it was in the rehearsal of commit 2f37805, where both planted faults were caught.
 - `signoff/kaogmtank_core.toml` (kind analog): the drawn core alone, with zero DRC errors in the
   kit's deck, an LVS match, its extraction, the row core_fine_range, the project row loop_gain
   (at least 1.8 at every corner) and two planted faults in three entries (the transformer dot
@@ -300,23 +300,36 @@ than 128 cycles are for test only.
 ## Simulation cost
 
 ngspice runs single-threaded, and nearly all of CI's time is ngspice evaluating the kit's PSP
-devices. The oscillating benches integrate with the trapezoidal rule at a fixed 2.5 ps step (the
-model's runs with gear at 1.5 ps), which takes half the Newton iterations of the former gear setting
-and reads every Kvco step closer to a fine reference (design notes, Trapezoidal rule at a fixed
-step). The iteration counts below are from the clean-clone rehearsal of commit 1245afc.
+devices. The oscillating benches integrate with the trapezoidal rule at a fixed 2.5 ps step and the
+model's runs with the same rule at 2 ps, which takes half the Newton iterations of the former gear
+setting and reads every Kvco step closer to a fine reference (design notes, Trapezoidal rule at a
+fixed step). The tune and band-search counts below are from the clean-clone rehearsal of commit
+1245afc, and the model's from a scratch copy of its runs.
 
 | bench | simulated | transient iterations a run | runs in CI |
 |---|---|---|---|
 | tune, extracted core, 28 ns steps from a 0.5 V start | 448 ns | 570,523 to 741,808 | 3 corners and 8 mismatch samples |
 | bandsel, extracted core, 250 MHz reference, 32-cycle windows | 1.46 us | 1.83 to 2.36 million | 3 |
-| model, nine 18 ns runs a corner (gear, 1.5 ps) | 162 ns | about 433,000 (msb_units fault at slow_cold, scratch copy) | 3, and 3 more for the msb_units fault |
+| model, nine 18 ns runs a corner (trapezoidal, 2 ps) | 162 ns | about 340,000 (msb_units fault at slow_cold) | 3, and 3 more for the msb_units fault |
 
-The clean-clone rehearsal of `.ci/run` on commit 93bdcec, green on both configurations (SIGNOFF
-OPEN, everything that failed on `signoff/pending`), took 14,805 s of user time (246.7 CPU-minutes)
-and 39 minutes on 8 cores with nothing else running; that of commit 507316d, the same circuit and
-benches, took 249.5 CPU-minutes with two other simulations sharing the machine. That is over the bound
-of 200 CPU-minutes, which a 2-core machine needs to end inside 120 minutes, and it stays on
-`signoff/pending` (ci_cpu_bound). The rehearsal of commit 1245afc, whose model still ran the
-trapezoidal rule and stopped in the msb_units fault, took 214.0 CPU-minutes. Shorter tune steps and
-a longer step limit were measured and not kept, since they moved the Kvco ratio (design notes, CI
-cost).
+CPU time of whole clean-clone runs of `.ci/run` (an empty HOME, nothing else running):
+
+| commit | cores | user time | wall time | note |
+|---|---|---|---|---|
+| 93bdcec | 8 | 14,805 s (246.7 CPU-minutes) | 39 min | model on gear at 1.5 ps, configurations side by side |
+| 2f37805 | 2 (held with taskset) | 12,110 s (201.8 CPU-minutes) | 1 h 47 min | model on the trapezoidal rule at 2 ps, configurations side by side |
+| d25ed6a | 2 (held with taskset) | 10,647 s (177.4 CPU-minutes) | 1 h 36 min | configurations one after the other |
+
+Each simulation costs less CPU time on two cores than among eight: the tune runs took 371 to 505 s
+in the 2-core run against 456 to 665 s in the 8-core one, for the same iterations. The two band
+searches that ran while both configurations were busy (two simulations to a core) did not gain (1686
+and 1968 s against 1772 and 1930 s), which is why the configurations now run one after the other.
+Held to two cores, the run of commit d25ed6a is within the bound of 200 CPU-minutes by 22.6 and ends
+in 1 h 36 min, inside the 120 minutes that CI has. On 8 cores each simulation charges more CPU time,
+so the same run there would read higher (246.7 CPU-minutes for commit 93bdcec, the model then on
+gear and the configurations side by side). The margin to the bound, 11%, is less than the third by
+which one machine's speed has been seen to vary.
+
+Shorter tune steps, a 3 ps step limit, looser solver tolerances and a 16-cycle band-search window
+were measured and not kept: they moved the Kvco ratio, left the search too few counts or saved
+little (design notes, sections "CI cost" and "User time, the model's step and the tune steps").

@@ -62,8 +62,8 @@ If count_clk stops, each window reads zero and the search ends on code 0.
 
 ## Results
 
-The rows of the specification from the clean-clone rehearsal of `.ci/run` on commit 507316d. The
-tune,
+The rows of the specification from the clean-clone rehearsal of `.ci/run` on commit 2f37805 (held
+to two cores); every row but the model's is as in the rehearsal of commit 507316d. The tune,
 band-search, start-up, power and noise rows ran on the extracted core with the pairs and the
 buffer's input pair on the kit's RF model; the loop row on the V-to-I and the tail source as
 schematics; the model rows on the model fitted at that corner from runs of the extracted core. The
@@ -85,8 +85,8 @@ the specification at every corner and stays open (README, Results).
 | supply power, buffer included | at most 10 mW | 9.51 mW | | | extracted core |
 | V-to-I replica loop, phase margin | at least 45 deg | 56.4 deg | 60.9 deg | 60.0 deg | schematic |
 | phase noise at 1 MHz, tank and FM terms (stretch) | -105 dBc/Hz | -98.8 dBc/Hz | -97.6 dBc/Hz | -99.7 dBc/Hz | extracted core, estimate |
-| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.056% | 0.079% | 0.037% | model |
-| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.69% | 0.80% | 0.50% | model |
+| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.055% | 0.077% | 0.037% | model |
+| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.65% | 0.76% | 0.46% | model |
 
 The logic bench and the reset test passed with no failure and no unknown output, and the flow gave
 no violation, 1.058 ns of setup slack and 0.117 ns of hold slack (same rehearsal). The phase noise
@@ -95,7 +95,7 @@ the noise factor comes from `.noise` at the operating point, the loaded tank Q f
 and the signal power from a transient, put into Leeson's formula, and the tuning path's FM term is
 added in power. The FM term (-97.8 dBc/Hz at slow_cold) dominates. The plots below are from the
 rehearsal of commit 1245afc, whose tune and start-up runs gave the same figures, and whose model
-was still fitted from trapezoidal runs (0.02 points of search_band_model apart).
+was fitted from trapezoidal runs at a 2.5 ps step.
 
 ![frequency against vtune](datasheet_frequency.png)
 
@@ -106,7 +106,7 @@ The band at every code, from the model of each corner, with the transistor runs 
 ![band at every code](datasheet_band.png)
 
 Within the channel range the largest step lies between codes 7 and 8 (80 MHz at slow_cold, against
-54 MHz between codes 8 and 9, model of the rehearsal of commit 507316d), which sets the worst channel
+54 MHz between codes 8 and 9, model of the rehearsal of commit 2f37805), which sets the worst channel
 of the model's band search.
 
 ![start-up at slow_cold](datasheet_startup.png)

@@ -707,18 +707,16 @@ Two more cuts were measured on copies of the rehearsal's tune decks and not kept
   (84 ns scratch run: every Kvco step within 0.05% of the 0.5 ps reference, 16% fewer iterations),
   but the model's runs then stopped on a too-small step in eight of nine runs.
 
-### User time under load, the model's step, and the settle of the tune points
+### User time, the model's step and the tune steps
 
 **User time and how many runs share the machine.** The same 20 ns copy of the tune deck
 (extracted core, tt, 26,444 iterations) took 16.6 s of ngspice time with two other runs on the
 8 cores, and 19.8 to 27.9 s for each of five copies started together with three other runs
 (eight at once). The tt tune run of the rehearsal of commit 93bdcec took 585.7 s for 631,630
 iterations; a run of the same deck (`signoff sim ... tune --corner tt`, build/runs/t_base) took
-448.5 s for the same iterations with up to seven other runs on the machine. Whether a 2-core
-machine would charge less was then measured with the whole of `.ci/run` held to two cores (below):
-its band searches took 1685.6 s at tt and 1968.1 s at slow_cold, against 1771.9 s and 1930.2 s in
-the 8-core rehearsal of commit 93bdcec, so the bound is not met by running fewer simulations at
-once.
+448.5 s for the same iterations with up to seven other runs on the machine. What a 2-core machine
+charges was then measured with the whole of `.ci/run` held to two cores (Rehearsals held to two
+cores, below).
 
 **Solver settings.** On the first 84 ns of the tune deck (extracted core, tt, trapezoidal rule at
 2.5 ps; scratch copies), reltol 2e-3 took 104,254 iterations against 106,930 and trtol 20 took
@@ -727,8 +725,8 @@ The frequency at 0.40 V and the first two steps moved by under 0.0005%.
 
 **The model on the trapezoidal rule at 2 ps.** The nine runs of the msb_units fault at slow_cold,
 where the trapezoidal rule at 2.5 ps had stopped, took 339,721 iterations at 2 ps against 432,867
-under gear at 1.5 ps (scratch copies of the fault's model deck, commit 507316d's netlists), and
-every run completed. Their frequencies read 0.030 to 0.053% higher than gear's, as the two rules'
+under gear at 1.5 ps (scratch copies of the fault's model deck from the rehearsal of commit
+1245afc; the circuit has not changed since), and every run completed. Their frequencies read 0.030 to 0.053% higher than gear's, as the two rules'
 step errors predict (-(w h)^2/12 = -0.032% at 2 ps against about -(w h)^2/3 = -0.071% at 1.5 ps).
 Kept: the model runs on the trapezoidal rule at 2 ps. The 2.5 ps step stopped in one run of that fault in a
 rehearsal, and 2 ps passed it, so the margin is one step size; a run that stops shows as a failed
@@ -741,9 +739,11 @@ model check, never as a pass.
   reference's small current on about 2.5 pF of mirror gates and the V-to-I's 1.4 pF start-up kick
   on each line.
 - A slower part at the top of control at slow_cold: after 0.80 to 0.84 V the frequency overshoots
-  by about 25 ppm (0.12 MHz, 2% of the step) 10 ns after the step and takes some 15 ns more to
-  settle. The off MSB plates move by 20 to 40 mV with the step and settle over the same time, so
-  the plate bias network is the likely cause; it was not changed.
+  by about 25 ppm (0.12 MHz, 2% of the step) 10 ns after the step, and comes within the 5 ppm
+  scatter of 2 ns windows some 15 ns later. The off MSB plates (code 7) shift by 20 to 40 mV with
+  the step, and their 1 ns means still move by a few mV 20 ns later, so the plate bias (about
+  12 kOhm on each plate) is the likely cause. It was not changed, since a stiffer bias loads the
+  tank, and the start-up loop gain at slow_cold has under 2% to spare (1.83 against 1.8).
 
 Two changes to the first part were measured:
 - Without the start-up kicks (CKA and CKB of v2i_pair removed): the first part's time constant
@@ -769,6 +769,19 @@ T = 40 ns as the settled reference (scratch decks from build/runs/nk28):
 The slower part sets the step at slow_cold: below 28 ns the ratio there reads 0.9 to 1.8% high,
 with or without the kicks. So the tune steps stay at 28 ns, and the kicks stay, since without them
 the tune bench gains nothing and start-up is slower.
+
+**Rehearsals held to two cores.** The clean-clone rehearsal of commit 2f37805 ran the whole of
+`.ci/run` held to two cores with taskset (an empty HOME, nothing else running, the two
+configurations still side by side). It was green on both configurations, with every figure as in
+the rehearsal of commit 507316d but the model's (model_agreement 0.077% and search_band_model
+0.76% at slow_cold), and took 12,110 s of user time (201.8 CPU-minutes) and 1 h 47 min. Its tune
+runs took 371 to 505 s against 456 to 665 s in the 8-core rehearsal of commit 93bdcec, for the same
+iterations. The band searches at tt and slow_cold, which started while the core configuration was
+running too (four simulations on two cores), took 1686 and 1968 s against 1772 and 1930 s, and the
+one at fast_hot, started later, 1315 s against 1639 s. So the configurations now run one after the
+other (commit d25ed6a). The rehearsal of commit d25ed6a, held to two cores the same way, was green on both configurations
+with the same figures and took 10,647 s of user time (177.4 CPU-minutes) and 1 h 36 min; its band
+searches took 1265, 1418 and 1069 s at tt, slow_cold and fast_hot, and its tune runs 365 s at tt.
 
 ## Margins on the extracted core
 
