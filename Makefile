@@ -17,13 +17,17 @@ all: netlists rtl layout
 .NOTPARALLEL: netlists
 netlists: $(NETLISTS)
 
-# The bank and the tail mirror are regular arrays, typed out by their scripts;
-# the bank's script and the layout script read the same size table.
-xschem/coarse_bank.sch: xschem/gen/coarse_bank.py xschem/gen/bank_sizes.py xschem/gen/coarse_bank_sizes.tsv xschem/gen/sheet.py
+# The bank, the tail mirror and the direct pair are typed out by their
+# scripts; each script and the layout script read the same size table.
+GEN := xschem/gen/sheet.py xschem/gen/size_table.py
+xschem/coarse_bank.sch: xschem/gen/coarse_bank.py xschem/gen/bank_sizes.py xschem/gen/coarse_bank_sizes.tsv $(GEN)
 	cd xschem/gen && python3 coarse_bank.py ../coarse_bank.sch
 
-xschem/tail_source.sch: xschem/gen/tail_source.py xschem/gen/sheet.py
+xschem/tail_source.sch: xschem/gen/tail_source.py xschem/gen/core_sizes.py xschem/gen/tail_source_sizes.tsv $(GEN)
 	cd xschem/gen && python3 tail_source.py ../tail_source.sch
+
+xschem/gm_direct.sch: xschem/gen/gm_direct.py xschem/gen/core_sizes.py xschem/gen/gm_direct_sizes.tsv $(GEN)
+	cd xschem/gen && python3 gm_direct.py ../gm_direct.sch
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -43,7 +47,8 @@ layout: build/layout/vco_core.gds build/spice/vco_core.spice build/extracted/vco
 # The kit's PCell library writes its preprocessed modules to the temporary
 # folder under fixed names, so builds running side by side (the layout faults)
 # each get their own.
-build/layout/vco_core.gds: layout/vco_core.py xschem/gen/bank_sizes.py xschem/gen/coarse_bank_sizes.tsv
+build/layout/vco_core.gds: layout/vco_core.py xschem/gen/bank_sizes.py xschem/gen/coarse_bank_sizes.tsv \
+  xschem/gen/core_sizes.py xschem/gen/gm_direct_sizes.tsv xschem/gen/tail_source_sizes.tsv
 	@mkdir -p build/layout/tmp
 	TMPDIR=$(abspath build/layout/tmp) klayout -zz -r layout/vco_core.py
 

@@ -34,9 +34,10 @@ Vinject wb_drive wb_gate dc 0 ac {inject_v}
 Iinject 0 wb_gate dc 0 ac {inject_i}
 
 * NEXT STAGE: the tail source, its outputs near the pairs' source voltage
-Xtail in_a in_b tail_feedback tail_direct trim0 trim1 trim2 en vdd 0 tail_source
+Xtail in_a in_b tail_feedback direct_p direct_n trim0 trim1 trim2 en vdd 0 tail_source
 XRload_feedback tail_feedback 0 0 rppd w=4e-6 l=5e-6 b=0 m=1
-XRload_direct tail_direct 0 0 rppd w=4e-6 l=5e-6 b=0 m=1
+XRload_direct_p direct_p 0 0 rppd w=2e-6 l=5e-6 b=0 m=1
+XRload_direct_n direct_n 0 0 rppd w=2e-6 l=5e-6 b=0 m=1
 
 .control
 * Voltage injection, then current injection. With v1 the gate-side voltage

@@ -10,10 +10,10 @@ Lhold_fb_p fb_p 0 1u
 Lhold_fb_n fb_n 0 1u
 Iprobe_fb fb_n fb_p dc 0 ac 1
 
-* DIRECT PAIR
-Itail_direct vdd tail_direct {tail_current}
-Cdecouple_direct tail_direct 0 100p
-Xdirect di_p di_n tail_direct gm_direct
+* DIRECT PAIR: each split source fed half of the current
+Itail_direct_p vdd direct_p {tail_current / 2}
+Itail_direct_n vdd direct_n {tail_current / 2}
+Xdirect di_p di_n direct_p direct_n gm_direct
 Lhold_di_p di_p 0 1u
 Lhold_di_n di_n 0 1u
 Iprobe_di di_n di_p dc 0 ac 1

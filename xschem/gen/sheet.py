@@ -1,14 +1,16 @@
-"""Writes an xschem schematic from a device list; used by tail_source.py and coarse_bank.py."""
+"""Writes an xschem schematic from a device list; used by the scripts beside it."""
 import os
 import sys
 
 OFFS = {
     "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
     "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+    "rfpmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
     "rppd": {"p": (0, -30), "m": (0, 30)},
     "cmim": {"c0": (0, -30), "c1": (0, 30)},
 }
 SYM = {"pmos": "sg13g2_pr/sg13_lv_pmos.sym", "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
+       "rfpmos": "sg13g2_pr/sg13_lv_rf_pmos.sym",
        "rppd": "sg13g2_pr/rppd.sym", "cmim": "sg13g2_pr/cap_cmim.sym"}
 
 
@@ -30,9 +32,10 @@ class Sheet:
         self.lines.append("T {%s} %d %d 0 0 0.25 0.25 {}" % (s, x, y))
 
     def mos(self, kind, name, x, y, w, l, ng, d, g, s, b, note=None):
-        model = "sg13_lv_" + kind
-        self.lines.append("C {%s} %d %d 0 0 {name=%s l=%s w=%s ng=%d m=1 model=%s spiceprefix=X}"
-                          % (SYM[kind], x, y, name, fmt_um(l), fmt_um(w), ng, model))
+        model = "sg13_lv_" + kind.replace("rf", "")
+        rf = " rfmode=1" if kind.startswith("rf") else ""
+        self.lines.append("C {%s} %d %d 0 0 {name=%s l=%s w=%s ng=%d m=1%s model=%s spiceprefix=X}"
+                          % (SYM[kind], x, y, name, fmt_um(l), fmt_um(w), ng, rf, model))
         o = OFFS[kind]
         self.label(x + o["d"][0], y + o["d"][1], d, True)
         self.label(x + o["g"][0], y + o["g"][1], g, False)
@@ -48,6 +51,9 @@ class Sheet:
         self.label(x, y + 30, m, True)
         if note:
             self.text(x + 70, y - 20, note)
+
+    def title(self, x, y, s):
+        self.lines.append("T {%s} %d %d 0 0 0.5 0.5 {}" % (s, x, y))
 
     def cap(self, name, x, y, side, top, bottom, note=None):
         self.lines.append("C {%s} %d %d 0 0 {name=%s w=%se-6 l=%se-6 m=1 model=cap_cmim spiceprefix=X}"
