@@ -60,20 +60,40 @@ proc point {vtune frequency {swing 0.8}} {
     return [dict create vtune $vtune frequency $frequency swing $swing drift_pct 0.0]
 }
 
-source [file join $root tests waveform_tests.tcl]
-source [file join $root tests tune_tests.tcl]
-source [file join $root tests startup_tests.tcl]
-source [file join $root tests leeson_tests.tcl]
-source [file join $root tests headroom_tests.tcl]
-source [file join $root tests bandsel_tests.tcl]
-source [file join $root tests loop_tests.tcl]
-source [file join $root tests loop_gain_tests.tcl]
-source [file join $root tests rule_check_tests.tcl]
-source [file join $root tests merge_fingers_tests.tcl]
-source [file join $root tests reduce_rc_tests.tcl]
-source [file join $root tests logic_tests.tcl]
-source [file join $root tests model_tests.tcl]
-source [file join $root tests pair_budget_tests.tcl]
+# Admittance of a parallel tank, tabulated as the loop_gain deck writes it:
+# conductance g0 (f_ref/f)^2 less a constant negative conductance, and
+# susceptance w C - 1/(w L).
+proc tank_admittance {inductance capacitance loss reference negative} {
+    set pi [expr {acos(-1.0)}]
+    set frequencies {}
+    set conductances {}
+    set susceptances {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set frequency [expr {3.5e9 + $step * 1e7}]
+        set w [expr {2.0 * $pi * $frequency}]
+        lappend frequencies $frequency
+        lappend conductances [expr {$loss * ($reference / $frequency) ** 2 - $negative}]
+        lappend susceptances [expr {$w * $capacitance - 1.0 / ($w * $inductance)}]
+    }
+    return [dict create frequency $frequencies g $conductances b $susceptances]
+}
+
+proc resonance_of {inductance capacitance} {
+    return [expr {1.0 / (2.0 * acos(-1.0) * sqrt($inductance * $capacitance))}]
+}
+
+# Test files by name (loop_gain for tests/loop_gain_tests.tcl); all of them
+# when none is given.
+set groups {waveform tune startup leeson headroom bandsel loop loop_gain rule_check merge_fingers reduce_rc logic model pair_budget}
+set chosen [expr {[llength $argv] ? $argv : $groups}]
+foreach group $chosen {
+    if {$group ni $groups} {
+        puts "FAIL no test file named $group"
+        incr failed
+        continue
+    }
+    source [file join $root tests ${group}_tests.tcl]
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -196,12 +196,13 @@ specification over the corners and mismatch. Only a last line of SIGNOFF PASS is
   (final_comparison, caught by logic_bench). With the fine range open its verdict can at best be
   SIGNOFF OPEN, as it was in the rehearsal of commit 2f37805, where both planted faults were caught.
 - `signoff/kaogmtank_core.toml` (kind analog): the drawn core alone, with zero DRC errors in the
-  kit's deck, an LVS match, its extraction, the row core_fine_range, the project row loop_gain
-  (at least 1.8 at every corner) and two planted faults in three entries (the transformer dot
-  reversed, aimed at core_fine_range; substrate ties left out of part of the core, caught by drc
-  and by our own LU.b check). In the same rehearsal its verdict was SIGNOFF OPEN: DRC, LVS,
-  extraction and loop_gain passed and both substrate-tie entries caught their fault, with
-  core_fine_range and the dot fault open.
+  kit's deck, an LVS match, its extraction, the row core_fine_range, the project rows loop_gain
+  (at least 1.8) and loop_gain_modes (exactly one mode with net negative conductance from 3.5 to
+  7.5 GHz), each at every corner and at every crossing of -40 and 85 C with 1.08 and 1.32 V, and
+  two planted faults in three entries (the transformer dot reversed, aimed at core_fine_range;
+  substrate ties left out of part of the core, caught by drc and by our own LU.b check). In the
+  same rehearsal its verdict was SIGNOFF OPEN: DRC, LVS, extraction and loop_gain passed and both
+  substrate-tie entries caught their fault, with core_fine_range and the dot fault open.
 
 The whole-macro configuration also holds project rows of its own: kvco_sign, tune_settled,
 count_known_answer, and tune_code_searched_tt, _slow_cold and _fast_hot, which hold the band

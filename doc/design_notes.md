@@ -1186,6 +1186,28 @@ pairs at 0.55/0.56 and 0.84/0.85 V sit on the fine sweep's extremes, so it reads
 0.04. The first attempt at this sweep used 32 ns runs, too short for cycle 150 at slow_cold below
 0.46 V, and a swing window that ngspice read as empty; signoff voided those runs.
 
+## Modes of the split direct pair
+
+A degenerated pair can hold a second resonance with its source capacitance, so the loop_gain bench
+also counts the modes that can grow with the pairs on: the resonances (susceptance rising through
+zero) from 3.5 to 7.5 GHz where the net conductance is negative. It prints the count at each
+control voltage (mode_count_0p4, mode_count_0p9) and mode_count, the one furthest from 1 (the larger
+on a tie), which the project row loop_gain_modes holds to exactly 1. The deck sweeps 3.5 to 7.5 GHz
+in 2.5 MHz steps, and meas/loop_gain.tcl fails on a table that stops short of either end rather
+than count fewer. The loop gain is read at the tank's own resonance, the crossing nearest to that
+of the tank with the pairs off, so a second crossing on either side is never taken for it.
+
+Both loop-gain rows run at each corner and at every crossing of -40 and 85 C with 1.08 and 1.32 V
+(`at` in signoff/kaogmtank_core.toml), since the pairs' gain is least when hot and the worst case
+need not fall at a corner's own temperature and supply. One crossing is run with `signoff sim
+signoff/kaogmtank_core.toml loop_gain --corner tt --samples 0 --at temp=85 --at vdd=1.08`, one
+`--at` for each name, since commas inside one make a sweep of that name.
+
+Neither row has a figure on the split sources yet. The bench reads the extracted core, and `make
+layout` on commit 8d7ff9a stops at LVS: the drawn core still has one direct tail net and no
+degeneration MIMs (9 MIMs against 11 in the schematic and 36 PMOS against 44, parallel devices
+counted as one).
+
 ## The real-number model
 
 `model/vco_model.sv` takes f = 1 / (2 pi sqrt(Ld C)) per side, with C the fixed capacitance, the
