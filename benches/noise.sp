@@ -41,6 +41,14 @@ XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 * transfer; it carries no DC and no transient signal.
 Iprobe xdut.tank_n xdut.tank_p dc 0 ac 1
 
+* DIRECT SOURCE MEAN
+* The direct pair's sources are split by the degeneration MIM, each fed by its
+* own tail half. Their mean follows the direct side's current, which sets the
+* split, so the tuning-path noise run takes its output there. The probe is
+* noiseless and draws no current.
+Emean_p direct_half 0 xdut.xcore.direct_p 0 0.5
+Emean_n direct_mean direct_half xdut.xcore.direct_n 0 0.5
+
 .ic v(xdut.tank_p)={start_swing / 2} v(xdut.tank_n)={-start_swing / 2}
 * trapezoidal rule at a fixed step, as in the tune bench (no KLU, which breaks .noise)
 .options method=trap reltol=1e-3
@@ -178,13 +186,15 @@ set noise_factor_value = "$&noise_factor"
 set signal_value = "$&signal_w"
 
 * TUNING-PATH NOISE REFERRED TO VTUNE, AT THE STEEPEST STEP
-* The output is the difference of the two tail nets, which carries the split:
-* each side's mirror noise reaches it, and vtune moves both sides apart. The
-* kit's poly resistors make thermal noise here (rppd gives 4kTR, no flicker).
+* The output is the direct sources' mean less tail_feedback, which carries the
+* split: each tail half's mirror noise reaches it, and vtune moves both sides
+* apart. Noise that differs between the two direct halves leaves the mean and
+* does not move the split. The kit's poly resistors make thermal noise here
+* (rppd gives 4kTR, no flicker).
 alterparam vtune_level = $centre_value
 alterparam tune_ac = 1
 reset
-noise v(xdut.xcore.tail_direct, xdut.tail_feedback) vtune_source lin 1 1e6 1e6 1
+noise v(direct_mean, xdut.tail_feedback) vtune_source lin 1 1e6 1e6 1
 let vn_vtune = inoise_spectrum
 let gain = onoise_spectrum / inoise_spectrum
 let vn_degeneration = sqrt(onoise_n.xdut.xv2i.xpair.xr1.nr1^2 + onoise_n.xdut.xv2i.xpair.xr2.nr1^2) / gain

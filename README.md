@@ -17,11 +17,11 @@ band-select state machine in SystemVerilog finds its code by counting the VCO ag
   vtune -> [v2i] --in_a,in_b--> [tail_source] <- trim[2:0]
   vref  ->   NMOS pair,          two cascoded PMOS mirrors
              degenerated         |                  |
-                           tail_feedback       tail_direct
+                           tail_feedback   direct_p, direct_n
                                  |                  |
                       Ls (secondary, lumped)        |
                                  |                  |
-                          [gm_feedback]       [gm_direct]
+                          [gm_feedback]       [gm_direct] sources split by a MIM pair
                                  \                  /
                           tank_p / tank_n (Ld to ground, lumped)
                                  |       |

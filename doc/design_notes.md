@@ -442,11 +442,15 @@ tuning path; and `pn_1mhz_dbc`, their sum in power, which the phase_noise row ju
 (`meas/leeson.tcl`, with known-answer tests in tests/leeson_tests.tcl).
 
 v_n is the noise of the V-to-I, bias and tail source referred to vtune by `.noise` at 1 MHz, with
-the vtune source as input and the difference of the two tail nets (tail_direct - tail_feedback) as
-output, on the sparse solver. vtune moves the two tails apart, and each side's mirror noise reaches
-the difference, where a single tail net would miss the other side's. The bench's pin resistors and
-the bias source's 10 MOhm are noiseless (`noisy=0`), since they stand for the synthesizer and the
-reference: Rtune alone would add 4 nV/rtHz. The tank term did not move with them (noise factor
+the vtune source as input and the difference of the two tail sides as output, on the sparse solver.
+vtune moves the two tails apart, and each side's mirror noise reaches the difference, where a single
+tail net would miss the other side's. Since the direct pair's sources were split by the
+degeneration MIM, the direct side is the mean of direct_p and direct_n, formed by a noiseless
+probe in the deck (v(direct_mean) - v(tail_feedback)). The mean follows the direct side's current,
+which is what sets the split. The difference of the two halves would not do: the halves are
+matched, so vtune moves them together and their difference carries almost none of the split. The
+bench's pin resistors and the bias source's 10 MOhm are noiseless (`noisy=0`), since they stand for
+the synthesizer and the reference: Rtune alone would add 4 nV/rtHz. The tank term did not move with them (noise factor
 5.72257 against 5.72247, tt). The kit's poly resistors make noise in `.noise`: driven through a
 noiseless 1 kOhm, an rppd of 1 by 4 um (1097.7 Ohm by DC) gave 3.8860 nV/rtHz referred to the
 source, which is its 4kTR at 27 C to five digits, with no flicker term. In the bench the two
