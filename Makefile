@@ -141,7 +141,8 @@ mismatch: all
 	signoff sim $(CONFIG) tune --corner tt --samples 30
 
 # Each corner runs the pairs on the RF and the plain model, each with the
-# transformer as drawn and with its secondary shorted, one simulation a corner.
+# transformer as drawn and with its secondary shorted, and the design once more
+# with the direct sources joined, one simulation a corner.
 pair-budget: all
 	signoff sim benches/blocks/extracted.toml pair_budget --corner tt,slow_cold,fast_hot -j 3 --out build/runs/pair_budget
 

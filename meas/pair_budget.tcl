@@ -10,14 +10,16 @@ namespace eval pair_budget {
     variable last_cycle 150
     variable least_swing 0.4
 
-    # name, pairs' model, transformer. The last, with the secondary kept in
-    # the sources but uncoupled, is a check and takes no part in the shares.
+    # name, pairs' model, transformer, direct sources. no_coupling, with the
+    # secondary kept in the sources but uncoupled, is a check and takes no
+    # part in the shares.
     variable variants {
-        design             rf    drawn
-        no_secondary       rf    shorted
-        plain              plain drawn
-        plain_no_secondary plain shorted
-        no_coupling        rf    uncoupled
+        design             rf    drawn     split
+        no_secondary       rf    shorted   split
+        plain              plain drawn     split
+        plain_no_secondary plain shorted   split
+        no_coupling        rf    uncoupled split
+        no_lead            rf    drawn     joined
     }
 
     # states of the small-signal runs: name, en, pairs' tail inputs free
@@ -97,6 +99,29 @@ proc pair_budget::no_secondary {text} {
     return [join $lines "\n"]
 }
 
+# DIRECT SOURCES JOINED
+# A 0 V source from direct_p to direct_n inside the core shorts the
+# degeneration MIM pair, which takes the direct pair's lead away and leaves
+# everything else as extracted.
+proc pair_budget::join_sources {text} {
+    set lines [split [string trimright $text] "\n"]
+    set start [lsearch -nocase -regexp $lines {^\s*\.subckt\s+vco_core(\s|$)}]
+    if {$start < 0} {
+        error "pair_budget: no subcircuit vco_core in the core netlist"
+    }
+    set end [lsearch -start $start -nocase -regexp $lines {^\s*\.ends(\s|$)}]
+    if {$end < 0} {
+        error "pair_budget: the subcircuit vco_core has no .ends"
+    }
+    set words [regexp -all -inline {\S+} [string tolower [join [lrange $lines $start $end] " "]]]
+    foreach net {direct_p direct_n} {
+        if {$net ni $words} {
+            error "pair_budget: no net $net in the subcircuit vco_core"
+        }
+    }
+    return [join [linsert $lines $end "Vjoin_direct direct_p direct_n 0"] "\n"]
+}
+
 # FREQUENCY AND SWING OVER CYCLES 100 TO 150
 # As the core bench: rising zero crossings counted from the start of the run.
 proc pair_budget::cycles {times values} {
@@ -122,7 +147,7 @@ proc pair_budget::range_pct {low high} {
 # same with them off, over omega. A capacitance C on each side is C/2 across.
 proc pair_budget::pair_capacitance {on off} {
     variable pi
-    lassign [loop_gain::resonance $on] frequency
+    lassign [loop_gain::main_crossing $on $off] frequency
     set b_on [loop_gain::interpolate [waveform::column $on frequency] [waveform::column $on b] $frequency]
     set b_off [loop_gain::interpolate [waveform::column $off frequency] [waveform::column $off b] $frequency]
     return [expr {2.0 * ($b_on - $b_off) / (2.0 * $pi * $frequency)}]
@@ -131,7 +156,9 @@ proc pair_budget::pair_capacitance {on off} {
 # SHARES OF THE RANGE
 # Taken in one order, so that they sum to the design's range: the capacitances
 # alone (plain model, no secondary), then the delay (RF model, no secondary),
-# then the transformer path. The other order is given as well.
+# then the transformer path. The other order is given as well. The direct
+# pair's lead is in every variant but no_lead, so its share is taken with
+# everything else in place and is not part of that sum.
 proc pair_budget::shares {ranges} {
     set differences {
         share_capacitance_pct            plain_no_secondary {}
@@ -139,6 +166,7 @@ proc pair_budget::shares {ranges} {
         share_transformer_pct            design             no_secondary
         share_transformer_plain_pct      plain              plain_no_secondary
         share_delay_with_transformer_pct design             plain
+        share_lead_pct                   design             no_lead
     }
     set result [dict create]
     foreach {name with without} $differences {
@@ -209,6 +237,8 @@ proc pair_budget::small_signal {dir variant includes} {
         set figures [loop_gain::figures $table(on) $table(off)]
         dict set result $level [dict create gain [dict get $figures gain] \
             frequency [dict get $figures frequency] \
+            conductance [expr {[dict get $figures g_loss] - [dict get $figures g_net]}] \
+            modes [dict get $figures modes] \
             capacitance [pair_capacitance $table(on) $table(pairs_off)]]
     }
     return $result
@@ -273,10 +303,13 @@ proc pair_budget::at_corner {dir} {
         }
         lappend common $full
     }
-    lassign [plain_pairs [read_text $env(SIGNOFF_NETLIST)]] plain_text plain_count
-    set netlist(rf) $env(SIGNOFF_NETLIST)
-    set netlist(plain) [file join $dir vco_core_plain.spice]
-    write_text $netlist(plain) $plain_text
+    set core_text [read_text $env(SIGNOFF_NETLIST)]
+    lassign [plain_pairs $core_text] plain_text plain_count
+    set netlist(rf,split) $env(SIGNOFF_NETLIST)
+    set netlist(plain,split) [file join $dir vco_core_plain.spice]
+    write_text $netlist(plain,split) $plain_text
+    set netlist(rf,joined) [file join $dir vco_core_joined.spice]
+    write_text $netlist(rf,joined) [join_sources $core_text]
     set transformer(drawn) [file join $root spice transformer.spice]
     set transformer(shorted) [file join $dir transformer_no_secondary.spice]
     write_text $transformer(shorted) [no_secondary [read_text $transformer(drawn)]]
@@ -287,13 +320,16 @@ proc pair_budget::at_corner {dir} {
     set transformer_words(drawn) "transformer as drawn"
     set transformer_words(shorted) "secondary shorted (sources at tail_feedback, no coupling)"
     set transformer_words(uncoupled) "secondary kept in the sources, no coupling (k = 0)"
+    set source_words(split) "direct sources split by the degeneration MIM"
+    set source_words(joined) "direct sources joined by a 0 V source (no lead)"
     figure pair_devices $plain_count
 
     set ranges [dict create]
     set cpu_total 0.0
-    foreach {variant model winding} $variants {
-        puts "variant $variant: $model_words($model), $transformer_words($winding); core netlist $netlist($model)"
-        set includes [concat [list $env(SIGNOFF_HEADER) $netlist($model) $transformer($winding)] $common]
+    foreach {variant model winding sources} $variants {
+        set core $netlist($model,$sources)
+        puts "variant $variant: $model_words($model), $transformer_words($winding), $source_words($sources); core netlist $core"
+        set includes [concat [list $env(SIGNOFF_HEADER) $core $transformer($winding)] $common]
         set small [small_signal $dir $variant $includes]
         set large [transients $dir $variant $includes]
         set cpu [expr {[dict get $small cpu] + [dict get $large cpu]}]
@@ -304,6 +340,8 @@ proc pair_budget::at_corner {dir} {
             set name [string map {. p} $level]
             set point [dict get $small $level]
             figure loop_gain_${name}_$variant [dict get $point gain]
+            figure g_pairs_${name}_ms_$variant [expr {1e3 * [dict get $point conductance]}]
+            figure mode_count_${name}_$variant [dict get $point modes]
             figure c_pairs_${name}_ff_$variant [expr {1e15 * [dict get $point capacitance]}]
             figure f_res_${name}_ghz_$variant [expr {[dict get $point frequency] / 1e9}]
             set run [dict get $large $level]

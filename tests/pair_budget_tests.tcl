@@ -134,18 +134,45 @@ check pair_budget_no_coupling_missing_fails {
     fails {pair_budget::no_coupling "Ldp tank_p ldp 0.59n\nLsp src_p lsp 0.26n"} "*no coupling*" "no K"
 }
 
+check pair_budget_join_sources {
+    set netlist [join {
+        ".subckt gm_direct tank_p tank_n direct_p direct_n"
+        "X1 tank_p tank_n direct_p direct_p sg13_lv_pmos w=1e-05 l=0.13u rfmode=1"
+        ".ends"
+        ".subckt vco_core tank_p tank_n vdd"
+        "X1 tank_p tank_n DIRECT_P vdd sg13_lv_pmos w=1e-05 l=0.13u rfmode=1"
+        "X2 tank_n tank_p direct_n vdd sg13_lv_pmos w=1e-05 l=0.13u rfmode=1"
+        "C1 direct_p direct_n 1e-13"
+        ".ends vco_core"} "\n"]
+    set lines [split [pair_budget::join_sources $netlist] "\n"]
+    if {[llength $lines] != 9} {error "[llength $lines] lines, not 9"}
+    if {[lindex $lines 7] ne "Vjoin_direct direct_p direct_n 0"} {error "line 8 is '[lindex $lines 7]'"}
+    if {[lindex $lines 8] ne ".ends vco_core"} {error "the core's .ends moved"}
+    if {[lsearch $lines Vjoin*] != 7} {error "joined more than once"}
+}
+
+check pair_budget_join_sources_missing_fails {
+    set core ".subckt vco_core tank_p tank_n vdd\nX1 tank_p tank_n tail_direct vdd sg13_lv_pmos\n.ends"
+    fails {pair_budget::join_sources $core} "*no net direct_p in the subcircuit vco_core*" "one tail net"
+    set leaf ".subckt gm_direct direct_p direct_n\n.ends\n.subckt vco_core a b\n.ends"
+    fails {pair_budget::join_sources $leaf} "*no net direct_p*" "nets only in another subcircuit"
+    fails {pair_budget::join_sources ".subckt core a b\n.ends"} "*no subcircuit vco_core*" "no core"
+    fails {pair_budget::join_sources ".subckt vco_core direct_p direct_n"} "*has no .ends*" "cut short"
+}
+
 check pair_budget_shares_sum {
-    set shares [pair_budget::shares {design 2.57 no_secondary 2.30 plain 0.10 plain_no_secondary 0.04}]
+    set shares [pair_budget::shares {design 2.57 no_secondary 2.30 plain 0.10 plain_no_secondary 0.04 no_lead 1.90}]
     near [dict get $shares share_capacitance_pct] 0.04 1e-9 "capacitances"
     near [dict get $shares share_delay_pct] 2.26 1e-9 "delay"
     near [dict get $shares share_transformer_pct] 0.27 1e-9 "transformer"
     near [dict get $shares share_transformer_plain_pct] 0.06 1e-9 "transformer on the plain model"
     near [dict get $shares share_delay_with_transformer_pct] 2.47 1e-9 "delay with the transformer"
+    near [dict get $shares share_lead_pct] 0.67 1e-9 "lead"
 }
 
 check pair_budget_shares_skip_missing {
     set shares [pair_budget::shares {design 2.57 plain 0.10 plain_no_secondary 0.04}]
-    if {[dict exists $shares share_delay_pct] || [dict exists $shares share_transformer_pct]} {
+    if {[dict exists $shares share_delay_pct] || [dict exists $shares share_transformer_pct] || [dict exists $shares share_lead_pct]} {
         error "a share of a variant with no range: $shares"
     }
     near [dict get $shares share_delay_with_transformer_pct] 2.47 1e-9 "delay with the transformer"

@@ -245,7 +245,7 @@ placement at 340 MHz (doc/design_notes.md, Band-select logic).
 | `make device-voltages` | peak device voltages on the tank, plate and tail nets, and the saturation margin of every bias device, at the three corners, at trim 7 and at ff -40 C; each corner's tables go to build/device_voltages/ |
 | `make fine-sweep` | the 10 mV sweep of vtune at the three corners, extracted core |
 | `make mismatch` | the tune bench over 30 fixed-seed mismatch samples at tt |
-| `make pair-budget` | the fine range by mechanism (channel delay, transformer path, bias-dependent capacitances), the pairs' capacitance and the loop gain at vtune 0.4 and 0.9 V, at the three corners, extracted core |
+| `make pair-budget` | the fine range by mechanism (channel delay, transformer path, bias-dependent capacitances, the direct pair's lead), the pairs' capacitance and conductance and the loop gain at vtune 0.4 and 0.9 V, at the three corners, extracted core |
 | `make rc-run` | the loop gain, the tune staircase and startup at slow_cold on the core extracted with wire resistance |
 | `make logic PARAMS=FILE` | the logic bench and reset test on a model parameter file |
 | `make flow` | the stock OpenROAD flow on band_select into build/flow |

@@ -1172,6 +1172,19 @@ The run took 1257 s of ngspice CPU time at tt, 1476 s at slow_cold and 1074 s at
 variant two transients of 95 to 160 s and a small-signal deck of about 5 s), 3829 s of user time
 in all and 25 minutes with the three corners side by side.
 
+### The direct pair's lead
+
+The direct pair's sources are now split by the degeneration MIM pair, which gives that pair a
+phase lead against the feedback pair's lag. The bench has a sixth variant for it:
+- no_lead: the design with a 0 V source from direct_p to direct_n inside the core netlist, which
+  shorts the MIM pair and takes the lead away while the rest stays as extracted.
+
+It prints share_lead_pct (design less no_lead), the lead's share with everything else in place,
+which stands outside the sum above. Every variant now also prints the pairs' conductance at the
+tank's resonance (g_pairs, the loss less the net conductance) and its mode count (Modes of the split
+direct pair). The variant costs about as much as the design. It has not been run on the extracted
+core yet, because `make layout` stops at LVS until the drawn core has the split sources.
+
 ## Fine Kvco sweep
 
 `make fine-sweep` ran the whole circuit at every 10 mV of vtune from 0.40 to 0.90 V, each point from
