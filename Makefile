@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kaogmtank.toml
 CORNER ?= tt
 
-.PHONY: all netlists rtl flow test logic rule-check typical signoff blocks layout plot crossings device-voltages fine-sweep mismatch pair-budget rc-run clean
+.PHONY: all netlists rtl flow test logic rule-check typical signoff blocks layout plot crossings device-voltages fine-sweep mismatch pair-budget rc-extract rc-run clean
 
 all: netlists rtl layout
 
@@ -47,8 +47,9 @@ layout: build/layout/vco_core.gds build/spice/vco_core.spice build/extracted/vco
 # The kit's PCell library writes its preprocessed modules to the temporary
 # folder under fixed names, so builds running side by side (the layout faults)
 # each get their own.
-build/layout/vco_core.gds: layout/vco_core.py xschem/gen/bank_sizes.py xschem/gen/coarse_bank_sizes.tsv \
-  xschem/gen/core_sizes.py xschem/gen/gm_direct_sizes.tsv xschem/gen/tail_source_sizes.tsv
+build/layout/vco_core.gds: layout/vco_core.py xschem/gen/size_table.py xschem/gen/bank_sizes.py \
+  xschem/gen/coarse_bank_sizes.tsv xschem/gen/core_sizes.py xschem/gen/gm_direct_sizes.tsv \
+  xschem/gen/tail_source_sizes.tsv
 	@mkdir -p build/layout/tmp
 	TMPDIR=$(abspath build/layout/tmp) klayout -zz -r layout/vco_core.py
 
@@ -147,9 +148,11 @@ pair-budget: all
 
 # Magic's RC netlist gives every finger its own nodes; layout/reduce_rc.py ties
 # each device's fingers together at its terminals before the run.
-rc-run: all
+rc-extract: layout
 	signoff extract layout/extract_rc.toml vco_core --to build/extracted_rc --out build/signoff/extract_rc
 	cd layout && $(PYTHON_EXE) reduce_rc.py ../build/extracted_rc/vco_core.spice ../build/extracted_rc/vco_core_reduced.spice
+
+rc-run: all rc-extract
 	signoff sim benches/blocks/extracted_rc.toml loop_gain tune startup --corner slow_cold
 
 clean:

@@ -7,6 +7,7 @@ import pya
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "xschem", "gen"))
 import bank_sizes  # noqa: E402
+import core_sizes  # noqa: E402
 
 OUTPUT = os.path.join(ROOT, "build", "layout", "vco_core.gds")
 
@@ -193,20 +194,29 @@ def pin_stack(pin, high, size=1.0):
 
 
 sizes = bank_sizes.read()
+tail_sizes = core_sizes.tail()
+direct_sizes = core_sizes.direct()
 
 # ====================================================================
 # TAIL SOURCE
 # ====================================================================
-UNIT = (64.0, 0.2, 16)
+UNIT = (tail_sizes["unit_width"], tail_sizes["unit_length"], tail_sizes["unit_fingers"])
+HALF_MIRROR = (tail_sizes["half_unit_width"], tail_sizes["unit_length"], tail_sizes["half_unit_fingers"])
+HALF_CASCODE = (tail_sizes["half_cascode_width"], tail_sizes["half_cascode_length"],
+                tail_sizes["half_cascode_fingers"])
 COLUMN = 10.4
 MIRROR_Y, CASCODE_Y = 9.0, 31.5
 LINE = {"vdd": 1.0, "gate": 3.0, "node": 5.0, "out": 7.0, "bias": 8.6}
+HALF_LINE = {"vdd": 0.55, "gate": 1.65}  # from a direct half's outer edge
 
 VDD_BUS = bus(0.0, 7.5, -262.0, 310.0)
-R2 = {"in_a": (14.5, 15.5), "in_b": (16.1, 17.1), "sa_16": (17.8, 19.4), "sb_16": (20.0, 21.6),
-      "sa_t2": (22.4, 23.6), "sb_t2": (24.2, 25.4), "sa_t1": (26.1, 27.1), "sb_t1": (27.7, 28.7)}
+R2 = {"in_a": (14.5, 15.5), "in_b": (16.1, 17.1), "sa_16": (17.7, 19.3), "sp_16": (19.8, 20.6),
+      "sn_16": (21.1, 21.9), "sa_t2": (22.4, 23.6), "sp_t2": (24.1, 24.9), "sn_t2": (25.4, 26.2),
+      "sa_t1": (26.7, 27.7), "sp_t1": (28.2, 29.0), "sn_t1": (29.5, 30.3)}
+# The direct buses lie between vc4 and tail_feedback, each 1.8 um from its
+# quiet neighbour, so that the two split sources carry the same bus capacitance.
 R4 = {"vc": (37.2, 38.0), "vc1": (38.4, 39.2), "vc2": (39.6, 40.4), "vc4": (40.8, 41.6),
-      "tail_feedback": (43.2, 46.2), "tail_direct": (48.0, 51.0)}
+      "direct_p": (43.4, 45.8), "direct_n": (46.4, 48.8), "tail_feedback": (50.6, 53.6)}
 R5 = {"en": (49.6, 50.4), "en_b": (50.8, 51.6), "vx": (52.0, 52.8), "trim0": (53.2, 54.0),
       "trim1": (54.4, 55.2), "trim2": (55.6, 56.4)}
 TAIL_LEFT = -25 * COLUMN
@@ -219,16 +229,61 @@ for name, span in R5.items():
     bus(*span, CONTROL_LEFT - 4.0, CONTROL_RIGHT)
 
 # Column order: mirror a (feedback) and b (direct) alternate, the trim units
-# sit inside the row and the odd-count groups meet in the middle.
+# sit inside the row and the odd-count groups meet in the middle. Every direct
+# column but the reference holds the p and the n half side by side, with the p
+# half farther from the axis on both sides, so that the halves of each group
+# share a centroid (the single trim0 column excepted).
 half = ["16", "16", "t2", "16", "16", "t1", "16", "16", "t2", "16", "16", "1"]
 order = half + ["t0"] + list(reversed(half[:-1]))
 assert sorted(order) == sorted(["16"] * 16 + ["t2"] * 4 + ["t1"] * 2 + ["t0", "1"])
 columns = ["dummy"] + [(group, side) for group in order for side in "ab"] + ["dummy"]
 CASCODE_GATE = {"1": "vc", "16": "vc", "t0": "vc1", "t1": "vc2", "t2": "vc4"}
-OUTPUT_NET = {"a": "tail_feedback", "b": "tail_direct"}
 
 unit = device("pmos", *UNIT)
 dummy_unit = device("pmos", *UNIT, dummy=True)
+half_mirror = device("pmos", *HALF_MIRROR)
+half_cascode = device("pmos", *HALF_CASCODE)
+half_gap = (COLUMN - 2 * half_mirror["width"]) / 2
+node_offset = HALF_LINE["gate"] + 0.8
+cascode_offset = node_offset - 0.6
+bias_offset = cascode_offset + half_cascode["width"] - 0.6
+if unit["width"] > COLUMN - 0.6 or half_gap < 0.25:
+    raise ValueError("tail units of %.2f um and halves of %.2f um do not fit a %.1f um column"
+                     % (unit["width"], half_mirror["width"], COLUMN))
+# pSD.b between the two cascodes of a column
+if 2 * (half_mirror["width"] - cascode_offset - half_cascode["width"]) + half_gap - 0.36 < 0.31:
+    raise ValueError("a %.2f um half cascode does not fit beside its half mirror" % half_cascode["width"])
+
+
+def direct_half(edge, sign, group, polarity):
+    """A direct half: mirror and cascode with the cascode on the inner side. edge
+    is the mirror's outer edge and sign points inwards."""
+    code = pya.DTrans.R0 if sign > 0 else pya.DTrans.M90
+    mirror = put(half_mirror, edge, MIRROR_Y, code)
+    cascode = put(half_cascode, edge + sign * cascode_offset, CASCODE_Y, code)
+    vdd = edge + sign * HALF_LINE["vdd"]
+    link(mirror["s"], vdd, 0.5, VDD_BUS)
+    stack(vdd - 0.4, 6.1, vdd + 0.4, 6.9, "m1", "m3")
+    link(mirror["g"], edge + sign * HALF_LINE["gate"], 0.5, R2["in_b"])
+
+    # node below and output above share one line, split at the cascode
+    node = edge + sign * node_offset
+    rect(top, "m3", node - 0.25, mirror["d"].bottom, node + 0.25, cascode["s"].top)
+    via_array(top, "via2", node - 0.25, mirror["d"].bottom, node + 0.25, mirror["d"].top)
+    via_array(top, "via2", node - 0.25, cascode["s"].bottom, node + 0.25, cascode["s"].top)
+    if group in ("16", "t1", "t2"):
+        bus_span = R2["s%s_%s" % (polarity, group)]
+        via_array(top, "via3", node - 0.25, bus_span[0], node + 0.25, bus_span[1])
+
+    # Both halves' outputs climb to the upper bus, so that each crosses the
+    # other half's bus once and the two split sources carry equal lines.
+    rect(top, "m3", node - 0.25, cascode["d"].bottom, node + 0.25, R4["direct_n"][1])
+    via_array(top, "via2", node - 0.25, cascode["d"].bottom, node + 0.25, cascode["d"].top)
+    output = R4["direct_" + polarity]
+    via_array(top, "via3", node - 0.25, output[0], node + 0.25, output[1])
+    link(cascode["g"], edge + sign * bias_offset, 0.5, R4[CASCODE_GATE[group]])
+
+
 for index, entry in enumerate(columns):
     x = TAIL_LEFT + index * COLUMN
     if entry == "dummy":
@@ -243,6 +298,11 @@ for index, entry in enumerate(columns):
         via_array(top, "via3", line - 0.4, VDD_BUS[0], line + 0.4, VDD_BUS[1])
         continue
     group, side = entry
+    if side == "b" and group != "1":
+        left, right = ("p", "n") if x < 0 else ("n", "p")
+        direct_half(x, 1, group, left)
+        direct_half(x + 2 * half_mirror["width"] + half_gap, -1, group, right)
+        continue
     mirror = put(unit, x, MIRROR_Y)
     cascode = put(unit, x, CASCODE_Y)
     link(mirror["s"], x + LINE["vdd"], 0.8, VDD_BUS)
@@ -256,8 +316,9 @@ for index, entry in enumerate(columns):
     if group == "1":
         link(cascode["d"], x + LINE["out"], 0.8, R2["in_" + side])
     else:
-        link(cascode["d"], x + LINE["out"], 0.8, R4[OUTPUT_NET[side]])
+        link(cascode["d"], x + LINE["out"], 0.8, R4["tail_feedback"])
     link(cascode["g"], x + LINE["bias"], 0.8, R4[CASCODE_GATE[group]])
+    stack(x + LINE["vdd"] - 0.4, 6.1, x + LINE["vdd"] + 0.4, 6.9, "m1", "m3")
 
 # Control devices: enable pull-ups, the cascode bias diode and the trim switches
 small_p = device("pmos", 2.0, 0.13, 1, gate_reach=1.2)
@@ -293,7 +354,8 @@ diode = put(bias_diode, x, MIRROR_Y)
 link(diode["s"], x + 10.0, 0.8, R5["vx"])
 link(diode["d"], x + 3.0, 0.8, R4["vc"])
 link(diode["g"], x + 6.0, 0.8, R4["vc"])
-rect(top, "nwell", TAIL_LEFT - 1.0, 5.5, x + bias_diode["width"] + 0.31, CASCODE_Y + 5.1)
+rect(top, "nwell", TAIL_LEFT - 1.0, 5.5, x + bias_diode["width"] + 0.31,
+     CASCODE_Y + max(unit["height"], half_cascode["height"]) + 1.1)
 
 x = 312.5
 for entry, source, drain, gate in ((small_n1, "vss", "vc", "en_b"), (small_n05, "vss", "en_b", "en"),
@@ -315,9 +377,6 @@ ntap_low = pcell("ntap1", w="%gu" % (309.0 - TAIL_LEFT), l="1u")
 place(ntap_low, TAIL_LEFT, 6.0)
 ntap_mid = pcell("ntap1", w="%gu" % (-2 * TAIL_LEFT), l="1u")
 place(ntap_mid, TAIL_LEFT, 29.4)
-for index in range(1, len(columns) - 1):
-    line = TAIL_LEFT + index * COLUMN + LINE["vdd"]
-    stack(line - 0.4, 6.1, line + 0.4, 6.9, "m1", "m3")
 for line in (TAIL_LEFT - 1.6, -TAIL_LEFT + 1.6):
     stack(line - 0.5, 29.5, line + 0.5, 30.3, "m1", "m3")
     rect(top, "m1", min(line, TAIL_LEFT), 29.5, max(line, -TAIL_LEFT), 30.3)
@@ -332,7 +391,7 @@ BANK_BOTTOM = 80.0
 CAP_START = 19.0
 CAP_PITCH = sizes["unit_cap_side"] + 1.9
 VDD_LINE = (8.5, 9.5)
-TAIL_DIRECT_LINE = (-1.6, 1.6)
+DIRECT_RISER = (10.6, 13.6)  # direct_n, and direct_p mirrored
 TAIL_FEEDBACK_LINES = ((3.2, 6.4),)
 side_cap = sizes["unit_cap_side"]
 unit_cap = pcell("cmim", w="%gu" % side_cap, l="%gu" % side_cap)
@@ -455,13 +514,11 @@ rect(top, "tm1", CAP_START + 1.05, y0 + side_cap + 0.07, CAP_START + 2.95, y0 + 
 # ====================================================================
 # CROSS-COUPLED PAIRS
 # ====================================================================
-# One line a pair: W and L in um, fingers per device, rfpmos units per device.
-# The units split evenly about the axis, so their number must be even.
-PAIRS = {
-    "feedback": (140.0, 0.25, 28, 2),
-    "direct": (60.0, 0.13, 12, 2),
-}
-PAIR_Y = 157.5  # foot of the pairs' wells
+# Feedback pair: W and L in um, fingers per device, rfpmos units per device.
+# Its units split evenly about the axis, so their number must be even. The
+# direct pair's sizes come from its table, one device each side of the axis.
+PAIRS = {"feedback": (140.0, 0.25, 28, 2)}
+DIRECT_UNIT_FINGERS = 10  # most fingers in one direct unit
 SHARED = 0.94  # neighbouring units overlap so that they share one guard ring
 WELL_GAP = 1.8  # NW.b1: the two pairs' wells are on different nets
 RING = 0.3  # width of the PCell's gate ring
@@ -529,6 +586,15 @@ def pair_unit(name):
     return rf_unit(width / units, length, fingers // units), units
 
 
+def direct_unit():
+    width, length, fingers = (direct_sizes[name] for name in ("pair_width", "pair_length", "pair_fingers"))
+    units = min(count for count in range(1, fingers + 1)
+                if fingers % count == 0 and fingers // count <= DIRECT_UNIT_FINGERS)
+    if abs(width / units * 200 - round(width / units * 200)) > 1e-6:
+        raise ValueError("direct pair: %g um in %d units is off the 5 nm grid" % (width, units))
+    return rf_unit(width / units, length, fingers // units), units
+
+
 def spread(span, widths, gap=0.4):
     """Lines of the given width ratios across a span, gap apart."""
     scale = (span[1] - span[0] - gap * (len(widths) - 1)) / sum(widths)
@@ -566,9 +632,31 @@ def side_roles(units):
     return ["B" if index % 2 == 0 else "A" for index in range(units)]
 
 
-direct, direct_units = pair_unit("direct")
+direct, direct_units = direct_unit()
 feedback, feedback_units = pair_unit("feedback")
-direct_edge = direct_units * (direct["width"] - SHARED) + SHARED / 2
+
+# DEGENERATION CAPACITORS
+# The two MIMs sit on the axis between the direct devices' wells, one above the
+# other. The upper one's top plate and the lower one's bottom plate join the
+# left rail (direct_p), the other two plates the right rail (direct_n), so that
+# each split source sees one top and one bottom plate over the same path.
+cap_side = direct_sizes["degeneration_cap_side"]
+PLATE = cap_side + 1.2  # Metal5 plate, 0.6 um beyond the MIM
+CAP_GAP = 1.0
+RAIL_CLEAR, RAIL_WIDTH = 1.0, 2.0  # 1 um off the plates keeps TM1.b to the other net's top plate
+rail_inner = PLATE / 2 + RAIL_CLEAR
+rail_outer = rail_inner + RAIL_WIDTH
+column_height = 2 * PLATE + CAP_GAP
+
+# The column runs from under the source buses down to the tail_feedback bus.
+# Where it needs more room, the pairs and everything above them are lifted.
+TAIL_FEEDBACK_BUS = (149.0, 152.0)
+SOURCE_FOOT = 166.6  # foot of the src_p bus before the lift
+room = SOURCE_FOOT - 0.7 - (TAIL_FEEDBACK_BUS[1] + 0.8)
+lift = max(0.0, math.ceil(round((column_height - room) * 10, 6)) / 10)
+PAIR_Y = 157.5 + lift  # foot of the pairs' wells
+
+direct_edge = rail_outer + direct_units * (direct["width"] - SHARED) + SHARED
 feedback_start = direct_edge + WELL_GAP
 feedback_edge = feedback_start + feedback_units * (feedback["width"] - SHARED) + SHARED
 reach = math.ceil(feedback_edge)
@@ -576,9 +664,8 @@ reach = math.ceil(feedback_edge)
 # The tank buses are on TopMetal1, well above the pairs, and each drain and
 # gate line climbs straight to its own bus, so that a line of one tank net
 # crosses the other's bus only on Metal3.
-ABOVE = {"src_p": (166.6, 171.0), "src_n": (171.6, 176.0), "tank_p": (177.2, 179.4), "tank_n": (184.2, 186.4)}
-TAIL_FEEDBACK_BUS = (149.0, 152.0)
-TAIL_DIRECT_BUS = (153.0, 157.4)
+ABOVE = {"src_p": (SOURCE_FOOT, 171.0), "src_n": (171.6, 176.0), "tank_p": (177.2, 179.4), "tank_n": (184.2, 186.4)}
+ABOVE = {net: (low + lift, high + lift) for net, (low, high) in ABOVE.items()}
 PORT_X = {"tank_p": -(reach + 4.0), "src_p": -(reach + 10.0), "tail_feedback": -(reach + 16.0)}
 # The source buses carry the secondary's current, so each is 4.4 um of Metal5;
 # Metal4 would couple more to the tank climbs passing under it.
@@ -608,29 +695,57 @@ def collect(box, x, width, net):
     via_array(top, "via3", low, span[0], high, span[1])
 
 
-COLLECTOR = {"tank_p": (177.2, 179.4), "tank_n": (184.2, 186.4)}
+COLLECTOR = {net: ABOVE[net] for net in ("tank_p", "tank_n")}
 
-# direct pair in the middle, A B B A, its well and sources on tail_direct; the
-# source lines run down to the tail bus under the full width of the strips,
-# the drain and gate lines up to collectors under the tank buses. The drain
-# and gate lines are a micron apart, since their coupling loads the tank twice.
+column_top = ABOVE["src_p"][0] - 0.7
+upper = column_top - PLATE
+lower = upper - CAP_GAP - PLATE
+degeneration_cap = pcell("cmim", w="%gu" % cap_side, l="%gu" % cap_side)
+for foot, side in ((upper, -1), (lower, 1)):
+    place(degeneration_cap, -cap_side / 2, foot + 0.6)
+    # top plate to its own rail on TopMetal1, bottom plate to the other one on Metal5
+    rect(top, "tm1", side * rail_inner, foot + 1.13, 0.0, foot + PLATE - 1.13)
+    rect(top, "m5", -side * PLATE / 2, foot, -side * rail_inner, foot + PLATE)
+for side in (-1, 1):
+    stack(side * rail_inner, lower, side * rail_outer, column_top, "m5", "tm1")
+
+# direct pair: device A (drain tank_p, source direct_p) left of the axis and B
+# right of it, each in its own well on its own source. A source bar on Metal3
+# to TopMetal1 joins the source straps, the well tie and the tail riser to the
+# rail; the drain and gate lines climb to collectors under the tank buses, a
+# micron apart, since their coupling loads the tank twice.
 drain_line, gate_line = spread((direct["strips"][0], direct["gates"][1]), (1.8, 1.2), gap=1.0)
-inner_gates = []
-for sign in (-1, 1):
-    for index, role in enumerate(side_roles(direct_units)):
-        terminals, line = put_unit(direct, -SHARED / 2 + index * (direct["width"] - SHARED), sign)
-        drain_net, gate_net = ROLES[role][:2]
-        link(terminals["s"], *line(direct["strips"]), TAIL_DIRECT_BUS)
+guard = direct["guard"]
+for sign, role, source_net in ((-1, "A", "direct_p"), (1, "B", "direct_n")):
+    drain_net, gate_net = ROLES[role][:2]
+    units = []
+    for index in range(direct_units):
+        terminals, line = put_unit(direct, rail_outer + index * (direct["width"] - SHARED), sign)
         collect(terminals["d"], *line(drain_line), drain_net)
         collect(terminals["g"], *line(gate_line), gate_net)
-        if index == 0:
-            inner_gates.append(terminals["g"])
-# the two inner units' gate straps meet over their shared guard ring
-rect(top, "m2", inner_gates[0].right, inner_gates[0].bottom, inner_gates[1].left, inner_gates[0].top)
+        box = terminals["s"]
+        via_array(top, "via2", box.left, box.bottom, box.right, box.top)
+        units.append(terminals)
+    # neighbouring units' gate straps meet over their shared guard ring
+    for near, far in zip(units, units[1:]):
+        low, high = sorted((near["g"], far["g"]), key=lambda box: box.left)
+        rect(top, "m2", low.right, low.bottom, high.left, low.top)
+    # The bar starts above the tie strip and beside the rail, so that no two
+    # via arrays overlap; Metal3 and Metal4 bridge the gap to the strip.
+    outer_strip = max(abs(terminals["s"].left), abs(terminals["s"].right))
+    tie_top = tie_strip(*sorted((sign * rail_outer, sign * direct_edge)), direct)
+    bar = (tie_top + 0.3, units[0]["s"].top)
+    low, high = sorted((sign * rail_outer, sign * outer_strip))
+    stack(low, bar[0], high, bar[1], "m3", "tm1")
+    for name in ("m3", "m4"):
+        rect(top, name, low, tie_top - 0.2, high, bar[0])
+    if not (rail_outer <= DIRECT_RISER[0] and DIRECT_RISER[1] <= outer_strip):
+        raise ValueError("the direct tail riser misses the source bar")
+    riser = sorted((sign * DIRECT_RISER[0], sign * DIRECT_RISER[1]))
+    rect(top, "m5", riser[0], R4[source_net][0], riser[1], bar[1])
+    via_array(top, "via4", riser[0], R4[source_net][0], riser[1], R4[source_net][1])
 for net, span in COLLECTOR.items():
     stack(-direct_edge, span[0], direct_edge, span[1], "m4", "tm1")
-direct_tie = tie_strip(-direct_edge, direct_edge, direct)
-rect(top, "m4", -direct_edge - 0.3, TAIL_DIRECT_BUS[0], direct_edge + 0.3, direct_tie)
 
 # feedback pair on both sides of it, B A outwards, wells on tail_feedback; the
 # source line runs between the gate and drain lines to keep the tank nets apart
@@ -650,10 +765,7 @@ for sign in (-1, 1):
     rect(top, "m4", low + 0.6, TAIL_FEEDBACK_BUS[0], high - 0.6, feedback_tie)
 rect(top, "m4", -(feedback_edge - 0.6), TAIL_FEEDBACK_BUS[0], feedback_edge - 0.6, TAIL_FEEDBACK_BUS[1])
 
-# tail risers on Metal5, on and beside the axis
-rect(top, "m5", *TAIL_DIRECT_LINE[:1], R4["tail_direct"][0], TAIL_DIRECT_LINE[1], TAIL_DIRECT_BUS[1])
-via_array(top, "via4", TAIL_DIRECT_LINE[0], R4["tail_direct"][0], TAIL_DIRECT_LINE[1], R4["tail_direct"][1])
-via_array(top, "via4", TAIL_DIRECT_LINE[0], TAIL_DIRECT_BUS[0], TAIL_DIRECT_LINE[1], TAIL_DIRECT_BUS[1])
+# tail_feedback riser on Metal5 beside the axis, ending below the capacitor column
 for low, high in TAIL_FEEDBACK_LINES:
     rect(top, "m5", low, R4["tail_feedback"][0], high, TAIL_FEEDBACK_BUS[1])
     via_array(top, "via4", low, R4["tail_feedback"][0], high, R4["tail_feedback"][1])
@@ -666,7 +778,7 @@ via_array(top, "via4", VDD_LINE[0], VDD_BUS[0], VDD_LINE[1], VDD_BUS[1])
 # ====================================================================
 # The trunks leave the bank, step out past the pairs below them and rise to
 # the edge outside the far end of the other net's bus.
-EDGE = 192.0
+EDGE = 192.0 + lift
 TRUNK = (CAP_START + side_cap / 2 - 1.2, CAP_START + side_cap / 2 + 1.2)
 JOG = (146.0, 150.0)
 for sign, tank in ((-1, "tank_p"), (1, "tank_n")):
