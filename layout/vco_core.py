@@ -517,7 +517,7 @@ rect(top, "tm1", CAP_START + 1.05, y0 + side_cap + 0.07, CAP_START + 2.95, y0 + 
 # Feedback pair: W and L in um, fingers per device, rfpmos units per device.
 # Its units split evenly about the axis, so their number must be even. The
 # direct pair's sizes come from its table, one device each side of the axis.
-PAIRS = {"feedback": (140.0, 0.25, 28, 2)}
+PAIRS = {"feedback": (140.0, 0.26, 28, 2)}  # as drawn in gm_feedback.sch
 DIRECT_UNIT_FINGERS = 10  # most fingers in one direct unit
 SHARED = 0.94  # neighbouring units overlap so that they share one guard ring
 WELL_GAP = 1.8  # NW.b1: the two pairs' wells are on different nets

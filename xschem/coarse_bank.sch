@@ -12,7 +12,7 @@ C {iopin.sym} -400 -120 0 0 {name=p5 lab=bank2}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=bank3}
 C {iopin.sym} -400 -80 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=CFIX w=9e-6 l=9e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=CFIX w=6e-6 l=6e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} -400 170 0 1 {name=l9 lab=tank_p}
 C {lab_pin.sym} -400 230 0 1 {name=l10 lab=tank_n}
 T {fixed centring cap across the tank: puts code 8 at 4.9 GHz at tt} -330 180 0 0 0.25 0.25 {}
