@@ -21,11 +21,11 @@ C {lab_pin.sym} -20 100 0 0 {name=l10 lab=tank_p}
 C {lab_pin.sym} 20 70 0 1 {name=l11 lab=direct_n}
 C {lab_pin.sym} 20 100 0 1 {name=l12 lab=direct_n}
 T {DEGENERATION} 600 -260 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C1 w=7e-6 l=7e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C1 w=6e-6 l=6e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 1 {name=l13 lab=direct_p}
 C {lab_pin.sym} 600 -70 0 1 {name=l14 lab=direct_n}
 T {two equal MIMs in antiparallel between the split sources; size in gm_direct_sizes.tsv} 670 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C2 w=7e-6 l=7e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C2 w=6e-6 l=6e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 70 0 1 {name=l15 lab=direct_n}
 C {lab_pin.sym} 600 130 0 1 {name=l16 lab=direct_p}
 T {Typed out by xschem/gen/gm_direct.py: edit the script, not this file} -400 -280 0 0 0.25 0.25 {}
