@@ -739,9 +739,12 @@ for sign, role, source_net in ((-1, "A", "direct_p"), (1, "B", "direct_n")):
     stack(low, bar[0], high, bar[1], "m3", "tm1")
     for name in ("m3", "m4"):
         rect(top, name, low, tie_top - 0.2, high, bar[0])
-    if not (rail_outer <= DIRECT_RISER[0] and DIRECT_RISER[1] <= outer_strip):
+    # A wide degeneration cap pushes the rails out, and the riser with them.
+    riser_start = max(DIRECT_RISER[0], rail_outer)
+    riser_end = riser_start + DIRECT_RISER[1] - DIRECT_RISER[0]
+    if riser_end > min(outer_strip, CAP_START - 1.0):
         raise ValueError("the direct tail riser misses the source bar")
-    riser = sorted((sign * DIRECT_RISER[0], sign * DIRECT_RISER[1]))
+    riser = sorted((sign * riser_start, sign * riser_end))
     rect(top, "m5", riser[0], R4[source_net][0], riser[1], bar[1])
     via_array(top, "via4", riser[0], R4[source_net][0], riser[1], R4[source_net][1])
 for net, span in COLLECTOR.items():
