@@ -312,6 +312,72 @@ unless it says otherwise.
      - Project rows ``tune_code_searched_tt``, ``_slow_cold`` and ``_fast_hot`` (bandsel's
        ``code_final`` equal to the table's code at each corner).
 
+The fine range from both pairs
+------------------------------
+
+A fourth reading, of the RF core that met every row but the fine range, worked the cases below with
+check runs on its extracted core, and then the plan with a phase lead in the direct pair. Figures
+are from the drawn core with the direct pair's sources split (extracted, capacitance only, pairs on
+the kit's RF model, commit f098b0b) unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and state
+   * - F1
+     - Only the feedback pair's lag moves the loop phase, so 4% needs tan(phi) to change by 0.69 in
+       that pair alone at a cost of cos^2(phi) of its conductance: 1.97% at fast_hot at a loop gain
+       of 1.83.
+     - blocks the range rows
+     - The direct pair's sources are split with a MIM pair between them (capacitive degeneration),
+       fed by two matched tail halves, and sized with the feedback pair in one sweep on the drawn
+       core (design notes, The direct pair's lead on the drawn core).
+     - Rows ``core_fine_range``, ``tuning_range`` and ``tuning_range_mismatch``: 4.33% at tt,
+       4.53% at slow_cold and 4.49% at fast_hot on the core bench. The pair bench's ``no_lead``
+       variant gives the lead's share (``make pair-budget``, not yet run on this core).
+   * - F2
+     - Start-up is least when hot: 1.57 at ss, 1.08 V, 85 C on the earlier core, and no CI corner is
+       hot and slow.
+     - serious
+     - The loop-gain rows run at every corner and every crossing of -40 and 85 C with 1.08 and
+       1.32 V. Three attempts at the hot crossings are recorded (design notes, Start-up when hot).
+     - Rows ``loop_gain`` and ``loop_gain_modes``: 1.83 at tt, 1.85 at slow_cold and 1.81 at
+       fast_hot, one mode everywhere; five crossings at 85 C miss 1.8 (1.59 at ss and 1.08 V).
+       Open in ``signoff/pending``.
+   * - F3
+     - Ideal chokes hid the tail halves' output capacitance, which limits the lead.
+     - blocks the range rows
+     - The sweep ran on the drawn core with the real halves (16/0.13 um cascodes). Halves at 8 um
+       gave 0.15% more range for 0.05 less loop gain and less headroom, and were not kept.
+     - The sweep's table in the design notes, and the range rows.
+   * - F4
+     - The Kvco ratio read 2.30 on the tune bench and 1.25 from four 100 mV steps.
+     - misleads
+     - Ratios are compared on the tune bench or the fine sweep only.
+     - Row ``kvco_ratio``: 1.29 at tt on the tune bench (commit f098b0b).
+   * - F5
+     - The lead grows with gm, so the range follows the trim code.
+     - costs margin
+     - Trim code 4 stays the only code for use (README, Pins), so both ends of the allowed codes
+       are code 4, which every range row runs.
+     - Rows ``tuning_range`` and ``core_fine_range`` at trim 4.
+   * - F6
+     - A fault aimed at a failing row catches nothing.
+     - misleads
+     - The degeneration-cap fault was planted once ``core_fine_range`` was met.
+     - Faults ``degeneration_cap_tenfold`` (2.99% at tt, 2.77% at fast_hot on a copy) and
+       ``transformer_dot_reversed`` (1.25% at tt), both on ``core_fine_range``.
+   * - F7
+     - The plan's tail current and power were the first core's (4.0 mA, 4.8 mW).
+     - misleads
+     - The budgets are restated from the landed operating point (about 6 mA of tail at trim 4).
+     - Row ``power``: 9.46 mW at tt (commit e5f270d).
+
 Recorded block runs
 -------------------
 

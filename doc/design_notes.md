@@ -977,7 +977,8 @@ attempts, each recorded above:
 The best figure at a loop gain of at least 1.8 is 2.39% at fast_hot. The Kvco ratio then needed the
 V-to-I's balance moved up (Kvco ratio on the RF pairs), which left 2.04% at fast_hot, 2.22% at tt
 and 2.60% at slow_cold (tune bench, commit f5b8f81) with the loop gain at 1.83 to 1.87. The rows
-stay in `signoff/pending`.
+stayed in `signoff/pending` until the direct pair was given a phase lead of its own, which tunes at
+the other end of control and met them (The direct pair's lead on the drawn core).
 
 ## Kvco ratio on the RF pairs
 
@@ -1220,10 +1221,119 @@ need not fall at a corner's own temperature and supply. One crossing is run with
 signoff/kaogmtank_core.toml loop_gain --corner tt --samples 0 --at temp=85 --at vdd=1.08`, one
 `--at` for each name, since commas inside one make a sweep of that name.
 
-Neither row has a figure on the split sources yet. The bench reads the extracted core, and `make
-layout` on commit 8d7ff9a stops at LVS: the drawn core still has one direct tail net and no
-degeneration MIMs (9 MIMs against 11 in the schematic and 36 PMOS against 44, parallel devices
-counted as one).
+On the drawn core as sized below (extracted, capacitance only, commit f098b0b; `signoff sim
+signoff/kaogmtank_core.toml loop_gain --corner C`) the count is 1 at every corner and crossing.
+
+## The direct pair's lead on the drawn core
+
+The direct pair's lead was sized on the drawn core itself. Each point of the sweep is a copy of the
+tree at commit 75f41a8 with its sizes edited (the two size tables, the feedback pair in
+`gm_feedback.sch` and the layout script's copy of it), drawn by `make layout` (LVS clean at every
+point) and extracted with capacitance only. Each point then ran the core bench at the three corners,
+at each corner's searched code and trim 4, and the loop_gain bench at every corner and crossing
+(`signoff sim signoff/kaogmtank_core.toml core|loop_gain --corner C --samples 0`). The half
+cascodes were 16/0.13 um in 4 fingers a unit unless the table says otherwise.
+
+| feedback L | direct W | degeneration cap side | half cascode W | centring cap side | fine range slow_cold / tt / fast_hot | loop gain slow_cold / fast_hot | least over the crossings | code 8 mid-range at tt |
+|---|---|---|---|---|---|---|---|---|
+| 0.2 um | 180 um | 4 um | 16 um | 9 um | 2.38 / 2.62 / 3.01% | 2.24 / 2.26 | 1.98 | 4.704 GHz |
+| 0.22 um | 180 um | 5 um | 16 um | 9 um | 2.76 / 2.91 / 3.27% | 2.12 / 2.12 | 1.84 | 4.645 GHz |
+| 0.23 um | 180 um | 5 um | 16 um | 9 um | 3.08 / 3.19 / 3.55% | 2.03 / 2.02 | 1.77 | 4.620 GHz |
+| 0.24 um | 180 um | 6 um | 16 um | 9 um | 3.31 / 3.34 / 3.65% | 1.98 / 1.96 | 1.72 | 4.587 GHz |
+| 0.25 um | 80 um | 5 um | 16 um | 9 um | 3.94 / 3.92 / 4.13% | 1.79 / 1.79 | 1.55 | 4.911 GHz |
+| 0.25 um | 80 um | 4 um | 16 um | 9 um | 4.10 / 4.13 / 4.35% | 1.72 / 1.72 | 1.53 | 4.921 GHz |
+| 0.25 um | 100 um | 8 um | 16 um | 9 um | 3.47 / 3.33 / 3.49% | 1.90 / 1.91 | 1.64 | 4.819 GHz |
+| 0.25 um | 100 um | 6 um | 16 um | 9 um | 3.74 / 3.70 / 3.93% | 1.86 / 1.86 | 1.61 | 4.839 GHz |
+| 0.25 um | 100 um | 5 um | 16 um | 9 um | 3.89 / 3.90 / 4.16% | 1.83 / 1.83 | 1.59 | 4.848 GHz |
+| 0.25 um | 100 um | 4 um | 16 um | 9 um | 4.06 / 4.11 / 4.39% | 1.76 / 1.75 | 1.57 | 4.859 GHz |
+| 0.25 um | 100 um | 3 um | 16 um | 9 um | 4.21 / 4.31 / 4.59% | 1.70 / 1.68 | 1.55 | 4.868 GHz |
+| 0.25 um | 120 um | 5 um | 16 um | 9 um | 3.84 / 3.87 / 4.16% | 1.86 / 1.85 | 1.61 | 4.769 GHz |
+| 0.25 um | 140 um | 8 um | 16 um | 9 um | 3.41 / 3.31 / 3.50% | 1.94 / 1.93 | 1.67 | 4.649 GHz |
+| 0.25 um | 140 um | 7 um | 16 um | 9 um | 3.54 / 3.48 / 3.71% | 1.92 / 1.90 | 1.65 | 4.657 GHz |
+| 0.25 um | 140 um | 6 um | 16 um | 9 um | 3.69 / 3.67 / 3.94% | 1.89 / 1.87 | 1.63 | 4.667 GHz |
+| 0.25 um | 140 um | 5 um | 16 um | 9 um | 3.83 / 3.87 / 4.17% | 1.86 / 1.84 | 1.61 | 4.677 GHz |
+| 0.25 um | 140 um | 4 um | 16 um | 9 um | 3.99 / 4.08 / 4.39% | 1.79 / 1.76 | 1.59 | 4.687 GHz |
+| 0.25 um | 180 um | 8 um | 16 um | 9 um | 3.45 / 3.35 / 3.56% | 1.96 / 1.92 | 1.68 | 4.542 GHz |
+| 0.25 um | 180 um | 8 um | 8 um | 9 um | 3.57 / 3.51 / 3.69% | 1.91 / 1.88 | 1.65 | 4.555 GHz |
+| 0.25 um | 180 um | 6 um | 16 um | 9 um | 3.72 / 3.72 / 4.01% | 1.90 / 1.86 | 1.64 | 4.561 GHz |
+| 0.25 um | 180 um | 4 um | 16 um | 9 um | 4.02 / 4.12 / 4.46% | 1.79 / 1.76 | 1.59 | 4.580 GHz |
+| 0.255 um | 140 um | 6 um | 16 um | 9 um | 3.93 / 3.90 / 4.15% | 1.85 / 1.82 | 1.59 | 4.653 GHz |
+| 0.26 um | 120 um | 7 um | 16 um | 9 um | 4.07 / 3.96 / 4.15% | 1.82 / 1.81 | 1.57 | 4.720 GHz |
+| 0.26 um | 140 um | 8 um | 16 um | 9 um | 3.90 / 3.76 / 3.91% | 1.86 / 1.83 | 1.59 | 4.620 GHz |
+| 0.26 um | 140 um | 7 um | 16 um | 9 um | 4.04 / 3.94 / 4.14% | 1.83 / 1.81 | 1.58 | 4.630 GHz |
+| 0.26 um | 140 um | 6 um | 16 um | 9 um | 4.18 / 4.14 / 4.38% | 1.80 / 1.78 | 1.56 | 4.640 GHz |
+| 0.27 um | 100 um | 8 um | 16 um | 9 um | 4.63 / 4.43 / 4.50% | 1.73 / 1.71 | 1.48 | 4.757 GHz |
+| 0.27 um | 100 um | 6 um | 16 um | 9 um | 4.93 / 4.84 / 4.98% | 1.68 / 1.66 | 1.45 | 4.777 GHz |
+| 0.3 um | 100 um | 11 um | 16 um | 9 um | 6.46 / 6.05 / 5.68% | 1.52 / 1.48 | 1.28 | 4.630 GHz |
+| 0.3 um | 100 um | 8 um | 16 um | 9 um | 6.80 / 6.53 / 6.26% | 1.48 / 1.43 | 1.25 | 4.657 GHz |
+| 0.26 um | 120 um | 7 um | 16 um | 6 um | 4.38 / 4.13 / 4.25% | 1.88 / 1.84 | 1.61 | 4.896 GHz |
+| 0.26 um | 120 um | 6 um | 16 um | 6 um | 4.53 / 4.33 / 4.49% | 1.85 / 1.81 | 1.59 | 4.907 GHz |
+| 0.27 um | 120 um | 8 um | 16 um | 6 um | 4.25 / 3.95 / 4.02% | 1.90 / 1.87 | 1.62 | 4.886 GHz |
+
+The loop gain columns are the slow_cold and fast_hot corners, each at its own temperature and
+supply. The least over the crossings is at 85 C and 1.08 V on the slow_cold models at every point.
+
+What the sweep shows:
+- A smaller degeneration cap buys range with diminishing returns. At 100 um and L 0.25 um, 8 to
+  6 um a side adds 0.37% of worst range for 0.05 of loop gain, and 5 to 4 um only 0.17% for 0.08.
+- The feedback pair's length trades at about 0.5% of range for 0.1 of loop gain (0.25 to 0.26 um
+  at 140 um and 6 um caps: 0.47% for 0.09), so near 1.8 a slightly longer feedback pair with a
+  larger cap beats a smaller cap alone (3.94% at 1.81 against 3.99% at 1.76). Past 0.27 um the
+  range grows fast (6.3% at 0.3 um) but the loop gain falls to 1.43.
+- A wider direct pair adds loop gain at almost the same range, but its capacitance moves code 8
+  down by about 3.5% for every 40 um. The centring cap (0.24 pF a side at 9 um) can take back
+  only about 0.25 pF a side, so the direct pair stays at 120 um.
+- The halves' cascodes at 8 um in place of 16 um gain 0.15% of range for 0.05 of loop gain. They
+  stay at 16 um for their headroom.
+- Centring raises both figures. With the centring cap at 6 um code 8 returns to 4.9 GHz, the tank's
+  capacitance falls and its loss with it, and the same pairs gain about 0.3% of range and 0.05 of
+  loop gain (the last three rows against the ones at 9 um).
+
+The design keeps the feedback pair at 140/0.26 um (28 fingers), the direct pair at 120/0.13 um
+(24 fingers), degeneration caps of 6 um a side and the centring cap at 6 um. It has the largest
+range whose loop gain stays above 1.8 at the three corners. Its figures on the drawn core (commit
+f098b0b, extracted, capacitance only):
+
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| fine range at the searched code | 4.33% | 4.53% | 4.49% | core |
+| frequency at vtune 0.4 / 0.9 V | 4.800 / 5.013 GHz | 4.834 / 5.058 | 4.793 / 5.013 | core |
+| least swing | 1107 mVpp | 999 | 1136 | core |
+| loop gain, least of vtune 0.4 and 0.9 V | 1.83 | 1.85 | 1.81 | loop_gain at the corner's own temperature and supply |
+| modes from 3.5 to 7.5 GHz | 1 | 1 | 1 | loop_gain |
+
+Both planted faults of the core now catch on core_fine_range, on copies of the same commit: with
+the transformer's dot reversed the range falls to 1.25% at tt, 1.34% at slow_cold and 1.54% at
+fast_hot, and with ten times the degeneration cap's area (19 um a side) to 2.99% at tt and 2.77% at
+fast_hot.
+
+## Start-up when hot
+
+The pairs' conductance falls with temperature at a fixed tail current, while the tank's loss hardly
+moves (at slow_cold corner models, 7.14 mS of pairs against 3.80 mS of loss at -40 C and 6.21
+against 3.83 mS at 85 C, 1.08 V, the extracted core of commit 0159acd with the split sources edited
+into its netlist). So the loop gain is least hot, and the design misses 1.8 at five of the twelve
+crossings (commit f098b0b, extracted, capacitance only):
+
+| corner | -40 C, 1.08 V | -40 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
+|---|---|---|---|---|
+| slow_cold models (ss) | 1.85 | 2.01 | 1.59 | 1.70 |
+| tt | 1.93 | 2.06 | 1.65 | 1.75 |
+| fast_hot models (ff) | 2.00 | 2.08 | 1.72 | 1.81 |
+
+Three attempts at the hot crossings:
+- Attempt 1, more tail current. At ss, 85 C and 1.08 V, trim 5 and 6 in place of 4 (5% and 10%
+  more current) raised the loop gain from 1.62 to 1.67 and 1.72 (the edited core of commit 0159acd,
+  direct pair 100 um, 8 um caps). Reaching 1.8 would take about 20% more tail current, about
+  1.5 mW, and the power at tt is 9.46 mW against 10 (power bench, commit e5f270d).
+- Attempt 2, a shorter feedback pair. At 0.22 um the least crossing is 1.84, but the worst range
+  falls to 2.76%, and at 0.2 um 1.98 with 2.38% (table above).
+- Attempt 3, more degeneration cap and a wider direct pair. The best hot figure at L 0.25 um is
+  1.68 (180 um, 8 um caps), at a range of 3.35% and with code 8 at 4.54 GHz.
+
+A loop gain of 1.8 at every crossing therefore costs the 4% range within 10 mW on this topology.
+The crossings stay listed in `signoff/pending` with their figures, and the loop gain with wire
+resistance is the check that start-up survives them (`make rc-run`, Resistance-extracted core).
 
 ## The real-number model
 
