@@ -96,92 +96,81 @@ of the whole circuit with the extracted core (doc/design_notes.md, The real-numb
 ## Drawn core
 
 The core (both pairs, the tail source and the coarse bank) is one KLayout cell, `vco_core`, drawn by
-`layout/vco_core.py` from the kit's PCells. The bank's unit counts and sizes come from the same table
-as its schematic (`xschem/gen/coarse_bank_sizes.tsv`), so a change there reaches both views. The
-pairs' sizes are one table in the script (`PAIRS`: W, L, fingers and units per device), and a
-resize is one line there and the same values in `xschem/gm_feedback.sch` or `xschem/gm_direct.sch`.
+`layout/vco_core.py` from the kit's PCells. The script reads the same size tables as the schematic
+scripts: the bank's (`xschem/gen/coarse_bank_sizes.tsv`), the direct pair's with its degeneration
+caps (`gm_direct_sizes.tsv`) and the tail source's (`tail_source_sizes.tsv`), so a change there
+reaches both views and LVS stays clean. The feedback pair is one line in the script (`PAIRS`: W,
+L, fingers and units per device) with the same values in `xschem/gm_feedback.sch`.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
 The floor plan, from the top edge down:
 - TopMetal1 ports at the top edge: src_p, tank_p, tank_n, src_n, and tail_feedback beside src_p.
 - The two pairs in one row on the symmetry axis, each device drawn as two units of the kit's
-  rfpmos with 5 um fingers: feedback 140/0.25 um in two units of 14 fingers, direct 60/0.13 um in
-  two units of 6. Every finger is contacted at both ends through the unit's gate ring, which is
-  doubled on Metal2, and the unit's guard ring is its n-well tie. Neighbouring units share one side
-  of their guard rings. The direct pair sits in the middle (A B B A) with its wells and sources on
-  tail_direct, and the feedback pair's units sit on either side of it (B A outwards), with their
-  wells on tail_feedback. There are no dummies. The tank buses run above the row on TopMetal1, and
-  every drain and gate line climbs to its own bus. The feedback pair's lines are 2.24 um (gate) and
-  2.66 um (drain) wide, with the 1.64 um source line between them, and the direct pair's 1.18 um
-  (gate) and 1.76 um (drain), 1 um apart. The source buses, src_p and src_n,
-  run 4.4 um wide on Metal5 between the row and the tank buses.
+  rfpmos with 5 um fingers: feedback 140/0.26 um in two units of 14 fingers, direct 120/0.13 um in
+  two units of 12. Every finger is contacted at both ends through the unit's gate ring, which is
+  doubled on Metal2, and the unit's guard ring is its n-well tie. The direct pair sits in the
+  middle, its device on tank_p left of the axis and the one on tank_n right of it, each in its own
+  well tied to its own source (direct_p, direct_n). The two degeneration MIMs stand on the axis
+  between those wells, one above the other, and each source reaches one top plate and one bottom
+  plate over the same path. The feedback pair's units sit on either side (B A outwards), with
+  their wells on tail_feedback. There are no dummies. The tank buses run above the row on
+  TopMetal1, and the source buses, src_p and src_n, on Metal5 between the row and the tank buses.
 - The coarse bank, one row per bit with the MSB lowest. Each bit has its tank_p units left of the
   axis and its tank_n units right of it, with the switch, the plate-bias inverter and the plate
-  resistors on the axis. The two widest switches carry Metal3 and Metal4 along their straps. The
-  fixed centring cap sits in the LSB row.
-- The tail source at the bottom, near vdd: 48 mirror units and two dummies in one row, feedback and
-  direct units alternating, with the trim units inside the row and the cascodes in a second row.
-  The enable and trim switches and the cascode bias sit at the right end.
+  resistors on the axis. The fixed centring cap (6 um) sits in the LSB row.
+- The tail source at the bottom, near vdd: the mirror units and two dummies in one row with the
+  cascodes in a second row. Every direct column but the reference holds a unit of each direct half
+  side by side, so the two halves of each group share a centroid. The halves feed their own buses,
+  direct_p and direct_n, at equal spacing, and climb to the pairs on two Metal5 risers placed
+  symmetrically about the axis. The enable and trim switches and the cascode bias sit at the right
+  end.
 
 | check or figure | result | run |
 |---|---|---|
-| DRC, kit deck, one thread | 0 errors | `signoff run signoff/kaogmtank_core.toml --only drc,lvs,pex` on commit d5ff962 |
-| LVS against build/spice/vco_core.spice | match | same run |
-| extraction (capacitance only) | done, 3328 fF of wiring in all | same run, and `signoff extract layout/extract.toml vco_core` (`make layout`) on the same commit |
-| area (bounding box) | 118,424 um2 (598 x 198 um) | same run |
-| own LU.b and wide-line spacing check | 0 violations of every rule | `make rule-check` on commit de3554e (the pairs at 110/0.25 um) |
-| tank_p wiring, all capacitors on the node | 175 fF: 37 to tank_n, 29 to vss, 27 to tail_direct, 26 to src_p, 21 to tail_feedback, 20 to src_n, the rest to plate nets | build/extracted/vco_core.spice of commit d5ff962 |
-| tank_n wiring, all capacitors on the node | 193 fF: 41 to vss, 37 to tank_p, 28 to tail_direct, 26 to src_n, 21 to tail_feedback, 15 to src_p, the rest to plate nets | same netlist |
-| src_p, src_n wiring | 56 fF and 60 fF | same netlist |
-| tail_feedback, tail_direct wiring | 399 fF and 397 fF | same netlist |
+| DRC, kit deck (`run_drc.py`, one thread, main and maximal rule sets, no density) | 0 errors | commit f098b0b |
+| LVS against build/spice/vco_core.spice | match | `make layout`, commit f098b0b |
+| own LU.b and wide-line spacing check | 0 violations of every rule | `make rule-check`, commit f098b0b |
+| area (bounding box) | 119,800 um2 (598 x 200 um) | same GDS |
+| wiring capacitance, all capacitors in the extraction | 3,696 fF | build/extracted/vco_core.spice, commit f098b0b |
+| tank_p, tank_n, all capacitors on the node | 224 fF and 243 fF (50 between them, 36 and 50 to vss, 23 to 30 to each direct source) | same netlist |
+| src_p, src_n | 63 fF and 68 fF | same netlist |
+| direct_p, direct_n | 271 fF each: 63 between them, 37 to 43 to vss, 34 to their own half's mirror node | same netlist |
+| tail_feedback | 418 fF | same netlist |
 
 The netlist that every bench simulates is Magic's extraction with its parallel fingers merged
-(`layout/merge_fingers.py`, built by `make layout`): Magic writes 1,824 finger devices, which the
-merge turns into 50, and the unmerged netlist made each time point six times as costly. The merge
-keeps every extracted capacitor, and the power bench at tt moved by 0.01% (design notes). Every
-pair finger carries rfmode=1 in Magic's netlist, and the four merged pair devices keep it, with
-ng=28 (feedback) and ng=12 (direct).
+(`layout/merge_fingers.py`, built by `make layout`): Magic writes one device a finger, which the
+merge turns into 58, and the unmerged netlist made each time point six times as costly. The merge
+keeps every extracted capacitor. Every pair finger carries rfmode=1 in Magic's netlist, and the
+merged pair devices keep it, with ng=28 (feedback) and ng=24 (direct).
 
-The tank sides differ because the centring cap's bottom plate (tank_n) is carried across the bank
-on Metal4. Note that the 37 fF between the tank nodes counts twice for a differential swing, so those
-two terms alone load each side with about 29 + 2 x 37 = 103 fF, against the 100 fF of the old
-estimate, and the couplings to the source nets, which swing too, come on top. The tank nodes carry
-about 65 fF more each than with the plain-pmos pairs (110 and 127 fF), and most of it lies inside
-the units: there the coupling to the other tank node rose from about 10 to 21 fF and that to the
-tail nets from about 10 to 38 fF, mostly between the gate ring and the guard ring (the well tie) and
-between neighbouring drain and source strips, and the direct pair is twice as wide as before
-(design notes, The pairs as rfpmos). Code 8 was centred again on the extracted core, with a 9 um
-centring MIM in place of 7.5 um. The
-tail nets are far above the old 30 fF estimate: a third of each is the drain-to-source coupling of
-the cascode units' own fingers, and most of the rest is the 520 um of bus along the row.
+The direct sources' wiring is part of the lead. Everything from a direct source to the
+differential ground (twice the degeneration cap, the 63 fF between the two sources, the half's
+output, the well and the wiring) sets how far the direct pair's current leads, so the extracted
+271 fF a source is a design value, and the caps were sized on the drawn core (design notes, The
+direct pair's lead on the drawn core). The tank sides differ because the centring cap's bottom
+plate (tank_n) is carried across the bank on Metal4, and the coupling between the tank nodes counts
+twice for a differential swing.
 
 We size routes for current by the process specification's metal table: 2 mA/um on Metal2 to
-Metal5, 15 mA/um on TopMetal1 and 0.4 mA a via (1.4 mA a TopVia1). The tail risers are 3.2 um of
-Metal5 each and their buses 3 um of Metal4, for 5.1 mA, and the tank trunks are 2.4 um of
-TopMetal1, for 11 mA rms. The tail is now about 6.2 mA at trim 4 (the V-to-I's 308 uA times 20),
-and at vtune 0.9 V the direct side carries about 5.9 mA of it, just inside the 6 mA of its 3 um
-bus. Trim 7 would take that side to about 6.8 mA, which is one reason why trim 4 is the only code
-for use (Pins).
+Metal5, 15 mA/um on TopMetal1 and 0.4 mA a via (1.4 mA a TopVia1). The tank trunks are 2.4 um of
+TopMetal1, for 11 mA rms. The tail is about 6.2 mA at trim 4, and each direct half carries at most
+half of the direct side's share.
 
-Current density is not the whole story at 4.9 GHz. With the earlier pairs (plain pmos PCells at
-110/0.4 and 30/0.2 um) extracted with wire resistance as well (`make rc-run`, slow_cold), the core
-did not meet its rows: the gate lines, the source buses and the bank switches' straps took about
-1.0 mS of the pairs' 1.1 mS of negative conductance at vtune 0.4 V, so the tank swung only 231 mVpp
-there and start-up was slow. Three layout attempts cut that loss by a third, and the item stays
-open in `signoff/pending` (design notes, Resistance-extracted core). On the rfpmos pairs, `make
-rc-run` at slow_cold (commit 1245afc, code 7) gives a loop gain of 1.54 at vtune 0.4 V against 1.83
-with capacitance only, a fine range of 3.64% with a Kvco ratio of 1.88, 889 mVpp of least swing and
-start-up in 18.6 ns; tt and fast_hot have not been run with wire resistance.
+Current density is not the whole story at 4.9 GHz. The wire resistance of the earlier cores took
+a sixth to most of the pairs' negative conductance (design notes, Resistance-extracted core), so
+the core is also extracted with wire resistance by `make rc-extract` and judged by `make rc-run`
+(loop gain, tune staircase and start-up at slow_cold). The resistance from each direct source to
+its caps is 0.6 ohm and to its tail half 5.8 ohm (reduced RC netlist, commit 73ab839).
 
 The layout departs from the plan in four places:
 - The tail source sits below the bank, not above the pairs. The ports must share one edge with
   the pairs, and the pairs sit between the ports and the bank, so the only free side was the far
-  one. The tail risers run up the axis on Metal5.
+  one. The tail risers run up beside the axis on Metal5.
 - Substrate ties are strips at the foot of each bank row and under the control switches, not rings. Every part of every N+ active outside a well lies within 20 um of one, and
   the kit deck's LU.b finds no error.
 - The tank nets are mirror images except for the bus heights (tank_p runs below tank_n over the
-  pairs) and the centring cap.
+  pairs) and the centring cap, and the tank still reaches the bank through trunks.
 - The pairs have no dummies. The outer fingers of each unit face its own gate and guard rings.
 
 ## Sign-off
