@@ -57,37 +57,33 @@ proc mode_case {name} {
     return [waveform::read_table [file join $root tests cases loop_gain_$name.dat]]
 }
 
+# Checks the figures of one case against the expected ones, by name, the
+# frequency within 1 kHz and the rest within 1e-9.
+proc expect_figures {name expected} {
+    set figures [loop_gain::figures [mode_case $name] [mode_case off]]
+    dict for {key value} $expected {
+        near [dict get $figures $key] $value [expr {$key eq "frequency" ? 1e3 : 1e-9}] $key
+    }
+    return $figures
+}
+
 check loop_gain_one_mode {
-    set figures [loop_gain::figures [mode_case one_mode] [mode_case off]]
-    near [dict get $figures frequency] 4.8e9 1e3 "resonance"
-    near [dict get $figures gain] 2.0 1e-9 "gain"
-    near [dict get $figures crossings] 1 0 "crossings"
-    near [dict get $figures modes] 1 0 "modes"
+    expect_figures one_mode {frequency 4.8e9 gain 2.0 crossings 1 modes 1}
 }
 
 check loop_gain_two_crossings_one_negative {
-    set figures [loop_gain::figures [mode_case two_modes_one_negative] [mode_case off]]
-    near [dict get $figures frequency] 4.8e9 1e3 "resonance"
-    near [dict get $figures gain] 2.0 1e-9 "gain"
-    near [dict get $figures crossings] 2 0 "crossings"
-    near [dict get $figures modes] 1 0 "modes"
+    expect_figures two_modes_one_negative {frequency 4.8e9 gain 2.0 crossings 2 modes 1}
 }
 
 check loop_gain_two_modes_both_negative {
     # The lower crossing (3.75 GHz, -5 mS) comes first but is not the tank's.
-    set figures [loop_gain::figures [mode_case two_modes_both_negative] [mode_case off]]
-    near [dict get $figures frequency] 4.8e9 1e3 "resonance"
-    near [dict get $figures gain] 2.0 1e-9 "gain"
-    near [dict get $figures modes] 2 0 "modes"
+    expect_figures two_modes_both_negative {frequency 4.8e9 gain 2.0 modes 2}
 }
 
 check loop_gain_spurious_mode_alone {
     # The tank's resonance keeps +1 mS and only the second crossing (-2 mS)
     # is negative: one mode, but a loop gain under one.
-    set figures [loop_gain::figures [mode_case spurious_mode] [mode_case off]]
-    near [dict get $figures frequency] 4.8e9 1e3 "resonance"
-    near [dict get $figures gain] [expr {1.0 - 1.0 / 3.0}] 1e-9 "gain"
-    near [dict get $figures modes] 1 0 "modes"
+    expect_figures spurious_mode [list frequency 4.8e9 gain [expr {1.0 - 1.0 / 3.0}] modes 1]
 }
 
 check loop_gain_pairs_off_no_mode {
@@ -96,11 +92,7 @@ check loop_gain_pairs_off_no_mode {
 }
 
 check loop_gain_modes_outside_band_ignored {
-    set figures [loop_gain::figures [mode_case wide_sweep] [mode_case off]]
-    near [dict get $figures frequency] 4.8e9 1e3 "resonance"
-    near [dict get $figures gain] 2.0 1e-9 "gain"
-    near [dict get $figures crossings] 1 0 "crossings in the band"
-    near [dict get $figures modes] 1 0 "modes"
+    expect_figures wide_sweep {frequency 4.8e9 gain 2.0 crossings 1 modes 1}
     near [llength [loop_gain::crossings [mode_case wide_sweep]]] 3 0 "crossings in the whole sweep"
 }
 
