@@ -59,6 +59,8 @@ proc headroom::device_name {path} {
 # mean drain current. A device under 1 uA is off and is left out of the least.
 # So is a tail-source mirror unit whose cascode is off (a trim unit whose bit
 # is clear): in oscillation it still passes a few uA of its cascode's leakage.
+# The mirror unit's cascode is the next device: M1 to M20 in odd-even pairs,
+# and the direct mirror's n half, M34 to M41, in even-odd pairs.
 # Returns every row as a dict, and the least of those that count.
 proc headroom::margins {rows} {
     variable least_current_a
@@ -79,7 +81,7 @@ proc headroom::margins {rows} {
     set counted {}
     foreach entry $entries {
         if {[regexp {^tail_source/M(\d+)$} [dict get $entry device] -> number]
-            && $number % 2 == 1 && $number < 20
+            && [headroom::has_cascode $number]
             && "tail_source/M[expr {$number + 1}] [dict get $entry vtune]" in $off_devices} {
             dict set entry off 1
         }
@@ -93,6 +95,11 @@ proc headroom::margins {rows} {
         error "headroom: every device is off"
     }
     return [list $counted $least]
+}
+
+# Tail-source mirror units, each with its cascode numbered one above it.
+proc headroom::has_cascode {number} {
+    expr {($number % 2 == 1 && $number < 20) || ($number % 2 == 0 && $number >= 34 && $number <= 40)}
 }
 
 # PEAK VOLTAGES

@@ -11,6 +11,22 @@ check headroom_least_device {
     if {$off ne "tail_source/M5 tail_source/M6"} {error "off devices '$off'"}
 }
 
+check headroom_direct_halves {
+    # the n half pairs even mirror units with odd cascodes: M36's cascode M37 is
+    # off, so M36 at -240 mV is left out; M35, a cascode, at 71 mV is counted
+    # and the n half's M40 at 64 mV is the least, in either row order
+    foreach name {headroom_halves.txt headroom_halves_reversed.txt} {
+        lassign [headroom::margins [headroom::read_rows [file join $root tests cases $name] 6]] entries least
+        if {[dict get $least device] ne "tail_source/M40"} {error "$name: least at [dict get $least device]"}
+        near [dict get $least margin] 0.064 1e-12 "$name: least margin"
+        set off [lsort [lmap entry $entries {expr {[dict get $entry off] ? [dict get $entry device] : [continue]}}]]
+        if {$off ne "tail_source/M36 tail_source/M37"} {error "$name: off devices '$off'"}
+    }
+    foreach {number expected} {1 1 19 1 20 0 21 0 33 0 34 1 35 0 40 1 41 0 42 0} {
+        if {[headroom::has_cascode $number] != $expected} {error "has_cascode $number"}
+    }
+}
+
 check headroom_device_names {
     if {[headroom::device_name n.xdut.xv2i.xsink.xm19.nsg13_lv_nmos] ne "v2i_sink/M19"} {error "sink name"}
     if {[headroom::device_name n.xdut.xbuffer.xmtail.nsg13_lv_pmos] ne "out_buffer/MTAIL"} {error "buffer name"}

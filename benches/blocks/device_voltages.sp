@@ -48,7 +48,12 @@ set devices = ( $devices n.xdut.xcore.xtail.xm5.nsg13_lv_pmos n.xdut.xcore.xtail
 set devices = ( $devices n.xdut.xcore.xtail.xm9.nsg13_lv_pmos n.xdut.xcore.xtail.xm10.nsg13_lv_pmos n.xdut.xcore.xtail.xm11.nsg13_lv_pmos n.xdut.xcore.xtail.xm12.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xcore.xtail.xm13.nsg13_lv_pmos n.xdut.xcore.xtail.xm14.nsg13_lv_pmos n.xdut.xcore.xtail.xm15.nsg13_lv_pmos n.xdut.xcore.xtail.xm16.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xcore.xtail.xm17.nsg13_lv_pmos n.xdut.xcore.xtail.xm18.nsg13_lv_pmos n.xdut.xcore.xtail.xm19.nsg13_lv_pmos n.xdut.xcore.xtail.xm20.nsg13_lv_pmos )
-set devices = ( $devices n.xdut.xcore.xtail.xm23.nsg13_lv_pmos n.xdut.xv2i.xpair.xm1.nsg13_lv_nmos n.xdut.xv2i.xpair.xm5.nsg13_lv_nmos n.xdut.xv2i.xpair.xm6.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xcore.xtail.xm34.nsg13_lv_pmos n.xdut.xcore.xtail.xm35.nsg13_lv_pmos n.xdut.xcore.xtail.xm36.nsg13_lv_pmos n.xdut.xcore.xtail.xm37.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xcore.xtail.xm38.nsg13_lv_pmos n.xdut.xcore.xtail.xm39.nsg13_lv_pmos n.xdut.xcore.xtail.xm40.nsg13_lv_pmos n.xdut.xcore.xtail.xm41.nsg13_lv_pmos )
+set devices = ( $devices n.xdut.xcore.xtail.xm23.nsg13_lv_pmos n.xdut.xcore.xtail.xm42.nsg13_lv_pmos n.xdut.xcore.xtail.xm45.nsg13_lv_pmos n.xdut.xcore.xtail.xm46.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xtail.xm47.nsg13_lv_pmos n.xdut.xcore.xtail.xm48.nsg13_lv_nmos n.xdut.xcore.xtail.xm49.nsg13_lv_nmos n.xdut.xcore.xtail.xm50.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xcore.xtail.xm51.nsg13_lv_nmos n.xdut.xcore.xtail.xm52.nsg13_lv_nmos )
+set devices = ( $devices n.xdut.xv2i.xpair.xm1.nsg13_lv_nmos n.xdut.xv2i.xpair.xm5.nsg13_lv_nmos n.xdut.xv2i.xpair.xm6.nsg13_lv_pmos )
 set devices = ( $devices n.xdut.xv2i.xpair.xm8.nsg13_lv_pmos n.xdut.xv2i.xpair.xm9.nsg13_lv_nmos n.xdut.xv2i.xpair.xm11.nsg13_lv_nmos n.xdut.xv2i.xpair.xm12.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xv2i.xpair.xm15.nsg13_lv_nmos n.xdut.xv2i.xpair.xm17.nsg13_lv_nmos n.xdut.xv2i.xpair.xm20.nsg13_lv_nmos n.xdut.xv2i.xpair.xm21.nsg13_lv_nmos )
 set devices = ( $devices n.xdut.xv2i.xsink.xm10.nsg13_lv_nmos n.xdut.xv2i.xsink.xm19.nsg13_lv_nmos n.xdut.xv2i.xsink.xm16.nsg13_lv_nmos n.xdut.xv2i.xsink.xm18.nsg13_lv_nmos )
@@ -76,13 +81,13 @@ foreach level 0.4 0.9
   let feedback_m2_vgd = abs(v(xdut.tank_p) - v(xdut.tank_n))
   let feedback_m2_vds = abs(v(xdut.tank_n) - v(xdut.src_n))
 
-  * DIRECT PAIR
-  let direct_m1_vgs = abs(v(xdut.tank_n) - v(xdut.xcore.tail_direct))
+  * DIRECT PAIR, each device on its own split source
+  let direct_m1_vgs = abs(v(xdut.tank_n) - v(xdut.xcore.direct_p))
   let direct_m1_vgd = abs(v(xdut.tank_n) - v(xdut.tank_p))
-  let direct_m1_vds = abs(v(xdut.tank_p) - v(xdut.xcore.tail_direct))
-  let direct_m2_vgs = abs(v(xdut.tank_p) - v(xdut.xcore.tail_direct))
+  let direct_m1_vds = abs(v(xdut.tank_p) - v(xdut.xcore.direct_p))
+  let direct_m2_vgs = abs(v(xdut.tank_p) - v(xdut.xcore.direct_n))
   let direct_m2_vgd = abs(v(xdut.tank_p) - v(xdut.tank_n))
-  let direct_m2_vds = abs(v(xdut.tank_n) - v(xdut.xcore.tail_direct))
+  let direct_m2_vds = abs(v(xdut.tank_n) - v(xdut.xcore.direct_n))
 
   * BANK SWITCHES, gate to each plate and across
   let switch_bit0_vgd = abs(v(bank0) - v(xdut.xcore.xbank.plate_a0))
@@ -98,33 +103,45 @@ foreach level 0.4 0.9
   let switch_bit3_vgs = abs(v(bank3) - v(xdut.xcore.xbank.plate_b3))
   let switch_bit3_vds = abs(v(xdut.xcore.xbank.plate_a3) - v(xdut.xcore.xbank.plate_b3))
 
-  * TAIL CASCODES, 16-unit groups
-  let cascode_feedback_vgs = abs(v(xdut.xcore.xtail.vc) - v(xdut.xcore.xtail.sa_16))
-  let cascode_feedback_vgd = abs(v(xdut.xcore.xtail.vc) - v(xdut.tail_feedback))
+  * TAIL CASCODES, 16-unit groups; the direct side in two halves
+  let cascode_feedback_vgs = abs(v(xdut.xcore.xtail.vca) - v(xdut.xcore.xtail.sa_16))
+  let cascode_feedback_vgd = abs(v(xdut.xcore.xtail.vca) - v(xdut.tail_feedback))
   let cascode_feedback_vds = abs(v(xdut.tail_feedback) - v(xdut.xcore.xtail.sa_16))
-  let cascode_direct_vgs = abs(v(xdut.xcore.xtail.vc) - v(xdut.xcore.xtail.sb_16))
-  let cascode_direct_vgd = abs(v(xdut.xcore.xtail.vc) - v(xdut.xcore.tail_direct))
-  let cascode_direct_vds = abs(v(xdut.xcore.tail_direct) - v(xdut.xcore.xtail.sb_16))
+  let cascode_direct_p_vgs = abs(v(xdut.xcore.xtail.vcb) - v(xdut.xcore.xtail.sp_16))
+  let cascode_direct_p_vgd = abs(v(xdut.xcore.xtail.vcb) - v(xdut.xcore.direct_p))
+  let cascode_direct_p_vds = abs(v(xdut.xcore.direct_p) - v(xdut.xcore.xtail.sp_16))
+  let cascode_direct_n_vgs = abs(v(xdut.xcore.xtail.vcb) - v(xdut.xcore.xtail.sn_16))
+  let cascode_direct_n_vgd = abs(v(xdut.xcore.xtail.vcb) - v(xdut.xcore.direct_n))
+  let cascode_direct_n_vds = abs(v(xdut.xcore.direct_n) - v(xdut.xcore.xtail.sn_16))
 
   * TRIM CASCODES, on or off with their bits
-  let trim_feedback_t0_vgs = abs(v(xdut.xcore.xtail.vc1) - v(xdut.xcore.xtail.sa_t0))
-  let trim_feedback_t0_vgd = abs(v(xdut.xcore.xtail.vc1) - v(xdut.tail_feedback))
+  let trim_feedback_t0_vgs = abs(v(xdut.xcore.xtail.vca1) - v(xdut.xcore.xtail.sa_t0))
+  let trim_feedback_t0_vgd = abs(v(xdut.xcore.xtail.vca1) - v(xdut.tail_feedback))
   let trim_feedback_t0_vds = abs(v(xdut.tail_feedback) - v(xdut.xcore.xtail.sa_t0))
-  let trim_feedback_t1_vgs = abs(v(xdut.xcore.xtail.vc2) - v(xdut.xcore.xtail.sa_t1))
-  let trim_feedback_t1_vgd = abs(v(xdut.xcore.xtail.vc2) - v(xdut.tail_feedback))
+  let trim_feedback_t1_vgs = abs(v(xdut.xcore.xtail.vca2) - v(xdut.xcore.xtail.sa_t1))
+  let trim_feedback_t1_vgd = abs(v(xdut.xcore.xtail.vca2) - v(xdut.tail_feedback))
   let trim_feedback_t1_vds = abs(v(xdut.tail_feedback) - v(xdut.xcore.xtail.sa_t1))
-  let trim_feedback_t2_vgs = abs(v(xdut.xcore.xtail.vc4) - v(xdut.xcore.xtail.sa_t2))
-  let trim_feedback_t2_vgd = abs(v(xdut.xcore.xtail.vc4) - v(xdut.tail_feedback))
+  let trim_feedback_t2_vgs = abs(v(xdut.xcore.xtail.vca4) - v(xdut.xcore.xtail.sa_t2))
+  let trim_feedback_t2_vgd = abs(v(xdut.xcore.xtail.vca4) - v(xdut.tail_feedback))
   let trim_feedback_t2_vds = abs(v(xdut.tail_feedback) - v(xdut.xcore.xtail.sa_t2))
-  let trim_direct_t0_vgs = abs(v(xdut.xcore.xtail.vc1) - v(xdut.xcore.xtail.sb_t0))
-  let trim_direct_t0_vgd = abs(v(xdut.xcore.xtail.vc1) - v(xdut.xcore.tail_direct))
-  let trim_direct_t0_vds = abs(v(xdut.xcore.tail_direct) - v(xdut.xcore.xtail.sb_t0))
-  let trim_direct_t1_vgs = abs(v(xdut.xcore.xtail.vc2) - v(xdut.xcore.xtail.sb_t1))
-  let trim_direct_t1_vgd = abs(v(xdut.xcore.xtail.vc2) - v(xdut.xcore.tail_direct))
-  let trim_direct_t1_vds = abs(v(xdut.xcore.tail_direct) - v(xdut.xcore.xtail.sb_t1))
-  let trim_direct_t2_vgs = abs(v(xdut.xcore.xtail.vc4) - v(xdut.xcore.xtail.sb_t2))
-  let trim_direct_t2_vgd = abs(v(xdut.xcore.xtail.vc4) - v(xdut.xcore.tail_direct))
-  let trim_direct_t2_vds = abs(v(xdut.xcore.tail_direct) - v(xdut.xcore.xtail.sb_t2))
+  let trim_direct_p_t0_vgs = abs(v(xdut.xcore.xtail.vcb1) - v(xdut.xcore.xtail.sp_t0))
+  let trim_direct_p_t0_vgd = abs(v(xdut.xcore.xtail.vcb1) - v(xdut.xcore.direct_p))
+  let trim_direct_p_t0_vds = abs(v(xdut.xcore.direct_p) - v(xdut.xcore.xtail.sp_t0))
+  let trim_direct_p_t1_vgs = abs(v(xdut.xcore.xtail.vcb2) - v(xdut.xcore.xtail.sp_t1))
+  let trim_direct_p_t1_vgd = abs(v(xdut.xcore.xtail.vcb2) - v(xdut.xcore.direct_p))
+  let trim_direct_p_t1_vds = abs(v(xdut.xcore.direct_p) - v(xdut.xcore.xtail.sp_t1))
+  let trim_direct_p_t2_vgs = abs(v(xdut.xcore.xtail.vcb4) - v(xdut.xcore.xtail.sp_t2))
+  let trim_direct_p_t2_vgd = abs(v(xdut.xcore.xtail.vcb4) - v(xdut.xcore.direct_p))
+  let trim_direct_p_t2_vds = abs(v(xdut.xcore.direct_p) - v(xdut.xcore.xtail.sp_t2))
+  let trim_direct_n_t0_vgs = abs(v(xdut.xcore.xtail.vcb1) - v(xdut.xcore.xtail.sn_t0))
+  let trim_direct_n_t0_vgd = abs(v(xdut.xcore.xtail.vcb1) - v(xdut.xcore.direct_n))
+  let trim_direct_n_t0_vds = abs(v(xdut.xcore.direct_n) - v(xdut.xcore.xtail.sn_t0))
+  let trim_direct_n_t1_vgs = abs(v(xdut.xcore.xtail.vcb2) - v(xdut.xcore.xtail.sn_t1))
+  let trim_direct_n_t1_vgd = abs(v(xdut.xcore.xtail.vcb2) - v(xdut.xcore.direct_n))
+  let trim_direct_n_t1_vds = abs(v(xdut.xcore.direct_n) - v(xdut.xcore.xtail.sn_t1))
+  let trim_direct_n_t2_vgs = abs(v(xdut.xcore.xtail.vcb4) - v(xdut.xcore.xtail.sn_t2))
+  let trim_direct_n_t2_vgd = abs(v(xdut.xcore.xtail.vcb4) - v(xdut.xcore.direct_n))
+  let trim_direct_n_t2_vds = abs(v(xdut.xcore.direct_n) - v(xdut.xcore.xtail.sn_t2))
 
   * BUFFER INPUTS
   let buffer_inp_vgs = abs(v(xdut.tank_p) - v(xdut.xbuffer.tail))
@@ -134,7 +151,7 @@ foreach level 0.4 0.9
   let buffer_inn_vgd = abs(v(xdut.tank_n) - v(out_p))
   let buffer_inn_vds = abs(v(out_p) - v(xdut.xbuffer.tail))
 
-  foreach name feedback_m1_vgs feedback_m1_vgd feedback_m1_vds feedback_m2_vgs feedback_m2_vgd feedback_m2_vds direct_m1_vgs direct_m1_vgd direct_m1_vds direct_m2_vgs direct_m2_vgd direct_m2_vds switch_bit0_vgd switch_bit0_vgs switch_bit0_vds switch_bit1_vgd switch_bit1_vgs switch_bit1_vds switch_bit2_vgd switch_bit2_vgs switch_bit2_vds switch_bit3_vgd switch_bit3_vgs switch_bit3_vds cascode_feedback_vgs cascode_feedback_vgd cascode_feedback_vds cascode_direct_vgs cascode_direct_vgd cascode_direct_vds trim_feedback_t0_vgs trim_feedback_t0_vgd trim_feedback_t0_vds trim_feedback_t1_vgs trim_feedback_t1_vgd trim_feedback_t1_vds trim_feedback_t2_vgs trim_feedback_t2_vgd trim_feedback_t2_vds trim_direct_t0_vgs trim_direct_t0_vgd trim_direct_t0_vds trim_direct_t1_vgs trim_direct_t1_vgd trim_direct_t1_vds trim_direct_t2_vgs trim_direct_t2_vgd trim_direct_t2_vds buffer_inp_vgs buffer_inp_vgd buffer_inp_vds buffer_inn_vgs buffer_inn_vgd buffer_inn_vds
+  foreach name feedback_m1_vgs feedback_m1_vgd feedback_m1_vds feedback_m2_vgs feedback_m2_vgd feedback_m2_vds direct_m1_vgs direct_m1_vgd direct_m1_vds direct_m2_vgs direct_m2_vgd direct_m2_vds switch_bit0_vgd switch_bit0_vgs switch_bit0_vds switch_bit1_vgd switch_bit1_vgs switch_bit1_vds switch_bit2_vgd switch_bit2_vgs switch_bit2_vds switch_bit3_vgd switch_bit3_vgs switch_bit3_vds cascode_feedback_vgs cascode_feedback_vgd cascode_feedback_vds cascode_direct_p_vgs cascode_direct_p_vgd cascode_direct_p_vds cascode_direct_n_vgs cascode_direct_n_vgd cascode_direct_n_vds trim_feedback_t0_vgs trim_feedback_t0_vgd trim_feedback_t0_vds trim_feedback_t1_vgs trim_feedback_t1_vgd trim_feedback_t1_vds trim_feedback_t2_vgs trim_feedback_t2_vgd trim_feedback_t2_vds trim_direct_p_t0_vgs trim_direct_p_t0_vgd trim_direct_p_t0_vds trim_direct_p_t1_vgs trim_direct_p_t1_vgd trim_direct_p_t1_vds trim_direct_p_t2_vgs trim_direct_p_t2_vgd trim_direct_p_t2_vds trim_direct_n_t0_vgs trim_direct_n_t0_vgd trim_direct_n_t0_vds trim_direct_n_t1_vgs trim_direct_n_t1_vgd trim_direct_n_t1_vds trim_direct_n_t2_vgs trim_direct_n_t2_vgd trim_direct_n_t2_vds buffer_inp_vgs buffer_inp_vgd buffer_inp_vds buffer_inn_vgs buffer_inn_vgd buffer_inn_vds
     meas tran peak max $name from=25n to=40n
     echo $name = $&peak
     echo "$name $level $&peak" >> peaks.txt

@@ -16,8 +16,13 @@ def direct(path=DIRECT_TABLE):
 
 def tail(path=TAIL_TABLE):
     needed = ["unit_width", "unit_length", "unit_fingers", "half_unit_width", "half_unit_fingers",
-              "half_cascode_width", "half_cascode_length", "half_cascode_fingers"]
+              "half_cascode_width", "half_cascode_length", "half_cascode_fingers",
+              "bias_copy_width", "bias_copy_fingers", "bias_sink_width", "bias_sink_length", "bias_sink_fingers",
+              "bias_cross_width", "bias_cross_fingers"]
+    for side in ("feedback", "direct"):
+        needed += ["%s_bias_diode_%s" % (side, item) for item in ("width", "length", "fingers")]
     sizes = size_table.read(path, needed)
-    for name in ("unit_fingers", "half_unit_fingers", "half_cascode_fingers"):
-        sizes[name] = int(sizes[name])
+    for name in needed:
+        if name.endswith("fingers"):
+            sizes[name] = int(sizes[name])
     return sizes
