@@ -433,6 +433,88 @@ The schematic meets the 4% with a loop gain under the 1.8 floor, and the drawn c
 and loses the range. Where the schematic's estimated wiring and the extracted wiring differ enough
 to move the pairs along that trade has not been traced yet.
 
+## Headroom of the tail halves and mirror
+
+With the direct tail in two halves (commit 8d7ff9a), `make device-voltages` (schematic, pairs on the
+RF model and oscillating, code 8) left 2 to 14 tail-source entries under 50 mV of Vds - Vdsat in
+every case but fast_cold, and the reference cascodes far out of saturation at fast_hot. The figures
+under "before" are that circuit measured with the device list of commit 094a9b9, less the new bias
+devices, so the direct halves' devices (M34 to M41) are included. An entry is one device at
+one end of control, and a trim unit whose bit is clear is left out.
+
+There were two causes:
+- The cascode gates of both mirrors hung on one line, vc, from a 32/1 diode over a resistor to vss.
+  Its current falls with the supply and rises with the fast resistor corner, so vc sat 0.786 V
+  below vdd at slow_cold and 0.818 V at fast_hot, against 0.807 V at tt, the opposite of what the
+  units need. At slow_cold the units at their highest current (M3 and M9 at vtune 0.4 V, the
+  halves' M13, M19, M34 and M40 at 0.9 V) ran at their Vdsat, and at tt and the fast corners the
+  reference cascode of the side carrying least current (M12 at 0.4 V, M2 at 0.9 V) left saturation.
+  No single line serves both sides either: the halves' cascodes are denser than the feedback ones,
+  so at slow_cold the direct side needs its gates lower than the feedback cascodes can take.
+- Each reference is a diode over its unit and its cascode, so the two share one Vsg. That Vsg
+  exceeds the two Vdsat by 160 to 180 mV at tt and about 310 mV at slow_cold, but only by 3 to 36 mV
+  at fast_hot, where the units' Vsg falls to 0.36 to 0.43 V and PSP's Vdsat rises to 165 to 205 mV at
+  85 C. No gate bias holds both at 50 mV there.
+
+The fix is in the tail source's generator and its size table. Each mirror now has its own cascode
+gate line (vca, vcb) from a short diode, 2.4/0.2 um for the feedback side and 1.8/0.2 um for the
+direct side, fed through nmos mirrors with a quarter of its own reference current and a sixteenth
+of the other side's. The gate then moves with its own current by 60 to 100 mV over the control
+range, and with process and temperature as the units' Vsg does. The reference cascode shares its
+side's line, so the reference unit sits at the output units' Vsd and the ratio holds. Each side's
+trim cascodes have their own pass gates. The halves' cascodes keep their 16/0.13 um a half unit, so
+the split sources see the same output capacitance. The bias draws 200 to 211 uA at tt in place of
+the 123 uA of the old diode.
+
+`make device-voltages`, schematic, least mean margin of the tail source, all devices of the macro
+in brackets:
+
+| case | before | after |
+|---|---|---|
+| tt | 6.9 mV, M12 at 0.4 V (-6.6, v2i_pair/M20 at 0.9 V) | 50.3 mV, M12 at 0.9 V (-4.7, v2i_pair/M20) |
+| slow_cold | -6.8 mV, M19 at 0.9 V (-78.9, v2i_pair/M20) | 52.4 mV, M51 at 0.9 V (-76.3, v2i_pair/M20) |
+| fast_hot | -155.9 mV, M12 at 0.4 V | -84.7 mV, M12 at 0.4 V (-107.7, v2i_pair/M12) |
+| slow_cold_trim7 | -7.4 mV, M17 at 0.9 V (-78.9, v2i_pair/M20) | 52.4 mV, M51 at 0.9 V (-76.3, v2i_pair/M20) |
+| fast_hot_trim7 | -155.9 mV, M12 at 0.4 V | -84.7 mV, M12 at 0.4 V (-107.7, v2i_pair/M12) |
+| fast_cold | 5.2 mV, M12 at 0.4 V | 59.0 mV, M12 at 0.9 V |
+| fast_cold_trim7 | 5.2 mV, M12 at 0.4 V | 59.0 mV, M12 at 0.9 V |
+
+Tail-source entries under 50 mV fell from 2, 8, 4, 14, 4, 2 and 2 to 0, 0, 4, 0, 4, 0 and 0. The
+halves' cascodes keep at least 139 mV at tt, 74 mV at slow_cold (trim 7, 82 mV at trim 4) and
+212 mV at fast_hot, and the half units at least 54 mV. The core currents at trim 4 (transient
+means of the same runs) moved by 0.5% or less, except that the direct side at slow_cold and 0.9 V
+rose by 3.1% (3.27 to 3.37 mA), since its units left triode, and at fast_hot the direct side at
+0.4 V and the feedback side at 0.9 V fell by 1.5% and 1.1%, where the reference cascode of the side
+with least current is still below its Vdsat.
+
+What is left under 50 mV, with its reason:
+- The reference cascodes at fast_hot: M2 at -34 and -45 mV and M12 at -85 and -82 mV (vtune 0.4
+  and 0.9 V), with the reference units M1 and M11 at 76 to 117 mV. The sum of a unit's and its
+  cascode's margins is bounded as in the second cause, and the gate lines are set for the outputs. A
+  reference whose input is not its mirror gate would lift the bound: the V-to-I's floor sink on a
+  pin of its own that pulls on the mirror gate, with the steering pair's drain on the unit's drain.
+  Lowering the direct gate line at fast_hot alone would trade M12 against the half units at
+  slow_cold, which keep only 54 mV.
+- v2i_pair/M20, the vtune input, at vtune 0.9 V: -76.3 mV at slow_cold and -4.7 mV at tt. Its
+  drain is the direct mirror gate, 0.49 V above vss at 1.08 V and -40 C, while its source sits one
+  Vgs below 0.9 V. On a scratch deck at slow_cold even a 10/0.5 um device stays at -19 mV, so it
+  needs the same change of the reference input, not a new size. It is in triode there, so the
+  direct current at the top of control is set by the supply.
+- The V-to-I's bias devices, unchanged here: the follower's sink M12 (24.9 mV at tt, -107.7 mV at
+  fast_hot), the replica cascode M9 (-69.9 mV at fast_hot) and the replica's current source M8
+  (19.0 mV at slow_cold). On a scratch copy, M6 and M8 at four times their width took M8 to 92 mV
+  and a 4.5/1 um rppd in place of M12 left the loop's phase margin at 66 to 68 degrees, but both
+  moved the tail current by 3 to 7%, since the replica's current sets it, so they wait for a trim
+  of the replica ratio.
+
+Checks of the same circuit outside the device-voltage target, schematic, run by ngspice directly on
+the project's decks (not by signoff): the power deck at tt gave 9.54 mW (9.44 mW before), the
+start-up deck at slow_cold 20.8 ns (23.9 ns before), and the V-to-I loop deck, with this tail
+source as its load, a phase margin of 56.4, 60.9 and 60.0 degrees at tt, slow_cold and fast_hot,
+as before. The power row itself needs the extracted core, which is not built here and whose layout
+script still draws the joined direct tail, so it gave no value. The layout must also place the new
+bias devices.
+
 ## Tuning-path noise
 
 The noise bench (`benches/noise.sp`, whole circuit, CI configuration) now prints three terms at
