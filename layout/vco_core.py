@@ -128,6 +128,18 @@ def device(kind, width, length, fingers, gate_reach=0.0, dummy=False):
             rect(cell, "m1", *box)
             rect(cell, "m2", *box)
             via_array(cell, "via1", *box)
+    elif fingers == 2 and height < 1.6:
+        # Fingers too short for two straps: each strip gets a pad, the source
+        # pads reach below the active and meet on a bar there.
+        bottom = -0.95
+        for index, x in enumerate(strips):
+            box = [x - 0.145, bottom if index % 2 == 0 else 0.0, x + 0.145, height]
+            rect(cell, "m1", *box)
+            rect(cell, "m2", *box)
+            via_array(cell, "via1", *box)
+        source = [strips[0] - 0.145, bottom, strips[-1] + 0.145, bottom + 0.4]
+        drain = [strips[1] - 0.145, 0.0, strips[1] + 0.145, height]
+        rect(cell, "m2", *source)
     else:
         split = 0.4 if height >= 3.0 else 0.15
         source = [strips[0] - 0.145, 0.0, strips[-1] + 0.145, height / 2 - split]
@@ -209,24 +221,20 @@ MIRROR_Y, CASCODE_Y = 9.0, 31.5
 LINE = {"vdd": 1.0, "gate": 3.0, "node": 5.0, "out": 7.0, "bias": 8.6}
 HALF_LINE = {"vdd": 0.55, "gate": 1.65}  # from a direct half's outer edge
 
-VDD_BUS = bus(0.0, 7.5, -262.0, 310.0)
+VDD_BUS = (0.0, 7.5)
 R2 = {"in_a": (14.5, 15.5), "in_b": (16.1, 17.1), "sa_16": (17.7, 19.3), "sp_16": (19.8, 20.6),
       "sn_16": (21.1, 21.9), "sa_t2": (22.4, 23.6), "sp_t2": (24.1, 24.9), "sn_t2": (25.4, 26.2),
       "sa_t1": (26.7, 27.7), "sp_t1": (28.2, 29.0), "sn_t1": (29.5, 30.3)}
-# The direct buses lie between vc4 and tail_feedback, each 1.8 um from its
-# quiet neighbour, so that the two split sources carry the same bus capacitance.
-R4 = {"vc": (37.2, 38.0), "vc1": (38.4, 39.2), "vc2": (39.6, 40.4), "vc4": (40.8, 41.6),
-      "direct_p": (43.4, 45.8), "direct_n": (46.4, 48.8), "tail_feedback": (50.6, 53.6)}
-R5 = {"en": (49.6, 50.4), "en_b": (50.8, 51.6), "vx": (52.0, 52.8), "trim0": (53.2, 54.0),
-      "trim1": (54.4, 55.2), "trim2": (55.6, 56.4)}
+# Each side's cascode gate lines, then the direct buses between vcb4 and
+# tail_feedback, each 1.8 um from its quiet neighbour, so that the two split
+# sources carry the same bus capacitance.
+CASCODE_LINES = ["vc%s%s" % (side, trim) for side in "ab" for trim in ("", "1", "2", "4")]
+R4 = {name: (37.2 + 1.2 * index, 38.0 + 1.2 * index) for index, name in enumerate(CASCODE_LINES)}
+R4.update({"direct_p": (48.2, 50.6), "direct_n": (51.2, 53.6), "tail_feedback": (55.4, 58.4)})
+CONTROL_LINES = ["en", "en_b", "vxa", "vxb", "nka", "nkb", "trim0", "trim1", "trim2"]
+R5 = {name: (59.2 + 1.2 * index, 60.0 + 1.2 * index) for index, name in enumerate(CONTROL_LINES)}
 TAIL_LEFT = -25 * COLUMN
-CONTROL_LEFT, CONTROL_RIGHT = 266.0, 336.0
-for name, span in R2.items():
-    bus(*span, TAIL_LEFT, CONTROL_RIGHT if name in ("in_a", "in_b") else -TAIL_LEFT)
-for name, span in R4.items():
-    bus(*span, TAIL_LEFT, CONTROL_RIGHT if name.startswith("vc") else -TAIL_LEFT)
-for name, span in R5.items():
-    bus(*span, CONTROL_LEFT - 4.0, CONTROL_RIGHT)
+CONTROL_LEFT = 266.0
 
 # Column order: mirror a (feedback) and b (direct) alternate, the trim units
 # sit inside the row and the odd-count groups meet in the middle. Every direct
@@ -237,7 +245,7 @@ half = ["16", "16", "t2", "16", "16", "t1", "16", "16", "t2", "16", "16", "1"]
 order = half + ["t0"] + list(reversed(half[:-1]))
 assert sorted(order) == sorted(["16"] * 16 + ["t2"] * 4 + ["t1"] * 2 + ["t0", "1"])
 columns = ["dummy"] + [(group, side) for group in order for side in "ab"] + ["dummy"]
-CASCODE_GATE = {"1": "vc", "16": "vc", "t0": "vc1", "t1": "vc2", "t2": "vc4"}
+CASCODE_TRIM = {"1": "", "16": "", "t0": "1", "t1": "2", "t2": "4"}
 
 unit = device("pmos", *UNIT)
 dummy_unit = device("pmos", *UNIT, dummy=True)
@@ -281,7 +289,7 @@ def direct_half(edge, sign, group, polarity):
     via_array(top, "via2", node - 0.25, cascode["d"].bottom, node + 0.25, cascode["d"].top)
     output = R4["direct_" + polarity]
     via_array(top, "via3", node - 0.25, output[0], node + 0.25, output[1])
-    link(cascode["g"], edge + sign * bias_offset, 0.5, R4[CASCODE_GATE[group]])
+    link(cascode["g"], edge + sign * bias_offset, 0.5, R4["vcb" + CASCODE_TRIM[group]])
 
 
 for index, entry in enumerate(columns):
@@ -317,63 +325,77 @@ for index, entry in enumerate(columns):
         link(cascode["d"], x + LINE["out"], 0.8, R2["in_" + side])
     else:
         link(cascode["d"], x + LINE["out"], 0.8, R4["tail_feedback"])
-    link(cascode["g"], x + LINE["bias"], 0.8, R4[CASCODE_GATE[group]])
+    link(cascode["g"], x + LINE["bias"], 0.8, R4["vc" + side + CASCODE_TRIM[group]])
     stack(x + LINE["vdd"] - 0.4, 6.1, x + LINE["vdd"] + 0.4, 6.9, "m1", "m3")
 
-# Control devices: enable pull-ups, the cascode bias diode and the trim switches
-small_p = device("pmos", 2.0, 0.13, 1, gate_reach=1.2)
-small_p1 = device("pmos", 1.0, 0.13, 1, gate_reach=1.2)
-small_n1 = device("nmos", 1.0, 0.13, 1, gate_reach=1.2)
-small_n05 = device("nmos", 0.5, 0.13, 1, gate_reach=1.2)
-bias_diode = device("pmos", 32.0, 1.0, 16)
+# CONTROL ROW
+# Enable switches, each side's cascode bias and the trim switches: the PMOS in
+# the tail's well, the NMOS beyond it, and every terminal on its own Metal3 line
+# to a bus.
+COPY = (tail_sizes["bias_copy_width"], tail_sizes["unit_length"], tail_sizes["bias_copy_fingers"])
+SINK = (tail_sizes["bias_sink_width"], tail_sizes["bias_sink_length"], tail_sizes["bias_sink_fingers"])
+CROSS = (tail_sizes["bias_cross_width"], tail_sizes["bias_sink_length"], tail_sizes["bias_cross_fingers"])
+BIAS_DIODE = {side: tuple(tail_sizes["%s_bias_diode_%s" % (name, item)] for item in ("width", "length", "fingers"))
+              for side, name in (("a", "feedback"), ("b", "direct"))}
+TRIM_BITS = [(side, bit) for side in "ab" for bit in range(3)]
+PMOS_ROW = [((2.0, 0.13, 1), "vdd", "in_a", "en"), ((2.0, 0.13, 1), "vdd", "in_b", "en"),
+            ((1.0, 0.13, 1), "vdd", "en_b", "en"), (COPY, "vdd", "nka", "in_a"), (COPY, "vdd", "nkb", "in_b"),
+            ((4.0, 0.13, 1), "vdd", "vxa", "en_b"), (BIAS_DIODE["a"], "vxa", "vca", "vca"),
+            (BIAS_DIODE["b"], "vxb", "vcb", "vcb"), ((4.0, 0.13, 1), "vdd", "vxb", "en_b")]
+PMOS_ROW += [((1.0, 0.13, 1), "vdd", "vc%s%d" % (side, 1 << bit), "trim%d" % bit) for side, bit in TRIM_BITS]
+NMOS_ROW = [((0.5, 0.13, 1), "vss", "en_b", "en"), ((1.0, 0.13, 1), "vss", "vca", "en_b"),
+            (CROSS, "vss", "vca", "nkb"), (SINK, "vss", "vca", "nka"), (SINK, "vss", "nka", "nka"),
+            (SINK, "vss", "nkb", "nkb"), (SINK, "vss", "vcb", "nkb"), (CROSS, "vss", "vcb", "nka"),
+            ((1.0, 0.13, 1), "vss", "vcb", "en_b")]
+NMOS_ROW += [((1.0, 0.13, 1), "vc" + side, "vc%s%d" % (side, 1 << bit), "trim%d" % bit) for side, bit in TRIM_BITS]
+VSS_BUS = (0.0, 5.0)
+CONTROL_GAP = 1.2
 
 
-def control(entry, x, source, drain, gate, source_up=True):
-    terminals = put(entry, x, MIRROR_Y)
+def control_row(kind, row, x):
+    """Places a row of control devices from x; returns each one's left edge,
+    right edge of active and right edge of gate strap."""
     targets = dict(R2)
     targets.update(R4)
     targets.update(R5)
     targets["vdd"] = VDD_BUS
     targets["vss"] = VSS_BUS
-    for name, net in (("s", source), ("d", drain)):
-        box = terminals[name]
-        link(box, box.center().x, 0.29, targets[net])
-    link(terminals["g"], terminals["g"].right - 0.25, 0.4, targets[gate])
-    return terminals
+    edges = []
+    for size, source, drain, gate in row:
+        # the gate line must clear the drain line of a long device
+        entry = device(kind, *size, gate_reach=max(1.2, 0.9 + size[1] / 2))
+        terminals = put(entry, x, MIRROR_Y)
+        link(terminals["s"], terminals["s"].left + 0.145, 0.29, targets[source])
+        link(terminals["d"], terminals["d"].right - 0.145, 0.29, targets[drain])
+        link(terminals["g"], terminals["g"].right - 0.25, 0.4, targets[gate])
+        edges.append((x, x + entry["width"], terminals["g"].right))
+        x = terminals["g"].right + CONTROL_GAP
+    return edges
 
 
-VSS_BUS = bus(0.0, 5.0, 311.0, CONTROL_RIGHT)
-x = CONTROL_LEFT
-for entry, source, drain, gate in ((small_p, "vdd", "in_a", "en"), (small_p, "vdd", "in_b", "en"),
-                                   (small_p, "vdd", "vx", "en_b"), (small_p1, "vdd", "en_b", "en"),
-                                   (small_p1, "vdd", "vc1", "trim0"), (small_p1, "vdd", "vc2", "trim1"),
-                                   (small_p1, "vdd", "vc4", "trim2")):
-    control(entry, x, source, drain, gate)
-    x += 3.0
-diode = put(bias_diode, x, MIRROR_Y)
-link(diode["s"], x + 10.0, 0.8, R5["vx"])
-link(diode["d"], x + 3.0, 0.8, R4["vc"])
-link(diode["g"], x + 6.0, 0.8, R4["vc"])
-rect(top, "nwell", TAIL_LEFT - 1.0, 5.5, x + bias_diode["width"] + 0.31,
-     CASCODE_Y + max(unit["height"], half_cascode["height"]) + 1.1)
+pmos_edges = control_row("pmos", PMOS_ROW, CONTROL_LEFT)
+well_end = round(max(edge[1] for edge in pmos_edges) + 0.31, 2)
+rect(top, "nwell", TAIL_LEFT - 1.0, 5.5, well_end, CASCODE_Y + max(unit["height"], half_cascode["height"]) + 1.1)
+bus(*VDD_BUS, -262.0, well_end + 0.3)
 
-x = 312.5
-for entry, source, drain, gate in ((small_n1, "vss", "vc", "en_b"), (small_n05, "vss", "en_b", "en"),
-                                   (small_n1, "vc", "vc1", "trim0"), (small_n1, "vc", "vc2", "trim1"),
-                                   (small_n1, "vc", "vc4", "trim2")):
-    control(entry, x, source, drain, gate)
-    x += 3.0
-near, far = resistor(6.0, x + 0.5, MIRROR_Y + 1.0, True)
-bottom_pin = pin_stack(near, "m3", 0.8)
-top_pin = pin_stack(far, "m3", 0.8)
-rect(top, "m3", bottom_pin.left, VSS_BUS[0], bottom_pin.left + 0.8, bottom_pin.top)
-via_array(top, "via3", bottom_pin.left, VSS_BUS[0], bottom_pin.left + 0.8, VSS_BUS[1])
-rect(top, "m3", top_pin.left, top_pin.bottom, top_pin.left + 0.8, R4["vc"][1])
-rect(top, "m4", top_pin.left, R4["vc"][0], CONTROL_RIGHT, R4["vc"][1])
-via_array(top, "via3", top_pin.left, R4["vc"][0], top_pin.left + 0.8, R4["vc"][1])
+nmos_start = math.ceil(max(well_end + 2.8, pmos_edges[-1][2] + CONTROL_GAP) * 10) / 10
+nmos_edges = control_row("nmos", NMOS_ROW, nmos_start)
+CONTROL_RIGHT = math.ceil(nmos_edges[-1][2] + 2.5)
+VSS_START = well_end + 1.3
+bus(*VSS_BUS, VSS_START, CONTROL_RIGHT)
+
+# Substrate tie stacks down to the vss bus, one in each gap of the NMOS row
+TIE_STACKS = [round((near[2] - 0.05 + far[0] + 0.005) / 2, 2) for near, far in zip(nmos_edges, nmos_edges[1:])]
+
+for name, span in R2.items():
+    bus(*span, TAIL_LEFT, CONTROL_RIGHT if name in ("in_a", "in_b") else -TAIL_LEFT)
+for name, span in R4.items():
+    bus(*span, TAIL_LEFT, CONTROL_RIGHT if name.startswith("vc") else -TAIL_LEFT)
+for name, span in R5.items():
+    bus(*span, CONTROL_LEFT - 4.0, CONTROL_RIGHT)
 
 # NWell ties of the tail rows, on the vdd bus and between the two rows
-ntap_low = pcell("ntap1", w="%gu" % (309.0 - TAIL_LEFT), l="1u")
+ntap_low = pcell("ntap1", w="%gu" % round(well_end - 0.7 - TAIL_LEFT, 2), l="1u")
 place(ntap_low, TAIL_LEFT, 6.0)
 ntap_mid = pcell("ntap1", w="%gu" % (-2 * TAIL_LEFT), l="1u")
 place(ntap_mid, TAIL_LEFT, 29.4)
@@ -813,10 +835,10 @@ label("m4", "vss", CONTROL_RIGHT - 4.0, VSS_BUS[0], CONTROL_RIGHT, VSS_BUS[1])
 # SUBSTRATE TIES
 # ====================================================================
 # Every N+ active outside a well must lie within 20 um of one of these (LU.b).
-control_tie = pcell("ptap1", w="%gu" % (CONTROL_RIGHT - 312.0), l="1u")
-place(control_tie, 311.5, 6.0)
-stack(311.6, 6.1, CONTROL_RIGHT - 0.6, 6.9, "m1", "m2")
-for x in (314.88, 317.88, 323.88):
+control_tie = pcell("ptap1", w="%gu" % round(CONTROL_RIGHT - VSS_START - 1.0, 2), l="1u")
+place(control_tie, VSS_START + 0.5, 6.0)
+stack(VSS_START + 0.6, 6.1, CONTROL_RIGHT - 0.6, 6.9, "m1", "m2")
+for x in TIE_STACKS:
     stack(x - 0.3, 4.0, x + 0.3, 6.9, "m2", "m4")
 
 bank_tie = pcell("ptap1", w="170u", l="1u")
@@ -833,7 +855,7 @@ for bit in range(4):
 # LVS will not count the substrate as a connection.
 VSS_LINE = (-9.5, -8.5)
 VSS_RETURN = bus(-6.0, -1.0, VSS_LINE[0], CONTROL_RIGHT)
-rect(top, "m4", 311.0, VSS_RETURN[0], CONTROL_RIGHT, VSS_BUS[1])
+rect(top, "m4", VSS_START, VSS_RETURN[0], CONTROL_RIGHT, VSS_BUS[1])
 rect(top, "m5", VSS_LINE[0], VSS_RETURN[0], VSS_LINE[1], row_y[0] + 10.9)
 via_array(top, "via4", VSS_LINE[0], VSS_RETURN[0], VSS_LINE[1], VSS_RETURN[1])
 for bit in range(4):
