@@ -123,20 +123,22 @@ The floor plan, from the top edge down:
   cascodes in a second row. Every direct column but the reference holds a unit of each direct half
   side by side, so the two halves of each group share a centroid. The halves feed their own buses,
   direct_p and direct_n, at equal spacing, and climb to the pairs on two Metal5 risers placed
-  symmetrically about the axis. The enable and trim switches and the cascode bias sit at the right
-  end.
+  symmetrically about the axis. Each mirror has its own cascode gate lines (vca for the feedback
+  side and vcb for the direct side, each with three trim copies). The enable switches, each side's
+  cascode bias and the two trim switch sets sit in one row at the right end, the PMOS in the
+  tail's well and the NMOS beyond it.
 
 | check or figure | result | run |
 |---|---|---|
-| DRC, kit deck (`run_drc.py`, one thread, main and maximal rule sets, no density) | 0 errors | commit f098b0b |
-| LVS against build/spice/vco_core.spice | match | `make layout`, commit f098b0b |
-| own LU.b and wide-line spacing check | 0 violations of every rule | `make rule-check`, commit f098b0b |
-| area (bounding box) | 119,800 um2 (598 x 200 um) | same GDS |
-| wiring capacitance, all capacitors in the extraction | 3,696 fF | build/extracted/vco_core.spice, commit f098b0b |
+| DRC, kit deck (`run_drc.py`, one thread, main and maximal rule sets, no density) | 0 errors | commit 53186cd |
+| LVS against build/spice/vco_core.spice | match | `make layout`, commit 53186cd |
+| own LU.b and wide-line spacing check | 0 violations of every rule | `make rule-check`, commit 53186cd |
+| area (bounding box) | 127,200 um2 (635 x 200 um) | same GDS |
+| wiring capacitance, all capacitors in the extraction | 4,380 fF | build/extracted/vco_core.spice, commit 53186cd |
 | tank_p, tank_n, all capacitors on the node | 224 fF and 243 fF (50 between them, 36 and 50 to vss, 23 to 30 to each direct source) | same netlist |
 | src_p, src_n | 63 fF and 68 fF | same netlist |
-| direct_p, direct_n | 271 fF each: 63 between them, 37 to 43 to vss, 34 to their own half's mirror node | same netlist |
-| tail_feedback | 418 fF | same netlist |
+| direct_p, direct_n | 289 fF each: 63 between them, 41 to 46 to vss, 34 to their own half's mirror node | same netlist |
+| tail_feedback | 437 fF | same netlist |
 
 The netlist that every bench simulates is Magic's extraction with its parallel fingers merged
 (`layout/merge_fingers.py`, built by `make layout`): Magic writes one device a finger, which the

@@ -512,8 +512,18 @@ the project's decks (not by signoff): the power deck at tt gave 9.54 mW (9.44 mW
 start-up deck at slow_cold 20.8 ns (23.9 ns before), and the V-to-I loop deck, with this tail
 source as its load, a phase margin of 56.4, 60.9 and 60.0 degrees at tt, slow_cold and fast_hot,
 as before. The power row itself needs the extracted core, which is not built here and whose layout
-script still draws the joined direct tail, so it gave no value. The layout must also place the new
-bias devices.
+script still draws the joined direct tail, so it gave no value.
+
+The drawn core now carries the new bias (commit 53186cd). The feedback columns' cascode gates sit on
+vca and its trim copies and every direct column's on vcb and its copies, eight lines under the
+direct buses, which moved up by 4.8 um and still carry 289 fF each. The bias devices and both trim
+switch sets extend the control row at the right end, which widens the core from 598 to 635 um. The
+fingers of the two short bias diodes (1.2 and 0.9 um) are too short for a source and a drain strap,
+so each strip has its own pad and the source pads meet below the active. With the substrate-tie
+fault applied to a copy, our own check finds 15 LU.b violations (the control NMOS), and the kit
+deck flags LU.b as well. The core bench on the extracted core gives a fine range of 4.28% at tt
+(4.798 and 5.008 GHz at vtune 0.4 and 0.9 V), against 4.33% (4.800 and 5.013 GHz) at commit
+f098b0b.
 
 ## Tuning-path noise
 
