@@ -2,7 +2,7 @@
 * The code that the band search picks for 4.9 GHz at each sign-off corner
 * (bandsel bench), which the corners' supplies tell apart: slow_cold 1.08 V,
 * tt 1.20 V, fast_hot 1.32 V. The tune_code_searched rows hold the search to it.
-.param bank_code = {vdd < 1.14 ? 7 : vdd < 1.26 ? 8 : 9}
+.param bank_code = {vdd < 1.26 ? 8 : 9}
 Vbank3 bank3_drive 0 {vdd * floor(bank_code / 8)}
 Vbank2 bank2_drive 0 {vdd * (floor(bank_code / 4) - 2 * floor(bank_code / 8))}
 Vbank1 bank1_drive 0 {vdd * (floor(bank_code / 2) - 2 * floor(bank_code / 4))}

@@ -307,8 +307,9 @@ unless it says otherwise.
    * - E16
      - The range is measured at code 8 whatever the corner.
      - moderate
-     - The tune and core benches take their code from one table a corner (7 at slow_cold, 8 at tt,
-       9 at fast_hot), the codes that the band search picks, and print it as ``bank_code``.
+     - The tune and core benches take their code from one table a corner, the codes that the band
+       search picks (7 at slow_cold, 8 at tt and 9 at fast_hot then; 8, 8 and 9 with the direct
+       pair's lead), and print it as ``bank_code``.
      - Project rows ``tune_code_searched_tt``, ``_slow_cold`` and ``_fast_hot`` (bandsel's
        ``code_final`` equal to the table's code at each corner).
 

@@ -1296,11 +1296,16 @@ f098b0b, extracted, capacitance only):
 
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| fine range at the searched code | 4.33% | 4.53% | 4.49% | core |
-| frequency at vtune 0.4 / 0.9 V | 4.800 / 5.013 GHz | 4.834 / 5.058 | 4.793 / 5.013 | core |
-| least swing | 1107 mVpp | 999 | 1136 | core |
+| fine range at the searched code | 4.33% | 4.52% | 4.49% | core |
+| frequency at vtune 0.4 / 0.9 V | 4.800 / 5.013 GHz | 4.756 / 4.976 | 4.793 / 5.013 | core |
+| least swing | 1107 mVpp | 986 | 1136 | core |
 | loop gain, least of vtune 0.4 and 0.9 V | 1.83 | 1.85 | 1.81 | loop_gain at the corner's own temperature and supply |
 | modes from 3.5 to 7.5 GHz | 1 | 1 | 1 | loop_gain |
+
+With the tank centred again the band search picks code 8 at slow_cold as well (bandsel bench at
+slow_cold, 4.8723 GHz, freq_error 0.564%, commit 1331211), where code 7 lies 1.1% high, so
+`benches/bank_code.sp` now gives 8 at slow_cold and tt and 9 at fast_hot, and the slow_cold column
+above is at code 8 (4.53% at code 7). The sweep's table ran at the former codes (7, 8, 9).
 
 Both planted faults of the core now catch on core_fine_range, on copies of the same commit: with
 the transformer's dot reversed the range falls to 1.25% at tt, 1.34% at slow_cold and 1.54% at
