@@ -1303,7 +1303,7 @@ f098b0b, extracted, capacitance only):
 | modes from 3.5 to 7.5 GHz | 1 | 1 | 1 | loop_gain |
 
 With the tank centred again the band search picks code 8 at slow_cold as well (bandsel bench at
-slow_cold, 4.8723 GHz, freq_error 0.564%, commit 1331211), where code 7 lies 1.1% high, so
+slow_cold, 4.8723 GHz, freq_error 0.564%, circuit of commit f098b0b), where code 7 lies 1.1% high, so
 `benches/bank_code.sp` now gives 8 at slow_cold and tt and 9 at fast_hot, and the slow_cold column
 above is at code 8 (4.53% at code 7). The sweep's table ran at the former codes (7, 8, 9).
 
