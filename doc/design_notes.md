@@ -1383,16 +1383,20 @@ What the sweep shows:
 
 The design keeps the feedback pair at 140/0.26 um (28 fingers), the direct pair at 120/0.13 um
 (24 fingers), degeneration caps of 6 um a side and the centring cap at 6 um. It has the largest
-range whose loop gain stays above 1.8 at the three corners. Its figures on the drawn core (commit
-f098b0b, extracted, capacitance only):
+range whose loop gain stays above 1.8 at the three corners. Its figures on the drawn core with
+the tail's per-side cascode bias (commit ea2388d, extracted, capacitance only):
 
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| fine range at the searched code | 4.33% | 4.52% | 4.49% | core |
-| frequency at vtune 0.4 / 0.9 V | 4.800 / 5.013 GHz | 4.756 / 4.976 | 4.793 / 5.013 | core |
-| least swing | 1107 mVpp | 986 | 1136 | core |
-| loop gain, least of vtune 0.4 and 0.9 V | 1.83 | 1.85 | 1.81 | loop_gain at the corner's own temperature and supply |
+| fine range at the searched code (8, 8, 9) | 4.28% | 4.55% | 4.48% | core |
+| frequency at vtune 0.4 / 0.9 V | 4.798 / 5.008 GHz | 4.753 / 4.975 | 4.789 / 5.008 | core |
+| least swing | 1104 mVpp | 981 | 1127 | core |
+| loop gain, least of vtune 0.4 and 0.9 V | 1.84 | 1.85 | 1.81 | loop_gain at the corner's own temperature and supply |
 | modes from 3.5 to 7.5 GHz | 1 | 1 | 1 | loop_gain |
+
+Before the per-side bias (commit f098b0b) the same core read 4.33, 4.52 and 4.49% and a loop gain
+of 1.83, 1.85 and 1.81. The bias's new devices moved the direct buses, whose wiring rose from 271
+to 289 fF a source.
 
 With the tank centred again the band search picks code 8 at slow_cold as well (bandsel bench at
 slow_cold, 4.8723 GHz, freq_error 0.564%, circuit of commit f098b0b), where code 7 lies 1.1% high, so
@@ -1410,13 +1414,13 @@ The pairs' conductance falls with temperature at a fixed tail current, while the
 moves (at slow_cold corner models, 7.14 mS of pairs against 3.80 mS of loss at -40 C and 6.21
 against 3.83 mS at 85 C, 1.08 V, the extracted core of commit 0159acd with the split sources edited
 into its netlist). So the loop gain is least hot, and the design misses 1.8 at five of the twelve
-crossings (commit f098b0b, extracted, capacitance only):
+crossings (commit ea2388d, extracted, capacitance only):
 
 | corner | -40 C, 1.08 V | -40 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
 |---|---|---|---|---|
-| slow_cold models (ss) | 1.85 | 2.01 | 1.59 | 1.70 |
-| tt | 1.93 | 2.06 | 1.65 | 1.75 |
-| fast_hot models (ff) | 2.00 | 2.08 | 1.72 | 1.81 |
+| slow_cold models (ss) | 1.85 | 2.02 | 1.59 | 1.70 |
+| tt | 1.93 | 2.06 | 1.66 | 1.75 |
+| fast_hot models (ff) | 2.00 | 2.11 | 1.73 | 1.81 |
 
 Three attempts at the hot crossings:
 - Attempt 1, more tail current. At ss, 85 C and 1.08 V, trim 5 and 6 in place of 4 (5% and 10%
