@@ -259,11 +259,14 @@ unless it says otherwise.
    * - E3
      - The direct-side cascode has 33 mV of Vds against 179 mV of Vdsat at vtune 0.9 V, slow_cold.
      - serious
-     - Not mended. The margin is now measured for every tail, mirror and V-to-I device. A first
-       cut on scratch schematics (1:10 mirror, per-side cascode dividers) met 50 mV at tt only and
-       is not adopted (design notes, A first cut at the tail source and V-to-I).
-     - ``make device-voltages`` prints ``headroom_min_mv`` with the device named. Every case misses
-       the 50 mV bound (design notes, Bias headroom). Open in ``signoff/pending``.
+     - Each tail mirror's cascodes now take their gate from a diode fed by a copy of their own
+       reference current and a quarter of the other side's, so every tail output device keeps
+       50 mV at every corner and trim (design notes, Headroom of the tail halves and mirror). The
+       reference cascodes at fast_hot and the V-to-I's vtune input at slow_cold cannot, with a
+       diode reference on the mirror gate.
+     - ``make device-voltages`` (schematic, commit 094a9b9): the direct halves' cascodes keep 74 mV
+       at slow_cold and more elsewhere; the reference cascodes read -34 to -85 mV at fast_hot and
+       the vtune input -76 mV at slow_cold. Open in ``signoff/pending``.
    * - E4
      - The noise bench leaves out the tuning path's FM noise, about -98 dBc/Hz at 1 MHz.
      - serious for the stretch row
@@ -377,7 +380,7 @@ the kit's RF model, commit f098b0b) unless they say otherwise.
      - The plan's tail current and power were the first core's (4.0 mA, 4.8 mW).
      - misleads
      - The budgets are restated from the landed operating point (about 6 mA of tail at trim 4).
-     - Row ``power``: 9.46 mW at tt (commit e5f270d).
+     - Row ``power``: 9.56 mW at tt (commit ea2388d).
 
 Recorded block runs
 -------------------

@@ -1426,7 +1426,7 @@ Three attempts at the hot crossings:
 - Attempt 1, more tail current. At ss, 85 C and 1.08 V, trim 5 and 6 in place of 4 (5% and 10%
   more current) raised the loop gain from 1.62 to 1.67 and 1.72 (the edited core of commit 0159acd,
   direct pair 100 um, 8 um caps). Reaching 1.8 would take about 20% more tail current, about
-  1.5 mW, and the power at tt is 9.46 mW against 10 (power bench, commit e5f270d).
+  1.5 mW, and the power at tt is 9.56 mW against 10 (power bench, commit ea2388d).
 - Attempt 2, a shorter feedback pair. At 0.22 um the least crossing is 1.84, but the worst range
   falls to 2.76%, and at 0.2 um 1.98 with 2.38% (table above).
 - Attempt 3, more degeneration cap and a wider direct pair. The best hot figure at L 0.25 um is
