@@ -142,14 +142,14 @@ The floor plan, from the top edge down:
 
 The netlist that every bench simulates is Magic's extraction with its parallel fingers merged
 (`layout/merge_fingers.py`, built by `make layout`): Magic writes one device a finger, which the
-merge turns into 58, and the unmerged netlist made each time point six times as costly. The merge
+merge turns into 75, and the unmerged netlist made each time point six times as costly. The merge
 keeps every extracted capacitor. Every pair finger carries rfmode=1 in Magic's netlist, and the
 merged pair devices keep it, with ng=28 (feedback) and ng=24 (direct).
 
 The direct sources' wiring is part of the lead. Everything from a direct source to the
 differential ground (twice the degeneration cap, the 63 fF between the two sources, the half's
 output, the well and the wiring) sets how far the direct pair's current leads, so the extracted
-271 fF a source is a design value, and the caps were sized on the drawn core (design notes, The
+289 fF a source is a design value, and the caps were sized on the drawn core (design notes, The
 direct pair's lead on the drawn core). The tank sides differ because the centring cap's bottom
 plate (tank_n) is carried across the bank on Metal4, and the coupling between the tank nodes counts
 twice for a differential swing.
