@@ -150,7 +150,10 @@ proc fit::bank_sum {bits code} {
 
 # SMALL-SIGNAL RESONANCE
 # A differential test current into the tank; the resonance is where the
-# tank impedance turns from inductive to capacitive.
+# tank impedance turns from inductive to capacitive. The sweep reaches well
+# past the band (3.9 to 6.5 GHz in 2.5 MHz steps), because a bank that lost
+# capacitance puts code 0 above 5.5 GHz at fast_hot, and a fit that finds no
+# resonance gives no figure at all.
 proc fit::small_signal {dir includes} {
     variable root
     variable ac_codes
@@ -159,7 +162,7 @@ proc fit::small_signal {dir includes} {
     foreach code $ac_codes {
         lappend control {*}[bank_lines $code $mid] \
             "op" \
-            "ac lin 521 4.2e9 5.5e9" \
+            "ac lin 1041 3.9e9 6.5e9" \
             "let reactance = imag(v(tank_p) - v(tank_n))" \
             "meas ac resonance_$code when reactance=0 fall=1" \
             "echo \"resonance_$code = \$&resonance_$code\""

@@ -261,11 +261,12 @@ CI; their results are in doc/design_notes.md.
 | cal_busy, cal_done, hold_mid | out | search state; the synthesizer holds vtune at vref while hold_mid is high |
 
 Trim code 4 is the only code for use at present. The start-up loop gain on the extracted core is
-1.78 to 1.81 at code 3 (under the 1.8 floor at tt and slow_cold), 1.83 to 1.88 at code 4 and 1.89
-to 1.93 at code 5 (`signoff sim signoff/kaogmtank_core.toml loop_gain --at trim_code=3,4,5`,
-commit d5ff962). Supply power is 9.63 mW at code 4 (power bench, same commit), and code 5 adds
-one mirror unit in 20 (about 0.3 mA by the ratio, not simulated), which leaves no margin under
-10 mW.
+1.76 to 1.80 at code 3 (under the 1.8 floor at every corner), 1.81 to 1.85 at code 4 and 1.87 to
+1.90 at code 5 (`signoff sim signoff/kaogmtank_core.toml loop_gain --at trim_code=3,5` at each
+corner's own temperature and supply, commit f098b0b). Supply power is about 9.6 mW at code 4, and
+code 5 adds one mirror unit in 20 (about 0.3 mA by the ratio, not simulated), which leaves no
+margin under 10 mW. The direct pair's lead grows with its current, so the fine range follows the
+trim code too.
 
 The band search starts on a rising cal_start. It raises hold_mid and waits for mid_ready, which the
 synthesizer asserts once vtune has settled at vref and count_clk runs. Each trial code then settles for

@@ -13,9 +13,10 @@ as schematics with estimated wire loads), on the schematic, or on the real-numbe
 transformer is a lumped model in every run. The pairs and the buffer's input pair use the kit's RF
 model (rfmode=1) in every run on the present design.
 
-Trim code 4 is the only code for use: at code 3 the start-up loop gain falls to 1.78 at slow_cold,
-under the 1.8 that the design keeps, and code 5 leaves no margin under the 10 mW of supply power
-(README, Pins).
+Trim code 4 is the only code for use: at code 3 the start-up loop gain falls to 1.76 to 1.80 at
+the three corners, under the 1.8 that the design keeps, and code 5 leaves little margin under the
+10 mW of supply power (README, Pins). The start-up loop gain is under 1.8 at 85 C (1.59 at ss and
+1.08 V), where start-up still completes (below).
 
 ## Pins
 
@@ -116,7 +117,8 @@ of the model's band search.
 These come from recorded runs outside CI, with the model bench's transistor runs of the whole
 circuit on the extracted core (signoff sim with --at, commit a1ec07a, on the layout before the tank
 wiring was widened and the centring MIM resized, which put code 8 back within 0.02%), at code 8
-and tt process.
+and tt process. They predate the direct pair's lead, which widened the fine range, and have not
+been run again on the present core.
 
 | figure | value | run |
 |---|---|---|
@@ -137,12 +139,13 @@ near the top of its code's reach leaves little room once the die has warmed.
 
 ![vco_core layout](vco_core_layout.png)
 
-The drawn core is 598 by 198 um: both pairs on the symmetry axis under the tank ports, the coarse
-bank below them with each bit split about the axis, and the tail source at the bottom. It has zero
-DRC errors in the kit's deck and matches its schematic in LVS.
+The drawn core is 635 by 200 um: both pairs on the symmetry axis under the tank ports, with the
+direct pair's degeneration caps on the axis between its two wells, the coarse bank below them with
+each bit split about the axis, and the tail source with its two direct halves at the bottom. It has
+zero DRC errors in the kit's deck and matches its schematic in LVS.
 
 Every figure above is from the core extracted with capacitance only. Extracted with wire
-resistance too (`make rc-run`, slow_cold, commit 1245afc, code 7), the loop gain falls to 1.54 at
-vtune 0.4 V, the least swing to 889 mVpp and the mid-control frequency by 0.5%, while the fine range
-reads 3.64% with a Kvco ratio of 1.88, and start-up takes 18.6 ns. tt and fast_hot have not been run
-with wire resistance (README, Drawn core).
+resistance too (`make rc-run`, slow_cold, commit f0dc4ad, code 7), the loop gain falls from 1.85 to
+1.54 at vtune 0.4 V (1.59 at 0.9 V) and the least swing to 807 mVpp, while the fine range reads
+5.72% with a Kvco ratio of 1.48, and start-up takes 18.7 ns. tt and fast_hot have not been run with
+wire resistance (README, Drawn core).
