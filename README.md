@@ -34,49 +34,51 @@ The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtun
 
 ## Results
 
-Every figure below is from the clean-clone rehearsal of `.ci/run` on commit 2f37805, held to two
-cores, whose figures are those of the rehearsals of commits 507316d and 1245afc except the model
-rows (the model's runs now use the trapezoidal rule at 2 ps; below). The drawn core is extracted (capacitance only, its parallel fingers
-merged) and the V-to-I and the buffer are schematics with estimated wire loads. The four pair
-devices and the buffer's input pair use the kit's RF model (`sg13_lv_rf_pmos`, rfmode=1) in every
-bench; every other device uses the kit's plain model. The tune and core benches run at the bank
-code that the band search picks at each corner (7 at slow_cold, 8 at tt, 9 at fast_hot). The worst
-corner is given, with the others in brackets. Power is judged at typical, as the specification
-asks. Rows marked open are on `signoff/pending` with their reasons. The datasheet,
-[doc/datasheet.md](doc/datasheet.md), holds the figures a synthesizer needs.
+Every figure below is from the clean-clone run of `.ci/run` on commit a95e1ac, on eight cores with
+an empty HOME. The drawn core is extracted (capacitance only, its parallel fingers merged) and the
+V-to-I and the buffer are schematics with estimated wire loads. The four pair devices and the
+buffer's input pair use the kit's RF model (`sg13_lv_rf_pmos`, rfmode=1) in every bench; every other
+device uses the kit's plain model. The tune and core benches run at the bank code that the band
+search picks at each corner (8 at slow_cold and tt, 9 at fast_hot). The worst corner is given, with
+the others in brackets. Power is judged at typical, as the specification asks. Rows marked open
+are on `signoff/pending` with their reasons. The datasheet, [doc/datasheet.md](doc/datasheet.md),
+holds the figures a synthesizer needs.
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| function_tt: frequency error after the band search | at most 1% | 0.041% (code 8) | tt | bandsel |
-| freq_error | at most 1% | 0.785% at slow_cold, code 7 (tt 0.041%, fast_hot 0.026% at code 9) | all | bandsel |
-| tuning_range at the searched code | at least 4% | 1.97% at fast_hot (tt 2.19%, slow_cold 2.55%); open | all | tune |
-| kvco_ratio over the central 80% | at most 2.5 | 2.30 at slow_cold (tt 1.95, fast_hot 1.76) | all | tune |
-| swing, least over the control range | at least 400 mVpp | 1093 mVpp at slow_cold (tt 1190, fast_hot 1233) | all | tune |
-| tuning_range_mismatch, 8 samples | at least 4% | 2.01% to 2.40%; open | tt | tune |
-| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.88 to 1.99 | tt | tune |
+| function_tt: frequency error after the band search | at most 1% | 0.165% (code 8) | tt | bandsel |
+| freq_error | at most 1% | 0.594% at slow_cold, code 8 (tt 0.165%, fast_hot 0.0003% at code 9) | all | bandsel |
+| tuning_range at the searched code | at least 4% | 4.28% at tt (slow_cold 4.55%, fast_hot 4.48%) | all | tune |
+| kvco_ratio over the central 80% | at most 2.5 | 1.58 at slow_cold (tt 1.34, fast_hot 1.18) | all | tune |
+| swing, least over the control range | at least 400 mVpp | 981 mVpp at slow_cold (tt 1104, fast_hot 1127) | all | tune |
+| tuning_range_mismatch, 8 samples | at least 4% | 4.14% to 4.50% | tt | tune |
+| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.32 to 1.37 | tt | tune |
 | v2i_loop_stability, phase margin | at least 45 deg | 56.4 deg at tt (slow_cold 60.9, fast_hot 60.0); V-to-I and tail source as schematics | all | loop |
-| startup, enable to 90% of final amplitude | at most 50 ns | 17.5 ns | slow_cold | startup |
-| power, buffer included | at most 10 mW | 9.51 mW | tt | power |
-| phase_noise, Leeson tank term and tuning-path FM term (stretch) | -105 dBc/Hz | -97.6 dBc/Hz at slow_cold (tank term -112.1, FM term -97.8; tt -98.8, fast_hot -99.7) | all | noise |
-| fom_t from the estimate (stretch) | none | -149.0 dBc/Hz at fast_hot (tt -149.7, slow_cold -150.9) | all | noise |
-| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.077% at slow_cold (tt 0.055%, fast_hot 0.037%) | all | model |
-| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.76% at slow_cold (tt 0.65%, fast_hot 0.46%) | all | model |
+| startup, enable to 90% of final amplitude | at most 50 ns | 17.3 ns | slow_cold | startup |
+| power, buffer included | at most 10 mW | 9.56 mW | tt | power |
+| phase_noise, Leeson tank term and tuning-path FM term (stretch) | -105 dBc/Hz | -93.0 dBc/Hz at slow_cold (tank term -110.3, FM term -93.0; tt -93.6, fast_hot -93.6) | all | noise |
+| fom_t from the estimate (stretch) | none | -149.9 dBc/Hz at fast_hot (tt -150.3, slow_cold -151.2) | all | noise |
+| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.169% at slow_cold (tt 0.104%, fast_hot 0.055%) | all | model |
+| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.78% at slow_cold (tt 0.67%, fast_hot 0.50%) | all | model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | once | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 1.058 ns, 0.117 ns | once | flow |
 | kvco_sign, slopes of the wrong sign | 0 | 0 | all | tune |
-| tune_settled, drift within a tune point | at most 0.05% | 0.0008% (tt sample 8) | all | tune |
-| count_known_answer, first window against f x window | at most 1 count | 0.63 at slow_cold (tt 0.45, fast_hot 0.46) | all | bandsel |
-| tune_code_searched_tt, _slow_cold, _fast_hot: the search's code against the table | 8, 7, 9 | 8, 7, 9 | one each | bandsel |
-| core_fine_range, drawn core extracted | at least 4% | 1.97% at fast_hot (tt 2.19%, slow_cold 2.56%); open | all | core |
-| loop_gain, start-up loop gain at vtune 0.4 and 0.9 V | at least 1.8 | 1.83 at slow_cold (tt 1.84, fast_hot 1.87); 1.54 at slow_cold with wire resistance too (`make rc-run`, commit 1245afc) | all | loop_gain |
+| tune_settled, drift within a tune point | at most 0.05% | 0.0032% (slow_cold) | all | tune |
+| count_known_answer, first window against f x window | at most 1 count | 0.53 at slow_cold (tt 0.23, fast_hot 0.33) | all | bandsel |
+| tune_code_searched_tt, _slow_cold, _fast_hot: the search's code against the table | 8, 8, 9 | 8, 8, 9 | one each | bandsel |
+| core_fine_range, drawn core extracted | at least 4% | 4.28% at tt (slow_cold 4.55%, fast_hot 4.48%) | all | core |
+| loop_gain, start-up loop gain at vtune 0.4 and 0.9 V, every crossing of -40 and 85 C with 1.08 and 1.32 V | at least 1.8 | 1.59 at slow_cold, 85 C, 1.08 V; under 1.8 at five crossings, all at 85 C; 1.85 to 2.11 at -40 C; open | all | loop_gain |
+| loop_gain_modes, growing modes from 3.5 to 7.5 GHz | exactly 1 | 1 at every corner and crossing | all | loop_gain |
 
-With the pairs on the RF model, code 8's mid-control frequency spreads from 4.857 GHz at slow_cold
-to 4.941 GHz at fast_hot, about a bank step, so the band search picks a different code at each
-corner. The tune and core benches take their code from `benches/bank_code.sp` and print it, and
-the tune_code_searched rows hold the search to that table. The fine range is short of the
-specification's 4% at every corner: on the kit's RF model the range comes from the feedback pair's
-channel delay and the transformer path, and the start-up gain that the pairs must keep within
-10 mW caps it (design notes, The pairs on the kit's RF model, and Where the fine range comes from).
+The fine range comes from both pairs. The feedback pair's channel lags, which pulls the frequency
+down as the split moves current into it, and the direct pair's sources are split by a MIM pair, so
+its current leads by arctan(gm/(omega C_s)) and pulls the frequency up as the split moves current
+into it. The two changes of loop phase add, each at an angle small enough to keep most of its
+pair's conductance. The caps, the two pairs and the centring cap were sized in one sweep on the
+drawn core (design notes, The direct pair's lead on the drawn core). Start-up is least when hot:
+the pairs lose about 13% of their conductance from -40 to 85 C at a fixed tail current, and the
+loop gain is 1.59 to 1.81 at 85 C against 1.81 to 1.85 at the three corners (design notes,
+Start-up when hot). With wire resistance too it is 1.54 at slow_cold (`make rc-run`).
 
 The oscillating benches integrate with the trapezoidal rule at a fixed 2.5 ps step, and the model's
 runs with the same rule at a fixed 2 ps step. Against a gear reference at 0.5 ps, the trapezoidal runs read
@@ -184,27 +186,27 @@ specification over the corners and mismatch. Only a last line of SIGNOFF PASS is
   extracted, and two planted faults: the MSB given the LSB's unit count in the bank's size table
   (msb_units, caught by search_band_model, since the size table reaches the extracted core through
   a clean LVS), and the final comparison of the band search keeping the farther code
-  (final_comparison, caught by logic_bench). With the fine range open its verdict can at best be
-  SIGNOFF OPEN, as it was in the rehearsal of commit 2f37805, where both planted faults were caught.
+  (final_comparison, caught by logic_bench). In the run of commit a95e1ac every row was met and
+  both faults were caught.
 - `signoff/kaogmtank_core.toml` (kind analog): the drawn core alone, with zero DRC errors in the
   kit's deck, an LVS match, its extraction, the row core_fine_range, the project rows loop_gain
   (at least 1.8) and loop_gain_modes (exactly one mode with net negative conductance from 3.5 to
   7.5 GHz), each at every corner and at every crossing of -40 and 85 C with 1.08 and 1.32 V, and
-  two planted faults in three entries (the transformer dot reversed, aimed at core_fine_range;
-  substrate ties left out of part of the core, caught by drc and by our own LU.b check). In the
-  same rehearsal its verdict was SIGNOFF OPEN: DRC, LVS, extraction and loop_gain passed and both
-  substrate-tie entries caught their fault, with core_fine_range and the dot fault open.
+  three planted faults in four entries: the transformer dot reversed and the degeneration caps
+  given ten times their area in the direct pair's size table (both caught by core_fine_range), and
+  substrate ties left out of part of the core (caught by drc and by our own LU.b check). In the
+  same run its verdict was SIGNOFF OPEN: DRC, LVS, extraction, core_fine_range and loop_gain_modes
+  passed and all four fault entries caught their fault, with loop_gain open at the 85 C crossings.
 
 The whole-macro configuration also holds project rows of its own: kvco_sign, tune_settled,
 count_known_answer, and tune_code_searched_tt, _slow_cold and _fast_hot, which hold the band
 search's final code at each corner to the code that the tune and core benches take from
-`benches/bank_code.sp` (7 at slow_cold, 8 at tt, 9 at fast_hot).
+`benches/bank_code.sp` (8 at slow_cold and tt, 9 at fast_hot).
 
 `signoff/pending`, which `.ci/run` prints, lists what is not met or not done yet, each with its
-reason. With the pairs on the kit's RF model the fine range rows (tuning_range,
-tuning_range_mismatch and core_fine_range) are on it, and so is the transformer-dot fault, which
-signoff cannot judge while its row fails on the design itself. Nothing is signed off while they
-are open.
+reason: the loop gain at the 85 C crossings, the core with wire resistance at tt and fast_hot, the
+headroom of the reference cascodes and of the V-to-I, and the tuning path's FM noise against its
+aim. Nothing is signed off while they are open.
 
 Our own script `layout/rule_check.py` measures the kit's rule LU.b and the wide-line spacing rules
 on the built GDS (`make rule-check`, which `.ci/run` also runs) and prints a count for each; its
@@ -312,6 +314,14 @@ CPU time of whole clean-clone runs of `.ci/run` (an empty HOME, nothing else run
 | 93bdcec | 8 | 14,805 s (246.7 CPU-minutes) | 39 min | model on gear at 1.5 ps, configurations side by side |
 | 2f37805 | 2 (held with taskset) | 12,110 s (201.8 CPU-minutes) | 1 h 47 min | model on the trapezoidal rule at 2 ps, configurations side by side |
 | d25ed6a | 2 (held with taskset) | 10,647 s (177.4 CPU-minutes) | 1 h 36 min | configurations one after the other |
+| a95e1ac | 8 | 11,983 s (199.7 CPU-minutes) | 36 min | the direct pair's lead, loop_gain at 12 crossings a corner, the degeneration-cap fault |
+
+The run of commit a95e1ac, on this machine's eight cores, is within the bound of 200 CPU-minutes
+by 0.3 and no more. Its rows and faults cost more than before: the loop-gain rows run at 12
+crossings a corner (36 small-signal decks, a few seconds each), and the degeneration-cap fault
+draws and extracts the core again and runs core_fine_range at three corners. It has not been held
+to two cores, where each simulation has been seen to charge less CPU time than among eight
+(below), so the next measured cost cut must come before any more rows.
 
 Each simulation costs less CPU time on two cores than among eight: the tune runs took 371 to 505 s
 in the 2-core run against 456 to 665 s in the 8-core one, for the same iterations. The two band

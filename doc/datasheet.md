@@ -63,40 +63,43 @@ If count_clk stops, each window reads zero and the search ends on code 0.
 
 ## Results
 
-The rows of the specification from the clean-clone rehearsal of `.ci/run` on commit 2f37805 (held
-to two cores); every row but the model's is as in the rehearsal of commit 507316d. The tune,
+The rows of the specification from the clean-clone run of `.ci/run` on commit a95e1ac. The tune,
 band-search, start-up, power and noise rows ran on the extracted core with the pairs and the
 buffer's input pair on the kit's RF model; the loop row on the V-to-I and the tail source as
 schematics; the model rows on the model fitted at that corner from runs of the extracted core. The
-tune bench runs at the code that the band search picks at each corner. The fine range is short of
-the specification at every corner and stays open (README, Results).
+tune bench runs at the code that the band search picks at each corner.
 
 | figure | limit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|
-| bank code that the search picks for 4.9 GHz | | 8 | 7 | 9 | extracted core |
-| frequency error at mid-control after the band search | at most 1% | 0.041% | 0.785% | 0.026% | extracted core |
-| fine tuning range at that code | at least 4% | 2.19% | 2.55% | 1.97% | extracted core |
-| Kvco ratio over the central 80% | at most 2.5 | 1.95 | 2.30 | 1.76 | extracted core |
-| least and largest Kvco over the central 80% | | 142 to 277 MHz/V | 151 to 346 MHz/V | 136 to 239 MHz/V | extracted core |
-| least differential tank swing | at least 400 mVpp | 1190 mVpp | 1093 mVpp | 1233 mVpp | extracted core |
-| mid-control frequency at that code | | 4.902 GHz | 4.939 GHz | 4.899 GHz | extracted core |
-| fine range and Kvco ratio over 8 mismatch samples | at least 4%, at most 2.5 | 2.01% to 2.40%, 1.88 to 1.99 | | | extracted core |
-| start-up loop gain, vtune 0.4 / 0.9 V | at least 1.8 | 1.84 / 2.09 | 1.83 / 2.06 | 1.87 / 2.15 | extracted core, at code 8 |
-| enable to 90% of final amplitude | at most 50 ns | | 17.5 ns | | extracted core |
-| supply power, buffer included | at most 10 mW | 9.51 mW | | | extracted core |
+| bank code that the search picks for 4.9 GHz | | 8 | 8 | 9 | extracted core |
+| frequency error at mid-control after the band search | at most 1% | 0.165% | 0.594% | 0.0003% | extracted core |
+| fine tuning range at that code | at least 4% | 4.28% | 4.55% | 4.48% | extracted core |
+| Kvco ratio over the central 80% | at most 2.5 | 1.34 | 1.58 | 1.18 | extracted core |
+| least and largest Kvco over the central 80% | | 358 to 480 MHz/V | 347 to 547 MHz/V | 407 to 479 MHz/V | extracted core |
+| least differential tank swing | at least 400 mVpp | 1104 mVpp | 981 mVpp | 1127 mVpp | extracted core |
+| mid-control frequency at that code | | 4.908 GHz | 4.871 GHz | 4.900 GHz | extracted core |
+| fine range and Kvco ratio over 8 mismatch samples | at least 4%, at most 2.5 | 4.14% to 4.50%, 1.32 to 1.37 | | | extracted core |
+| start-up loop gain, least of vtune 0.4 and 0.9 V | at least 1.8 | 1.84 | 1.85 | 1.81 | extracted core, at code 8 |
+| start-up loop gain at 85 C, 1.08 / 1.32 V | at least 1.8 | 1.66 / 1.75 | 1.59 / 1.70 | 1.73 / 1.81 | extracted core, at code 8 |
+| enable to 90% of final amplitude | at most 50 ns | | 17.3 ns | | extracted core |
+| supply power, buffer included | at most 10 mW | 9.56 mW | | | extracted core |
 | V-to-I replica loop, phase margin | at least 45 deg | 56.4 deg | 60.9 deg | 60.0 deg | schematic |
-| phase noise at 1 MHz, tank and FM terms (stretch) | -105 dBc/Hz | -98.8 dBc/Hz | -97.6 dBc/Hz | -99.7 dBc/Hz | extracted core, estimate |
-| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.055% | 0.077% | 0.037% | model |
-| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.65% | 0.76% | 0.46% | model |
+| phase noise at 1 MHz, tank and FM terms (stretch) | -105 dBc/Hz | -93.6 dBc/Hz | -93.0 dBc/Hz | -93.6 dBc/Hz | extracted core, estimate |
+| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.104% | 0.169% | 0.055% | model |
+| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.67% | 0.78% | 0.50% | model |
+
+The start-up loop gain is under 1.8 at 85 C, where the pairs have lost about 13% of their
+conductance, and it stays open in the design. Start-up still completes there: at ss, 1.08 V and
+85 C the start-up bench gives 6.8 ns from enable to 90% of final amplitude (`signoff sim
+signoff/kaogmtank.toml startup --corner slow_cold --at temp=85`, circuit of commit f098b0b).
 
 The logic bench and the reset test passed with no failure and no unknown output, and the flow gave
-no violation, 1.058 ns of setup slack and 0.117 ns of hold slack (same rehearsal). The phase noise
+no violation, 1.058 ns of setup slack and 0.117 ns of hold slack (same run). The phase noise
 is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so
 the noise factor comes from `.noise` at the operating point, the loaded tank Q from an `.ac` run,
 and the signal power from a transient, put into Leeson's formula, and the tuning path's FM term is
-added in power. The FM term (-97.8 dBc/Hz at slow_cold) dominates. The plots below are from the
-rehearsal of commit 1245afc, whose tune and start-up runs gave the same figures, and whose model
-was fitted from trapezoidal runs at a 2.5 ps step.
+added in power. The FM term (-93.0 dBc/Hz at slow_cold) dominates: the tuning path's noise reaches
+the frequency through a Kvco of up to 547 MHz/V. The plots below are from the same run.
 
 ![frequency against vtune](datasheet_frequency.png)
 
@@ -106,9 +109,10 @@ The band at every code, from the model of each corner, with the transistor runs 
 
 ![band at every code](datasheet_band.png)
 
-Within the channel range the largest step lies between codes 7 and 8 (80 MHz at slow_cold, against
-54 MHz between codes 8 and 9, model of the rehearsal of commit 2f37805), which sets the worst channel
-of the model's band search.
+On the core before the direct pair's lead, the largest step within the channel range lay between
+codes 7 and 8 (80 MHz at slow_cold, against 54 MHz between codes 8 and 9, model of the rehearsal of
+commit 2f37805), which set the worst channel of the model's band search. The steps of the present
+core have not been tabulated.
 
 ![start-up at slow_cold](datasheet_startup.png)
 

@@ -708,6 +708,18 @@ hour could still pass the bound.
 A second clean-clone run, of commit e433fbe (netlist-script refactor, same netlists, GDS and
 figures), took 11,967 s (199.5 CPU-minutes) and 32 minutes, inside the bound by half a minute.
 
+### Loop-gain crossings and the degeneration-cap fault
+
+The clean-clone run of commit a95e1ac took 11,983 s of user time (199.7 CPU-minutes) and 36 minutes
+on eight cores, against 146 CPU-minutes on eight cores for commit 0159acd. The loop-gain rows at
+every crossing, the degeneration-cap fault (a second layout build and three core runs) and the
+model's wider small-signal sweep came in with it. A first clean-clone run of commit 6cb5bd8 took
+11,202 s but stopped the msb_units fault early at fast_hot: the fit's sweep of 4.2 to 5.5 GHz found
+no resonance at code 0 once the bank had lost the MSB's capacitance, so the fault gave no value
+and was not caught. The sweep now runs from 3.9 to 6.5 GHz in the same 2.5 MHz steps, and the fault
+reads 7.25% at fast_hot on a copy against 0.50% for the design. No cost cut was measured in this
+round, and the margin to the bound is 0.3 CPU-minutes on eight cores.
+
 ### The RF pairs
 
 The pairs on the RF model cost more time points: the core bench at tt took 24,993 accepted points
