@@ -1420,6 +1420,32 @@ the transformer's dot reversed the range falls to 1.25% at tt, 1.34% at slow_col
 fast_hot, and with ten times the degeneration cap's area (19 um a side) to 2.99% at tt and 2.77% at
 fast_hot.
 
+## The fine range at the crossings
+
+The core and tune benches were run once at the crossings of -40 and 85 C with 1.08 and 1.32 V on
+the slow_cold (ss) and fast_hot (ff) models (`signoff sim ... core|tune --corner C --samples 0
+--at temp=-40,85 --at vdd=1.08,1.32`, circuit of commit a95e1ac, extracted core, capacitance only).
+The benches take their bank code from `benches/bank_code.sp`, which tells the corners apart by
+supply only, so every 1.32 V crossing runs at code 9 and every 1.08 V one at code 8, whatever the
+band search would pick there.
+
+| crossing | code | core bench range | tune bench range | Kvco ratio | least swing | mid-control frequency |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.08 V (slow_cold) | 8 | 4.55% | 4.55% | 1.58 | 981 mVpp | 4.871 GHz |
+| ss, -40 C, 1.32 V | 9 | 3.77% | 3.77% | 1.38 | 1176 mVpp | 4.825 GHz |
+| ss, 85 C, 1.08 V | 8 | 4.20% | 4.20% | 1.87 | 947 mVpp | 4.831 GHz |
+| ss, 85 C, 1.32 V | 9 | 3.98% | not finished | | | |
+| ff, -40 C, 1.08 V | 8 | 4.37% | 4.37% | 1.47 | 1112 mVpp | 4.979 GHz |
+| ff, -40 C, 1.32 V | 9 | 4.08% | 4.08% | 1.30 | 1232 mVpp | 4.935 GHz |
+| ff, 85 C, 1.08 V | 8 | 4.49% | 4.49% | 1.59 | 1032 mVpp | 4.939 GHz |
+| ff, 85 C, 1.32 V (fast_hot) | 9 | 4.48% | 4.48% (CI) | 1.18 | 1127 mVpp | 4.900 GHz |
+
+The two ss crossings at 1.32 V read under 4%, both at code 9, whose mid-control frequency there
+(4.825 GHz at -40 C) lies 1.5% under 4.9 GHz, so the search would likely pick code 8 there. The
+table's code is not the searched code at those crossings, and the range at the searched code has
+not been run. The Kvco ratio and the swing hold at every crossing run. The item stays open in
+`signoff/pending`.
+
 ## Start-up when hot
 
 The pairs' conductance falls with temperature at a fixed tail current, while the tank's loss hardly
