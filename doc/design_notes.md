@@ -1434,14 +1434,15 @@ band search would pick there.
 | ss, -40 C, 1.08 V (slow_cold) | 8 | 4.55% | 4.55% | 1.58 | 981 mVpp | 4.871 GHz |
 | ss, -40 C, 1.32 V | 9 | 3.77% | 3.77% | 1.38 | 1176 mVpp | 4.825 GHz |
 | ss, 85 C, 1.08 V | 8 | 4.20% | 4.20% | 1.87 | 947 mVpp | 4.831 GHz |
-| ss, 85 C, 1.32 V | 9 | 3.98% | not finished | | | |
+| ss, 85 C, 1.32 V | 9 | 3.98% | 3.98% | 1.28 | 1088 mVpp | 4.787 GHz |
 | ff, -40 C, 1.08 V | 8 | 4.37% | 4.37% | 1.47 | 1112 mVpp | 4.979 GHz |
 | ff, -40 C, 1.32 V | 9 | 4.08% | 4.08% | 1.30 | 1232 mVpp | 4.935 GHz |
 | ff, 85 C, 1.08 V | 8 | 4.49% | 4.49% | 1.59 | 1032 mVpp | 4.939 GHz |
-| ff, 85 C, 1.32 V (fast_hot) | 9 | 4.48% | 4.48% (CI) | 1.18 | 1127 mVpp | 4.900 GHz |
+| ff, 85 C, 1.32 V (fast_hot) | 9 | 4.48% | 4.48% | 1.18 | 1127 mVpp | 4.900 GHz |
 
 The two ss crossings at 1.32 V read under 4%, both at code 9, whose mid-control frequency there
-(4.825 GHz at -40 C) lies 1.5% under 4.9 GHz, so the search would likely pick code 8 there. The
+(4.825 GHz at -40 C and 4.787 GHz at 85 C) lies 1.5 to 2.3% under 4.9 GHz, so the search would
+likely pick code 8 there. The
 table's code is not the searched code at those crossings, and the range at the searched code has
 not been run. The Kvco ratio and the swing hold at every crossing run. The item stays open in
 `signoff/pending`.
