@@ -1475,6 +1475,24 @@ A loop gain of 1.8 at every crossing therefore costs the 4% range within 10 mW o
 The crossings stay listed in `signoff/pending` with their figures, and the loop gain with wire
 resistance is the check that start-up survives them (`make rc-run`, Resistance-extracted core).
 
+## Failures while the lead was built
+
+- The loop_gain bench on the resistance-extracted core stopped at its pairs-off operating point
+  (`make rc-run` at slow_cold, circuit of commit f098b0b): gmin and source stepping both failed and
+  every node read nan. With en low the split direct sources and the tail's inner nodes have no DC
+  path but through off devices, which the many resistor nodes of that netlist leave singular. The
+  resistance-extracted configuration now puts a 1 TOhm shunt on every node (`rshunt=1e12`), a
+  conductance of 1e-12 S against the tank's 3.8 mS, and the run gives 1.54 / 1.59.
+- The degeneration-cap fault (19 um caps) stopped `make layout` with "the direct tail riser misses
+  the source bar": the wider caps push the source rails out past the fixed Metal5 riser. The riser
+  now starts at the rail's outer edge when the rail lies beyond it, and the script still stops if
+  the riser would reach the bank's caps. The design's own layout did not change (same extraction).
+- The band search at slow_cold picked code 8, not the table's 7, once the tank was centred again
+  (The direct pair's lead on the drawn core), and the code table follows it.
+- The model's fit found no resonance at code 0 at fast_hot with the msb_units fault, so the fault
+  gave no value and was not caught (CI cost, Loop-gain crossings and the degeneration-cap fault).
+  The fit's sweep now reaches 6.5 GHz.
+
 ## The real-number model
 
 `model/vco_model.sv` takes f = 1 / (2 pi sqrt(Ld C)) per side, with C the fixed capacitance, the
