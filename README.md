@@ -181,7 +181,7 @@ The layout departs from the plan in four places:
 
 The project needs `signoff` (installed on the machine image), which judges every row of the
 specification over the corners and mismatch. Only a last line of SIGNOFF PASS is signed off.
-`.ci/run` runs it on both configurations in `signoff/`, one after the other, and prints each one's log whole when it ends:
+`.ci/run` runs it on the three configurations in `signoff/`, one after the other, and prints each one's log whole when it ends:
 - `signoff/kaogmtank.toml` (kind models): every row of the whole macro, with the drawn core
   extracted, and two planted faults: the MSB given the LSB's unit count in the bank's size table
   (msb_units, caught by search_band_model, since the size table reaches the extracted core through
@@ -197,6 +197,12 @@ specification over the corners and mismatch. Only a last line of SIGNOFF PASS is
   substrate ties left out of part of the core (caught by drc and by our own LU.b check). In the
   same run its verdict was SIGNOFF OPEN: DRC, LVS, extraction, core_fine_range and loop_gain_modes
   passed and all four fault entries caught their fault, with loop_gain open at the 85 C crossings.
+- `signoff/kaogmtank_crossings.toml` (kind models, no locked limits): the project row
+  crossing_fine_range, the core bench's fine range (at least 4%) at the four crossings of the
+  specification's ranges nearest that limit, none of which is a sign-off corner: ff devices with
+  wcs passives at 1.32 V and -40 C and at 1.32 V and 85 C, and tt devices at 1.32 V and -40 C with
+  typical and with wcs passives. Each crossing runs at the bank code that the band search picks
+  there, given as a corner parameter (design notes, The fine range at the crossings).
 
 The whole-macro configuration also holds project rows of its own: kvco_sign, tune_settled,
 count_known_answer, and tune_code_searched_tt, _slow_cold and _fast_hot, which hold the band
@@ -288,7 +294,7 @@ than 128 cycles are for test only.
 | benches/ | one ngspice deck per locked bench, and block characterisation decks in benches/blocks/ |
 | meas/ | Tcl measurement scripts |
 | tests/ | tests of the measurement and layout scripts; inputs written here are in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | both configurations, the project copies of the locked limits, and the pending list |
+| signoff/ | the three configurations, the project copies of the locked limits, and the pending list |
 | layout/ | the KLayout script that draws the core, the finger merge, our own rule check and the plot script |
 | doc/ | the datasheet with its plots and their script, design notes, the design review table and the layout plot |
 
