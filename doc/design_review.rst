@@ -23,8 +23,8 @@ Figures are from the schematic (kit models, estimated wire loads).
      - Control range 0.4 to 0.9 V around a 0.65 V vref, NMOS pair in weak to moderate inversion
        over a weak-inversion sink.
      - Block bench ``v2i_dc`` at slow_cold and fast_hot (table below). Steering holds over the whole
-       range. The sink drain is 0.14 V at vtune 0.4 V at slow_cold. The sum varies by 9 to 11%, above
-       the plan's 5%; it is not a row, and its effect is inside the tune figures.
+       range. The sink drain is 0.15 V at vtune 0.4 V at slow_cold. The sum varies by 4.3 to 5.6%,
+       about the plan's 5%; it is not a row, and its effect is inside the tune figures.
    * - R2
      - A linear split gives a Kvco ratio of 3.3 to 9.
      - serious
@@ -299,8 +299,8 @@ unless it says otherwise.
      - serious
      - The start-up gain at the low end comes from a current floor in the direct pair, not from its
        width. The floor left the Kvco ratio at 3.31 (tt), 4.50 (slow_cold) and 2.75 (fast_hot), so
-       the V-to-I's balance moved further above vref (R1 four times R2; design notes, Kvco ratio
-       on the RF pairs).
+       the V-to-I's balance moved further above vref (R1 three times R2 now; design notes, Kvco
+       ratio on the RF pairs, and The fine range at the crossings).
      - Rows ``kvco_ratio`` and ``loop_gain`` (state in the README's results).
    * - E15
      - A 0.4 mW V-to-I cannot meet the FM-noise budget.
@@ -381,6 +381,12 @@ the kit's RF model, commit f098b0b) unless they say otherwise.
      - misleads
      - The budgets are restated from the landed operating point (about 6 mA of tail at trim 4).
      - Row ``power``: 9.56 mW at tt (commit ea2388d).
+   * - F8
+     - No sign-off corner crosses 1.32 V with -40 C, or fast devices with wcs passives. There the
+       range read 3.51%.
+     - blocks the range rows
+     - R1 of the V-to-I at 6 um steers more tail.
+     - Row ``crossing_fine_range``: 4.04% at least.
 
 Recorded block runs
 -------------------
@@ -388,8 +394,9 @@ Recorded block runs
 Each table comes from ``signoff sim benches/blocks/blocks.toml BENCH --corner tt,slow_cold,fast_hot``
 on the schematic (``make blocks`` runs them all).
 
-V-to-I sweep (R1), bench ``v2i_dc``, outputs loaded by one tail-source input unit each. in_a is the
-vtune side, which feeds the direct pair.
+V-to-I sweep (R1), bench ``v2i_dc``, outputs loaded by one tail-source input unit each, on the
+present V-to-I (R1 6 um, R2 2 um, with the direct and feedback floors). in_a is the vtune side,
+which feeds the direct pair.
 
 .. list-table::
    :header-rows: 1
@@ -401,23 +408,23 @@ vtune side, which feeds the direct pair.
      - Sum, worst deviation from 0.65 V
      - Sink drain at 0.4 V
    * - tt
-     - 20.0 / 169.2
-     - 101.5 / 101.5
-     - 192.5 / 29.7
-     - 9.4%
-     - 0.217 V
+     - 85.9 / 210.8
+     - 149.0 / 159.1
+     - 228.2 / 95.5
+     - 5.1%
+     - 0.226 V
    * - slow_cold
-     - 12.4 / 148.7
-     - 87.3 / 87.3
-     - 173.2 / 21.3
-     - 11.4%
-     - 0.139 V
+     - 72.1 / 185.2
+     - 128.7 / 139.2
+     - 200.7 / 82.1
+     - 5.6%
+     - 0.149 V
    * - fast_hot
-     - 26.1 / 184.4
-     - 111.7 / 111.7
-     - 204.9 / 35.6
-     - 7.7%
-     - 0.299 V
+     - 96.9 / 230.5
+     - 164.8 / 173.6
+     - 247.8 / 105.1
+     - 4.3%
+     - 0.305 V
 
 Frequency and effective capacitance against the split (R2, R4), bench ``split_sweep``: the core with
 its buffer load, tail inputs fed by bench currents summing to 200 uA (4.0 mA of tail at trim 4), bank

@@ -137,10 +137,10 @@ C {lab_pin.sym} 2780 0 0 0 {name=l87 lab=vtune}
 C {lab_pin.sym} 2820 30 0 1 {name=l88 lab=sa}
 C {lab_pin.sym} 2820 0 0 1 {name=l89 lab=vss}
 T {matched to M21} 2870 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 250 0 0 {name=R1 w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 250 0 0 {name=R1 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 220 0 1 {name=l90 lab=sa}
 C {lab_pin.sym} 2800 280 0 1 {name=l91 lab=tail}
-T {R1 four times R2: balance moves well above vref, where the split then steers fastest, because the frequency moves slowest against the split there once the direct pair carries most of the tail. Twice R2 gave a Kvco ratio of 4.5 at slow_cold, three times 2.8} 2870 230 0 0 0.25 0.25 {}
+T {R1 three times R2: balance sits above vref, where the split steers fastest, because the frequency moves slowest against the split once the direct pair carries most of the tail. R1 sets how much of the tail the control range moves: at 8 um the fine range fell under 4% with wcs resistors at 1.32 V, and at 5.5 um the Kvco ratio reached 2.44 at ss, 1.08 V, 85 C} 2870 230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=M21 l=0.5u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 1 {name=l92 lab=in_b}
 C {lab_pin.sym} 3480 0 0 0 {name=l93 lab=vref}
