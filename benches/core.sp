@@ -30,19 +30,23 @@ Xdut vdd 0 ibias en vtune vref trim0 trim1 trim2 bank0 bank1 bank2 bank3 out_p o
 XCload_p out_p 0 cap_cmim w=8.165u l=8.165u
 XCload_n out_n 0 cap_cmim w=8.165u l=8.165u
 
-* Each run starts from its own operating point with a 1 mV differential seed,
-* and is timed over cycles 100 to 150, once the amplitude has settled.
-.ic v(xdut.tank_p)=0.5m v(xdut.tank_n)=-0.5m
+* Each run starts from its own operating point with a 0.5 V differential swing,
+* as the tune bench does, and is timed over cycles 70 to 120. Against a 1 mV
+* seed timed over cycles 100 to 150 in 34 ns, this takes 21% fewer time points
+* and reads the range 0.002 to 0.006 points higher, and against the same start
+* timed over cycles 150 to 200 0.002 to 0.010 points higher (extracted core, tt,
+* slow_cold, fast_hot and two 1.32 V, -40 C crossings with wcs passives).
+.ic v(xdut.tank_p)=0.25 v(xdut.tank_n)=-0.25
 * trapezoidal rule at a fixed step, as in the tune bench
 .options klu method=trap reltol=1e-3
-.tran 1p 34n 0 2.5p
+.tran 1p 26n 0 2.5p
 .save v(xdut.tank_p) v(xdut.tank_n)
 
 .control
 run
 let vtank = v(xdut.tank_p) - v(xdut.tank_n)
-meas tran first_low when vtank=0 rise=100
-meas tran last_low when vtank=0 rise=150
+meas tran first_low when vtank=0 rise=70
+meas tran last_low when vtank=0 rise=120
 meas tran swing_low pp vtank from=$&first_low to=$&last_low
 let f_low = 50 / (last_low - first_low)
 set f_low_value = "$&f_low"
@@ -52,8 +56,8 @@ alterparam vtune_level = 0.9
 reset
 run
 let vtank = v(xdut.tank_p) - v(xdut.tank_n)
-meas tran first_high when vtank=0 rise=100
-meas tran last_high when vtank=0 rise=150
+meas tran first_high when vtank=0 rise=70
+meas tran last_high when vtank=0 rise=120
 meas tran swing_high pp vtank from=$&first_high to=$&last_high
 let f_high = 50 / (last_high - first_high)
 

@@ -720,6 +720,25 @@ and was not caught. The sweep now runs from 3.9 to 6.5 GHz in the same 2.5 MHz s
 reads 7.25% at fast_hot on a copy against 0.50% for the design. No cost cut was measured in this
 round, and the margin to the bound is 0.3 CPU-minutes on eight cores.
 
+### The crossing row and the core bench's start
+
+The crossing row adds four core-bench runs. To pay for part of it, the core bench now starts each
+run from a 0.5 V differential swing, as the tune bench does, and times cycles 70 to 120 of a 26 ns
+run in place of cycles 100 to 150 of 34 ns from a 1 mV seed. On the extracted core with R1 at 6 um
+(scratch copies of the deck at tt, slow_cold, fast_hot and at ff and tt with wcs passives, 1.32 V,
+-40 C):
+
+| start, cycles timed, length | range tt / slow_cold / fast_hot / ff wcs / tt wcs | accepted time points at the three corners |
+|---|---|---|
+| 1 mV, 100 to 150, 34 ns (before) | 4.8224 / 5.0985 / 5.1166 / 4.0389 / 4.0651% | 86,775 |
+| 0.5 V, 150 to 200, 44 ns (reference) | 4.8198 / 5.0943 / 5.1148 / 4.0387 / 4.0646% | 114,354 |
+| 0.5 V, 70 to 120, 26 ns (kept) | 4.8276 / 5.1041 / 5.1208 / 4.0412 / 4.0688% | 68,355 |
+| 0.5 V, 60 to 110, 24 ns | 4.8328 / 5.1099 / 5.1250 / 4.0447 / 4.0729% | 63,249 |
+
+The kept start reads 0.002 to 0.010 points above the settled reference, where the former read
+0.000 to 0.004 above it, for 21% fewer time points. The four crossings of the row took 334 s of
+user time in all with it (`signoff run signoff/kaogmtank_crossings.toml`, four runs side by side).
+
 ### The RF pairs
 
 The pairs on the RF model cost more time points: the core bench at tt took 24,993 accepted points
