@@ -387,6 +387,12 @@ the kit's RF model, commit f098b0b) unless they say otherwise.
      - blocks the range rows
      - R1 of the V-to-I at 6 um steers more tail.
      - Row ``crossing_fine_range``: 4.04% at least.
+   * - F9
+     - A start at 85 C was timed at the first rise of an overshoot that dies out, and en low was
+       said to turn every current off.
+     - misleads
+     - The figure is withdrawn and both texts corrected.
+     - Datasheet (Pins, Results), design notes (Device voltages).
 
 Recorded block runs
 -------------------

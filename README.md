@@ -259,7 +259,7 @@ CI; their results are in doc/design_notes.md.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | ibias | in | 50 uA into the pin |
-| en | in | high to run; low turns every current off |
+| en | in | high to run; low stops the oscillator, but the plate-bias dividers of the clear bank bits and the V-to-I's follower still draw current from vdd |
 | vtune | in | control, 0.4 to 0.9 V; frequency rises with vtune |
 | vref | in | the synthesizer's mid-scale, 0.65 V; the V-to-I is centred on it |
 | trim[2:0] | in | tail mirror ratio 16 (code 0) to 23 (code 7), 20 at code 4: about 4.9 to 7.1 mA of tail, 6.2 mA at code 4; use code 4 (below) |

@@ -16,7 +16,7 @@ model (rfmode=1) in every run on the present design.
 Trim code 4 is the only code for use: at code 3 the start-up loop gain falls to 1.76 to 1.80 at
 the three corners, under the 1.8 that the design keeps, and code 5 leaves little margin under the
 10 mW of supply power (README, Pins). The start-up loop gain is under 1.8 at 85 C (1.59 at ss and
-1.08 V), where start-up still completes (below).
+1.08 V), and there the first start after enable does not settle at once (below).
 
 ## Pins
 
@@ -24,7 +24,7 @@ the three corners, under the 1.8 that the design keeps, and code 5 leaves little
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | ibias | in | 50 uA into the pin |
-| en | in | high to run; low turns every current off |
+| en | in | high to run; low stops the oscillator, but the plate-bias dividers of the clear bank bits and the V-to-I's follower still draw current from vdd |
 | vtune | in | control, 0.4 to 0.9 V; frequency rises with vtune |
 | vref | in | the synthesizer's mid-scale, 0.65 V |
 | trim[2:0] | in | tail mirror ratio 16 (code 0) to 23 (code 7), 20 at code 4 (about 6.2 mA of tail); use code 4 |
@@ -89,9 +89,16 @@ tune bench runs at the code that the band search picks at each corner.
 | band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.67% | 0.78% | 0.50% | model |
 
 The start-up loop gain is under 1.8 at 85 C, where the pairs have lost about 13% of their
-conductance, and it stays open in the design. Start-up still completes there: at ss, 1.08 V and
-85 C the start-up bench gives 6.8 ns from enable to 90% of final amplitude (`signoff sim
-signoff/kaogmtank.toml startup --corner slow_cold --at temp=85`, circuit of commit f098b0b).
+conductance, and it stays open in the design. At 85 C, and at the typical and fast corners, the
+first start after enable overshoots, dies out and starts again once the bias has settled, so the
+amplitude settles later than its first rise through 90% of the final value, which is what the
+start-up bench times. No run that times the last rise through 90% has been made there, so no
+start-up time is given for those conditions.
+
+The device voltages that the design notes give (Device voltages) are the peaks of steady
+oscillation, all inside the 1.6 V that the kit's model cards allow. At fast_hot and at ff, 1.32 V,
+-40 C the first start after enable takes the pairs' terminal voltages past that 1.6 V bound for
+several nanoseconds.
 
 The logic bench and the reset test passed with no failure and no unknown output, and the flow gave
 no violation, 1.058 ns of setup slack and 0.117 ns of hold slack (same run). The phase noise

@@ -258,7 +258,10 @@ pair_cap bench applies no supply or passive corner to the pairs, so its pairs of
 ## Device voltages
 
 `make device-voltages` (block bench device_voltages, schematic, code 8, trim 4) prints the peak
-|Vgs|, |Vgd| and |Vds| over the last 15 ns of a 40 ns run at vtune 0.4 and 0.9 V. With each off
+|Vgs|, |Vgd| and |Vds| over the last 15 ns of a 40 ns run at vtune 0.4 and 0.9 V. These are the
+peaks of steady oscillation. At fast_hot and at ff, 1.32 V, -40 C the first start after enable
+takes the pairs' terminal voltages past the 1.6 V bound of the model cards for several
+nanoseconds. With each off
 plate on its own divider at vdd/2 (commit 238c0a5):
 
 | device | tt | slow_cold | fast_hot |
