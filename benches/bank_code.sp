@@ -4,7 +4,7 @@
 * tt 1.20 V, fast_hot 1.32 V. The tune_code_searched rows hold the search to it.
 * A corner's own bank_code parameter, which signoff sets after the deck, takes
 * the place of the table (signoff/kaogmtank_crossings.toml).
-.param bank_code = {vdd < 1.26 ? 8 : 9}
+.param bank_code = {vdd < 1.14 ? 8 : 9}
 Vbank3 bank3_drive 0 {vdd * floor(bank_code / 8)}
 Vbank2 bank2_drive 0 {vdd * (floor(bank_code / 4) - 2 * floor(bank_code / 8))}
 Vbank1 bank1_drive 0 {vdd * (floor(bank_code / 2) - 2 * floor(bank_code / 4))}

@@ -312,7 +312,7 @@ unless it says otherwise.
      - moderate
      - The tune and core benches take their code from one table a corner, the codes that the band
        search picks (7 at slow_cold, 8 at tt and 9 at fast_hot then; 8, 8 and 9 with the direct
-       pair's lead), and print it as ``bank_code``.
+       pair's lead; 8, 9 and 9 with R1 at 6 um), and print it as ``bank_code``.
      - Project rows ``tune_code_searched_tt``, ``_slow_cold`` and ``_fast_hot`` (bandsel's
        ``code_final`` equal to the table's code at each corner).
 

@@ -39,7 +39,7 @@ an empty HOME. The drawn core is extracted (capacitance only, its parallel finge
 V-to-I and the buffer are schematics with estimated wire loads. The four pair devices and the
 buffer's input pair use the kit's RF model (`sg13_lv_rf_pmos`, rfmode=1) in every bench; every other
 device uses the kit's plain model. The tune and core benches run at the bank code that the band
-search picks at each corner (8 at slow_cold and tt, 9 at fast_hot). The worst corner is given, with
+search picks at each corner (8 at slow_cold, 9 at tt and fast_hot). The worst corner is given, with
 the others in brackets. Power is judged at typical, as the specification asks. Rows marked open
 are on `signoff/pending` with their reasons. The datasheet, [doc/datasheet.md](doc/datasheet.md),
 holds the figures a synthesizer needs.
@@ -65,7 +65,7 @@ holds the figures a synthesizer needs.
 | kvco_sign, slopes of the wrong sign | 0 | 0 | all | tune |
 | tune_settled, drift within a tune point | at most 0.05% | 0.0032% (slow_cold) | all | tune |
 | count_known_answer, first window against f x window | at most 1 count | 0.53 at slow_cold (tt 0.23, fast_hot 0.33) | all | bandsel |
-| tune_code_searched_tt, _slow_cold, _fast_hot: the search's code against the table | 8, 8, 9 | 8, 8, 9 | one each | bandsel |
+| tune_code_searched_tt, _slow_cold, _fast_hot: the search's code against the table | 9, 8, 9 | 9, 8, 9 | one each | bandsel |
 | core_fine_range, drawn core extracted | at least 4% | 4.28% at tt (slow_cold 4.55%, fast_hot 4.48%) | all | core |
 | loop_gain, start-up loop gain at vtune 0.4 and 0.9 V, every crossing of -40 and 85 C with 1.08 and 1.32 V | at least 1.8 | 1.59 at slow_cold, 85 C, 1.08 V; under 1.8 at five crossings, all at 85 C; 1.85 to 2.11 at -40 C; open | all | loop_gain |
 | loop_gain_modes, growing modes from 3.5 to 7.5 GHz | exactly 1 | 1 at every corner and crossing | all | loop_gain |
@@ -207,7 +207,7 @@ specification over the corners and mismatch. Only a last line of SIGNOFF PASS is
 The whole-macro configuration also holds project rows of its own: kvco_sign, tune_settled,
 count_known_answer, and tune_code_searched_tt, _slow_cold and _fast_hot, which hold the band
 search's final code at each corner to the code that the tune and core benches take from
-`benches/bank_code.sp` (8 at slow_cold and tt, 9 at fast_hot).
+`benches/bank_code.sp` (8 at slow_cold, 9 at tt and fast_hot).
 
 `signoff/pending`, which `.ci/run` prints, lists what is not met or not done yet, each with its
 reason: the loop gain at the 85 C crossings, the core with wire resistance at tt and fast_hot, the

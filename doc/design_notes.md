@@ -1435,8 +1435,10 @@ to 289 fF a source.
 
 With the tank centred again the band search picks code 8 at slow_cold as well (bandsel bench at
 slow_cold, 4.8723 GHz, freq_error 0.564%, circuit of commit f098b0b), where code 7 lies 1.1% high, so
-`benches/bank_code.sp` now gives 8 at slow_cold and tt and 9 at fast_hot, and the slow_cold column
-above is at code 8 (4.53% at code 7). The sweep's table ran at the former codes (7, 8, 9).
+`benches/bank_code.sp` gave 8 at slow_cold and tt and 9 at fast_hot, and the slow_cold column
+above is at code 8 (4.53% at code 7). The sweep's table ran at the former codes (7, 8, 9). With
+R1 of the V-to-I at 6 um the search picks code 9 at tt (The fine range at the crossings), and the
+table now gives 8 at slow_cold and 9 at tt and fast_hot.
 
 Both planted faults of the core now catch on core_fine_range, on copies of the same commit: with
 the transformer's dot reversed the range falls to 1.25% at tt, 1.34% at slow_cold and 1.54% at
@@ -1513,7 +1515,8 @@ under the supply (its saturation margin is -79 mV at slow_cold and vtune 0.9 V, 
 device-voltages`, schematic). So the top of the split flattens (from 309 to 165 uA/V of the vtune
 side's current between 0.70 and 0.90 V, DC sweep of the V-to-I at ss, bcs, 1.08 V, 85 C), just
 where the core's frequency moves least against the split.
-The three sign-off corners read 1.45, 1.82 and 1.21 (tune bench at tt, slow_cold and fast_hot).
+The three sign-off corners read 1.42 at tt (code 9), 1.82 at slow_cold and 1.21 at fast_hot (tune
+bench).
 What else was run, each on the extracted core:
 - R1 and R2 both at 0.7 of their length (5.6 and 1.4 um): the least range 4.22% (ff, wcs, 1.32 V,
   -40 C, core bench with a third run), but a Kvco ratio of 2.08 at slow_cold, where R2's smaller
@@ -1532,7 +1535,9 @@ range (4.04%) and 8% on the Kvco ratio (2.31). The rest moved little (R1 6 um ag
 benches on the extracted core): the start-up loop gain by -0.06 to +0.01 at every corner and
 crossing (loop_gain bench), power at tt 9.61 mW against 9.56 mW, start-up at slow_cold 17.3 ns, the
 V-to-I loop's phase margin 56.5, 61.1 and 60.2 degrees. The mid-control frequency at code 8 rose
-0.4% at tt (4.927 GHz), so the band search's error at tt grows, but code 8 stays nearest there.
+0.4% at tt (4.927 GHz), so the band search now picks code 9 there (4.880 GHz, freq_error 0.40%,
+bandsel bench in a clean-clone run of `.ci/run`), and `benches/bank_code.sp` gives code 9 at tt,
+where the tune bench reads 4.78% with a Kvco ratio of 1.42.
 
 The project row crossing_fine_range in `signoff/kaogmtank_crossings.toml` holds the core bench's
 range to 4% at the four crossings nearest the limit (ff, wcs, 1.32 V at -40 and 85 C; tt, 1.32 V,
