@@ -393,6 +393,11 @@ the kit's RF model, commit f098b0b) unless they say otherwise.
      - misleads
      - The figure is withdrawn and both texts corrected.
      - Datasheet (Pins, Results), design notes (Device voltages).
+   * - F10
+     - The Results tables named a run made before R1 of the V-to-I went to 6 um.
+     - misleads
+     - Both tables, the Kvco sentence and the plots are restated from a run of the present circuit.
+     - README and datasheet (Results).
 
 Recorded block runs
 -------------------

@@ -34,7 +34,7 @@ The vtune side of the V-to-I feeds the direct pair, so frequency rises with vtun
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` on commit a95e1ac, on eight cores with
+Every figure below is from the clean-clone run of `.ci/run` on commit 4335e0a, on eight cores with
 an empty HOME. The drawn core is extracted (capacitance only, its parallel fingers merged) and the
 V-to-I and the buffer are schematics with estimated wire loads. The four pair devices and the
 buffer's input pair use the kit's RF model (`sg13_lv_rf_pmos`, rfmode=1) in every bench; every other
@@ -46,29 +46,30 @@ holds the figures a synthesizer needs.
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| function_tt: frequency error after the band search | at most 1% | 0.165% (code 8) | tt | bandsel |
-| freq_error | at most 1% | 0.594% at slow_cold, code 8 (tt 0.165%, fast_hot 0.0003% at code 9) | all | bandsel |
-| tuning_range at the searched code | at least 4% | 4.28% at tt (slow_cold 4.55%, fast_hot 4.48%) | all | tune |
-| kvco_ratio over the central 80% | at most 2.5 | 1.58 at slow_cold (tt 1.34, fast_hot 1.18) | all | tune |
-| swing, least over the control range | at least 400 mVpp | 981 mVpp at slow_cold (tt 1104, fast_hot 1127) | all | tune |
-| tuning_range_mismatch, 8 samples | at least 4% | 4.14% to 4.50% | tt | tune |
-| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.32 to 1.37 | tt | tune |
-| v2i_loop_stability, phase margin | at least 45 deg | 56.4 deg at tt (slow_cold 60.9, fast_hot 60.0); V-to-I and tail source as schematics | all | loop |
+| function_tt: frequency error after the band search | at most 1% | 0.401% (code 9) | tt | bandsel |
+| freq_error | at most 1% | 0.401% at tt, code 9 (slow_cold 0.204% at code 8, fast_hot 0.395% at code 9) | all | bandsel |
+| tuning_range at the searched code | at least 4% | 4.78% at tt (slow_cold 5.10%, fast_hot 5.12%) | all | tune |
+| kvco_ratio over the central 80% | at most 2.5 | 1.82 at slow_cold (tt 1.42, fast_hot 1.21) | all | tune |
+| swing, least over the control range | at least 400 mVpp | 982 mVpp at slow_cold (tt 1108, fast_hot 1130) | all | tune |
+| tuning_range_mismatch, 8 samples | at least 4% | 4.62% to 5.01% | tt | tune |
+| kvco_ratio_mismatch, 8 samples | at most 2.5 | 1.39 to 1.46 | tt | tune |
+| v2i_loop_stability, phase margin | at least 45 deg | 56.5 deg at tt (slow_cold 61.1, fast_hot 60.2); V-to-I and tail source as schematics | all | loop |
 | startup, enable to 90% of final amplitude | at most 50 ns | 17.3 ns | slow_cold | startup |
-| power, buffer included | at most 10 mW | 9.56 mW | tt | power |
-| phase_noise, Leeson tank term and tuning-path FM term (stretch) | -105 dBc/Hz | -93.0 dBc/Hz at slow_cold (tank term -110.3, FM term -93.0; tt -93.6, fast_hot -93.6) | all | noise |
-| fom_t from the estimate (stretch) | none | -149.9 dBc/Hz at fast_hot (tt -150.3, slow_cold -151.2) | all | noise |
-| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.169% at slow_cold (tt 0.104%, fast_hot 0.055%) | all | model |
-| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.78% at slow_cold (tt 0.67%, fast_hot 0.50%) | all | model |
+| power, buffer included | at most 10 mW | 9.61 mW | tt | power |
+| phase_noise, Leeson tank term and tuning-path FM term (stretch) | -105 dBc/Hz | -93.28 dBc/Hz at slow_cold (tank term -110.34, FM term -93.37; tt -93.97, fast_hot -93.95) | all | noise |
+| fom_t from the estimate (stretch) | none | -151.47 dBc/Hz at fast_hot (tt -151.71, slow_cold -152.55) | all | noise |
+| model_agreement, model against transistors at codes 0, 3, 8, 12, 15 | at most 1% | 0.172% at slow_cold (tt 0.107%, fast_hot 0.056%) | all | model |
+| search_band_model, band search on the model, 4.800 to 4.967 GHz | at most 1% | 0.78% at slow_cold (tt 0.69%, fast_hot 0.50%) | all | model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | once | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 1.058 ns, 0.117 ns | once | flow |
 | kvco_sign, slopes of the wrong sign | 0 | 0 | all | tune |
-| tune_settled, drift within a tune point | at most 0.05% | 0.0032% (slow_cold) | all | tune |
-| count_known_answer, first window against f x window | at most 1 count | 0.53 at slow_cold (tt 0.23, fast_hot 0.33) | all | bandsel |
+| tune_settled, drift within a tune point | at most 0.05% | 0.0038% (slow_cold) | all | tune |
+| count_known_answer, first window against f x window | at most 1 count | 0.57 at tt (slow_cold 0.08, fast_hot 0.15) | all | bandsel |
 | tune_code_searched_tt, _slow_cold, _fast_hot: the search's code against the table | 9, 8, 9 | 9, 8, 9 | one each | bandsel |
-| core_fine_range, drawn core extracted | at least 4% | 4.28% at tt (slow_cold 4.55%, fast_hot 4.48%) | all | core |
-| loop_gain, start-up loop gain at vtune 0.4 and 0.9 V, every crossing of -40 and 85 C with 1.08 and 1.32 V | at least 1.8 | 1.59 at slow_cold, 85 C, 1.08 V; under 1.8 at five crossings, all at 85 C; 1.85 to 2.11 at -40 C; open | all | loop_gain |
-| loop_gain_modes, growing modes from 3.5 to 7.5 GHz | exactly 1 | 1 at every corner and crossing | all | loop_gain |
+| core_fine_range, drawn core extracted | at least 4% | 4.78% at tt (slow_cold 5.10%, fast_hot 5.12%) | all | core |
+| crossing_fine_range, drawn core extracted, at the code the search picks there | at least 4% | 4.04% at ff, wcs, 1.32 V, -40 C, code 7 (ff, wcs, 1.32 V, 85 C 4.45% at code 6; tt, 1.32 V, -40 C 4.35% at code 9, and with wcs passives 4.07% at code 7) | four crossings | core |
+| loop_gain, start-up loop gain at vtune 0.4 and 0.9 V, every crossing of -40 and 85 C with 1.08 and 1.32 V | at least 1.8 | 1.59 at slow_cold, 85 C, 1.08 V; under 1.8 at five crossings, all at 85 C; 1.85 to 2.05 at -40 C; open | all | loop_gain |
+| loop_gain_modes, growing modes from 3.5 to 7.5 GHz | exactly 1 | 1 at every crossing | all | loop_gain |
 
 The fine range comes from both pairs. The feedback pair's channel lags, which pulls the frequency
 down as the split moves current into it, and the direct pair's sources are split by a MIM pair, so
@@ -78,13 +79,16 @@ pair's conductance. The caps, the two pairs and the centring cap were sized in o
 drawn core (design notes, The direct pair's lead on the drawn core). Start-up is least when hot:
 the pairs lose about 13% of their conductance from -40 to 85 C at a fixed tail current, and the
 loop gain is 1.59 to 1.81 at 85 C against 1.81 to 1.85 at the three corners (design notes,
-Start-up when hot). With wire resistance too it is 1.54 at slow_cold (`make rc-run`).
+Start-up when hot; tt's 1.84 at its own 27 C and 1.20 V is from the loop_gain bench run once at
+that point on the same commit, with `signoff sim --at`, since CI runs that bench at the
+crossings). The loop gain with wire resistance too (`make rc-run`) has not been run on the present
+circuit.
 
 The oscillating benches integrate with the trapezoidal rule at a fixed 2.5 ps step, and the model's
 runs with the same rule at a fixed 2 ps step. Against a gear reference at 0.5 ps, the trapezoidal runs read
 every frequency 0.05% low and every Kvco step within 0.06%, where the former gear setting read the
 steps up to 1.8% steep, and they take half the Newton iterations (design notes, Trapezoidal rule at
-a fixed step). The Kvco ratio at tt fell from 2.02 to 1.95 with it.
+a fixed step), and the Kvco ratios read lower with it.
 
 The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the noise bench takes the noise factor from `.noise` at the operating point, the

@@ -63,7 +63,7 @@ If count_clk stops, each window reads zero and the search ends on code 0.
 
 ## Results
 
-The rows of the specification from the clean-clone run of `.ci/run` on commit a95e1ac. The tune,
+The rows of the specification from the clean-clone run of `.ci/run` on commit 4335e0a. The tune,
 band-search, start-up, power and noise rows ran on the extracted core with the pairs and the
 buffer's input pair on the kit's RF model; the loop row on the V-to-I and the tail source as
 schematics; the model rows on the model fitted at that corner from runs of the extracted core. The
@@ -71,22 +71,27 @@ tune bench runs at the code that the band search picks at each corner.
 
 | figure | limit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|
-| bank code that the search picks for 4.9 GHz | | 8 | 8 | 9 | extracted core |
-| frequency error at mid-control after the band search | at most 1% | 0.165% | 0.594% | 0.0003% | extracted core |
-| fine tuning range at that code | at least 4% | 4.28% | 4.55% | 4.48% | extracted core |
-| Kvco ratio over the central 80% | at most 2.5 | 1.34 | 1.58 | 1.18 | extracted core |
-| least and largest Kvco over the central 80% | | 358 to 480 MHz/V | 347 to 547 MHz/V | 407 to 479 MHz/V | extracted core |
-| least differential tank swing | at least 400 mVpp | 1104 mVpp | 981 mVpp | 1127 mVpp | extracted core |
-| mid-control frequency at that code | | 4.908 GHz | 4.871 GHz | 4.900 GHz | extracted core |
-| fine range and Kvco ratio over 8 mismatch samples | at least 4%, at most 2.5 | 4.14% to 4.50%, 1.32 to 1.37 | | | extracted core |
+| bank code that the search picks for 4.9 GHz | | 9 | 8 | 9 | extracted core |
+| frequency error at mid-control after the band search | at most 1% | 0.401% | 0.204% | 0.395% | extracted core |
+| fine tuning range at that code | at least 4% | 4.78% | 5.10% | 5.12% | extracted core |
+| Kvco ratio over the central 80% | at most 2.5 | 1.42 | 1.82 | 1.21 | extracted core |
+| least and largest Kvco over the central 80% | | 382 to 542 MHz/V | 350 to 638 MHz/V | 458 to 556 MHz/V | extracted core |
+| least differential tank swing | at least 400 mVpp | 1108 mVpp | 982 mVpp | 1130 mVpp | extracted core |
+| mid-control frequency at that code | | 4.880 GHz | 4.890 GHz | 4.919 GHz | extracted core |
+| fine range and Kvco ratio over 8 mismatch samples | at least 4%, at most 2.5 | 4.62% to 5.01%, 1.39 to 1.46 | | | extracted core |
 | start-up loop gain, least of vtune 0.4 and 0.9 V | at least 1.8 | 1.84 | 1.85 | 1.81 | extracted core, at code 8 |
-| start-up loop gain at 85 C, 1.08 / 1.32 V | at least 1.8 | 1.66 / 1.75 | 1.59 / 1.70 | 1.73 / 1.81 | extracted core, at code 8 |
+| start-up loop gain at 85 C, 1.08 / 1.32 V | at least 1.8 | 1.66 / 1.75 | 1.59 / 1.71 | 1.73 / 1.81 | extracted core, at code 8 |
 | enable to 90% of final amplitude | at most 50 ns | | 17.3 ns | | extracted core |
-| supply power, buffer included | at most 10 mW | 9.56 mW | | | extracted core |
-| V-to-I replica loop, phase margin | at least 45 deg | 56.4 deg | 60.9 deg | 60.0 deg | schematic |
-| phase noise at 1 MHz, tank and FM terms (stretch) | -105 dBc/Hz | -93.6 dBc/Hz | -93.0 dBc/Hz | -93.6 dBc/Hz | extracted core, estimate |
-| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.104% | 0.169% | 0.055% | model |
-| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.67% | 0.78% | 0.50% | model |
+| supply power, buffer included | at most 10 mW | 9.61 mW | | | extracted core |
+| V-to-I replica loop, phase margin | at least 45 deg | 56.5 deg | 61.1 deg | 60.2 deg | schematic |
+| phase noise at 1 MHz, tank and FM terms (stretch) | -105 dBc/Hz | -93.97 dBc/Hz | -93.28 dBc/Hz | -93.95 dBc/Hz | extracted core, estimate |
+| model against transistors, worst of codes 0, 3, 8, 12, 15 | at most 1% | 0.107% | 0.172% | 0.056% | model |
+| band search over 4.800 to 4.967 GHz, worst channel | at most 1% | 0.69% | 0.78% | 0.50% | model |
+
+The loop gain at slow_cold and fast_hot is the run's figure at those corners' own temperature and
+supply, which are crossings of the loop_gain row. CI does not run that bench at 27 C and 1.20 V, so
+the figure at tt is from the loop_gain bench run once there on the same commit (`signoff sim` with
+`--at`).
 
 The start-up loop gain is under 1.8 at 85 C, where the pairs have lost about 13% of their
 conductance, and it stays open in the design. At 85 C, and at the typical and fast corners, the
@@ -105,8 +110,9 @@ no violation, 1.058 ns of setup slack and 0.117 ns of hold slack (same run). The
 is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so
 the noise factor comes from `.noise` at the operating point, the loaded tank Q from an `.ac` run,
 and the signal power from a transient, put into Leeson's formula, and the tuning path's FM term is
-added in power. The FM term (-93.0 dBc/Hz at slow_cold) dominates: the tuning path's noise reaches
-the frequency through a Kvco of up to 547 MHz/V. The plots below are from the same run.
+added in power. The FM term (-93.37 dBc/Hz at slow_cold) dominates: the tuning path's noise
+reaches the frequency through a Kvco of up to 645 MHz/V (the noise bench's steepest local slope at
+slow_cold; 565 MHz/V at tt and 569 MHz/V at fast_hot). The plots below are from the same run.
 
 ![frequency against vtune](datasheet_frequency.png)
 
