@@ -79,10 +79,8 @@ pair's conductance. The caps, the two pairs and the centring cap were sized in o
 drawn core (design notes, The direct pair's lead on the drawn core). Start-up is least when hot:
 the pairs lose about 13% of their conductance from -40 to 85 C at a fixed tail current, and the
 loop gain is 1.59 to 1.81 at 85 C against 1.81 to 1.85 at the three corners (design notes,
-Start-up when hot; tt's 1.84 at its own 27 C and 1.20 V is from the loop_gain bench run once at
-that point on the same commit, with `signoff sim --at`, since CI runs that bench at the
-crossings). The loop gain with wire resistance too (`make rc-run`) has not been run on the present
-circuit.
+Start-up when hot; the datasheet's Results say which run gives tt's 1.84). The loop gain with
+wire resistance too (`make rc-run`) has not been run on the present circuit.
 
 The oscillating benches integrate with the trapezoidal rule at a fixed 2.5 ps step, and the model's
 runs with the same rule at a fixed 2 ps step. Against a gear reference at 0.5 ps, the trapezoidal runs read
